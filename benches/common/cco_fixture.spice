@@ -1,0 +1,52 @@
+* CCO-pair test fixture: bias, CCO pair, feedback DAC with kit-inverter drivers
+
+.subckt cco_fixture VDDA VDDD VBENCH EN_SRC UP_SRC DN_SRC PA_SRC PB_SRC
++ TRIMB0 TRIMB1 TRIMB2 TRIMB3 TRIMB4
+
+* control drivers, sources arrive inverted
+xden EN_SRC 0 0 VBENCH VBENCH en sky130_fd_sc_hd__inv_1
+xdup UP_SRC 0 0 VBENCH VBENCH up_in sky130_fd_sc_hd__inv_1
+xddn DN_SRC 0 0 VBENCH VBENCH dn_in sky130_fd_sc_hd__inv_1
+xdt0 TRIMB0 0 0 VBENCH VBENCH trim0 sky130_fd_sc_hd__inv_1
+xdt1 TRIMB1 0 0 VBENCH VBENCH trim1 sky130_fd_sc_hd__inv_1
+xdt2 TRIMB2 0 0 VBENCH VBENCH trim2 sky130_fd_sc_hd__inv_1
+xdt3 TRIMB3 0 0 VBENCH VBENCH trim3 sky130_fd_sc_hd__inv_1
+xdt4 TRIMB4 0 0 VBENCH VBENCH trim4 sky130_fd_sc_hd__inv_1
+
+* reference current, 1 Mohm source impedance
+iref VDDA iref 10u
+riref VDDA iref 1meg
+xbias iref vbp vbpc vbn vbnc VDDA 0 bias
+
+xcco en up_in dn_in trim0 trim1 trim2 trim3 trim4 sump sumn ckp ckn
++ vbp vbpc vbn vbnc VDDA VDDD 0 cco_pair
+
+* mid-code DAC pattern: cells 0-4 follow PA, cells 5-8 follow PB
+xdd0 PA_SRC 0 0 VBENCH VBENCH d0 sky130_fd_sc_hd__inv_1
+xdb0 d0 0 0 VBENCH VBENCH db0 sky130_fd_sc_hd__inv_1
+xdd1 PA_SRC 0 0 VBENCH VBENCH d1 sky130_fd_sc_hd__inv_1
+xdb1 d1 0 0 VBENCH VBENCH db1 sky130_fd_sc_hd__inv_1
+xdd2 PA_SRC 0 0 VBENCH VBENCH d2 sky130_fd_sc_hd__inv_1
+xdb2 d2 0 0 VBENCH VBENCH db2 sky130_fd_sc_hd__inv_1
+xdd3 PA_SRC 0 0 VBENCH VBENCH d3 sky130_fd_sc_hd__inv_1
+xdb3 d3 0 0 VBENCH VBENCH db3 sky130_fd_sc_hd__inv_1
+xdd4 PA_SRC 0 0 VBENCH VBENCH d4 sky130_fd_sc_hd__inv_1
+xdb4 d4 0 0 VBENCH VBENCH db4 sky130_fd_sc_hd__inv_1
+xdd5 PB_SRC 0 0 VBENCH VBENCH d5 sky130_fd_sc_hd__inv_1
+xdb5 d5 0 0 VBENCH VBENCH db5 sky130_fd_sc_hd__inv_1
+xdd6 PB_SRC 0 0 VBENCH VBENCH d6 sky130_fd_sc_hd__inv_1
+xdb6 d6 0 0 VBENCH VBENCH db6 sky130_fd_sc_hd__inv_1
+xdd7 PB_SRC 0 0 VBENCH VBENCH d7 sky130_fd_sc_hd__inv_1
+xdb7 d7 0 0 VBENCH VBENCH db7 sky130_fd_sc_hd__inv_1
+xdd8 PB_SRC 0 0 VBENCH VBENCH d8 sky130_fd_sc_hd__inv_1
+xdb8 d8 0 0 VBENCH VBENCH db8 sky130_fd_sc_hd__inv_1
+xdac d0 d1 d2 d3 d4 d5 d6 d7 d8 db0 db1 db2 db3 db4 db5 db6 db7 db8 sump sumn vbn vbnc 0 dac
+
+* inner PFD clock inputs as load
+xlp ckp VBENCH VBENCH 0 0 VBENCH VBENCH qp sky130_fd_sc_hd__dfrtp_1
+xln ckn VBENCH VBENCH 0 0 VBENCH VBENCH qn sky130_fd_sc_hd__dfrtp_1
+
+* wire estimates
+cw_sump sump 0 15f
+cw_sumn sumn 0 15f
+.ends cco_fixture

@@ -1,0 +1,66 @@
+#!/usr/bin/env python3
+"""Convert bench: the whole converter on transistors at one DC input."""
+import os
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from tdc import measure, sim, stimulus, waves  # noqa: E402
+
+DISCARD = 24
+COUNT = 128
+EN_RISE = 37e-9
+# RUN rises two CLK edges after EN; one more sample of margin at each end
+SAMPLES = 3 + 1 + DISCARD + COUNT + 2
+
+
+def parse_time(text):
+    text = text.strip().lower().rstrip("s")
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+    if text and text[-1] in scale:
+        return float(text[:-1]) * scale[text[-1]]
+    return float(text)
+
+
+def deck(env, tin):
+    tstop = stimulus.clk_edge(SAMPLES)
+    lines = [
+        f"* converter at tin = {tin:.4g} s, corner {env['SIGNOFF_CORNER']}",
+        f".include {env['SIGNOFF_HEADER']}",
+        f".include {env['SIGNOFF_NETLIST']}",
+        f".include {ROOT / 'cells' / 'tdc.spice'}",
+        f".include {ROOT / 'benches' / 'common' / 'fixture.spice'}",
+        stimulus.supplies(),
+        stimulus.clock(),
+        stimulus.start(),
+        stimulus.stop_steady(tin),
+        stimulus.enable(EN_RISE),
+        stimulus.trim(16),
+        stimulus.FIXTURE_CALL,
+        ".option interp",
+        f".tran 50p {tstop:.6e}",
+        stimulus.probe_control("waves.txt"),
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def main():
+    env = sim.signoff_env()
+    tin = parse_time(os.environ.get("SIGNOFF_TIN", ""))
+    work = Path(env["SIGNOFF_DIR"])
+    path = work / "convert.sp"
+    path.write_text(deck(env, tin))
+    sim.run(path, work)
+
+    data = waves.load(work / "waves.txt")
+    figures = measure.convert_figures(data, tin, float(env["SIGNOFF_VDD"]),
+                                      float(env["SIGNOFF_VDDD"]), discard=DISCARD, count=COUNT)
+    for name in ("code_error_pct_fs", "pfd_slips", "sro_slips", "power_mw", "mean_code"):
+        print(f"{name} = {figures[name]:.6g}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,27 @@
+#!/usr/bin/env python3
+"""Trim bench: the engine's search on the CCO pair, one mismatch sample."""
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from tdc import ccobench, search, sim  # noqa: E402
+
+RESET_CODE = 16
+
+
+def main():
+    bench = ccobench.Bench(sim.signoff_env())
+    offsets = bench.evaluate([RESET_CODE, 0, 1, 2, 4, 8])
+    step, _ = search.step_max(offsets)
+    code, trimmed, _ = search.trim_search(lambda c: bench.evaluate([c])[c])
+
+    print(f"offset_untrimmed_ns = {offsets[RESET_CODE] * 1e9:.6g}")
+    print(f"offset_trimmed_ps = {trimmed * 1e12:.6g}")
+    print(f"step_max_ps = {step * 1e12:.6g}")
+    print(f"trim_code = {code}")
+    print(f"input_gain_mhz_per_ns = {bench.gain * 1e-15:.6g}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,134 @@
+"""CCO-pair bench: offset from the phase drift of the two rings.
+
+The pair runs with the feedback DAC at mid code (cells 0-4 and cells 5-8
+taking turns on SUMP each sample), so the frequency difference is read over
+whole DAC patterns. The input gain comes from a run with a short UP_IN pulse
+in every sample; the offset is what the loop would read at zero input.
+"""
+from pathlib import Path
+
+from tdc import measure, sim, stimulus, waves
+
+EN_RISE = stimulus.CLK0
+WINDOW = (EN_RISE + 2 * stimulus.TS, EN_RISE + 10 * stimulus.TS)
+TSTOP = WINDOW[1] + 5e-9
+UP_WIDTH = 4e-9
+PROBES = ["ckp=v(xf.ckp)", "ckn=v(xf.ckn)", "upin=v(xf.up_in)"]
+
+FIXTURE_CALL = ("xf vdda vddd vbench en_src up_src dn_src pa_src pb_src tb0 tb1 tb2 tb3 tb4 "
+                "cco_fixture")
+
+
+def _sources():
+    ts = stimulus.TS
+    edge = stimulus.EDGE
+    t0 = stimulus.CLK0
+    width = ts - edge
+    return "\n".join([
+        "vdn dn_src 0 {vddd}",
+        f"vup up_src 0 pulse({{vddd}} {{uplow}} {t0 + 10e-9:.6e} {edge:.1e} {edge:.1e} "
+        f"{UP_WIDTH - edge:.6e} {ts:.6e})",
+        f"vpa pa_src 0 pulse({{vddd}} 0 {t0:.6e} {edge:.1e} {edge:.1e} {width:.6e} {2 * ts:.6e})",
+        f"vpb pb_src 0 pulse(0 {{vddd}} {t0:.6e} {edge:.1e} {edge:.1e} {width:.6e} {2 * ts:.6e})",
+        f"ven en_src 0 pwl(0 {{vddd}} {EN_RISE:.6e} {{vddd}} {EN_RISE + edge:.6e} 0)",
+    ] + [f"vtrim{b} tb{b} 0 {{tv{b}}}" for b in range(5)])
+
+
+def _trim_params(code, vddd):
+    return {f"tv{b}": (0.0 if code >> b & 1 else vddd) for b in range(5)}
+
+
+def deck(env, cases, extra=""):
+    """A deck that runs each (code, with_input) case in turn, one wave file each."""
+    vddd = float(env["SIGNOFF_VDDD"])
+    root = Path(__file__).resolve().parents[1]
+    first = _trim_params(cases[0][0], vddd)
+    params = " ".join(f"{k}={v:g}" for k, v in first.items())
+    uplow = 0.0 if cases[0][1] else vddd
+    saves = " ".join(p.split("=", 1)[1] for p in PROBES)
+    lets = "\n".join(f"let {p.split('=', 1)[0]} = {p.split('=', 1)[1]}" for p in PROBES)
+    names = " ".join(p.split("=", 1)[0] for p in PROBES)
+    control = ["set wr_singlescale", "set wr_vecnames"]
+    for index, (code, with_input) in enumerate(cases):
+        if index:
+            for name, value in _trim_params(code, vddd).items():
+                control.append(f"alterparam {name} = {value:g}")
+            control.append(f"alterparam uplow = {0.0 if with_input else vddd:g}")
+            control.append("reset")
+        control += ["run", lets, f"wrdata case{index}.txt {names}"]
+    return "\n".join([
+        f"* CCO-pair bench, corner {env['SIGNOFF_CORNER']}",
+        f".include {env['SIGNOFF_HEADER']}",
+        f".include {env['SIGNOFF_NETLIST']}",
+        f".include {root / 'benches' / 'common' / 'cco_fixture.spice'}",
+        f".param {params} uplow={uplow:g}",
+        extra,
+        stimulus.supplies(),
+        _sources(),
+        FIXTURE_CALL,
+        f".tran 20p {TSTOP:.6e}",
+        f".save {saves}",
+        ".control", *control, ".endc", ".end"]) + "\n"
+
+
+def frequency_difference(data, vddd, window=WINDOW):
+    p = measure.crossings(data.time, data["ckp"], vddd / 2, "rise")
+    n = measure.crossings(data.time, data["ckn"], vddd / 2, "rise")
+    return measure.frequency_difference(p, n, *window)
+
+
+def input_width(data, vddd, window=WINDOW):
+    """Mean UP_IN pulse width over the window, as the CCO pair sees it."""
+    rises = measure.crossings(data.time, data["upin"], vddd / 2, "rise")
+    falls = measure.crossings(data.time, data["upin"], vddd / 2, "fall")
+    rises = rises[(rises >= window[0]) & (rises < window[1])]
+    widths = []
+    for t in rises:
+        later = falls[falls > t]
+        if later.size == 0:
+            raise measure.MeasureError("UP_IN pulse without a falling edge")
+        widths.append(later[0] - t)
+    if len(widths) < 4:
+        raise measure.MeasureError(f"only {len(widths)} UP_IN pulses in the window")
+    return sum(widths) / len(widths)
+
+
+class Bench:
+    """Runs batches of trim codes on one mismatch sample and caches the offsets."""
+
+    def __init__(self, env):
+        self.env = env
+        self.vddd = float(env["SIGNOFF_VDDD"])
+        self.work = Path(env["SIGNOFF_DIR"])
+        self.batches = 0
+        self.gain = None
+        self.offsets = {}
+
+    def _run(self, cases):
+        self.batches += 1
+        folder = self.work / f"batch{self.batches}"
+        folder.mkdir(parents=True, exist_ok=True)
+        path = folder / "cco.sp"
+        path.write_text(deck(self.env, cases))
+        sim.run(path, folder)
+        return [waves.load(folder / f"case{i}.txt") for i in range(len(cases))]
+
+    def evaluate(self, codes):
+        """Offsets (s) at each code; the first batch also measures the input gain."""
+        todo = [c for c in dict.fromkeys(codes) if c not in self.offsets]
+        if todo:
+            cases = [(c, False) for c in todo]
+            if self.gain is None:
+                cases = [(todo[0], True)] + cases
+            results = self._run(cases)
+            if self.gain is None:
+                with_input, results = results[0], results[1:]
+                width = input_width(with_input, self.vddd)
+                df_input = frequency_difference(with_input, self.vddd)
+                df_zero = frequency_difference(results[0], self.vddd)
+                self.gain = (df_input - df_zero) / width
+                if not self.gain > 0:
+                    raise measure.MeasureError(f"input gain {self.gain:.4g} Hz/s is not positive")
+            for code, data in zip(todo, results):
+                self.offsets[code] = frequency_difference(data, self.vddd) / self.gain
+        return {c: self.offsets[c] for c in codes}

@@ -1,0 +1,267 @@
+"""Figures of the converter testbenches, in seconds, volts and amperes."""
+
+import numpy as np
+
+FULL_SCALE = 16e-9
+MID_CODE = 4.5
+CODES_PER_8NS = 1.6
+PHASES = 9
+
+
+class MeasureError(ValueError):
+    pass
+
+
+def _vector(name, values, length=None):
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1:
+        raise MeasureError(f"{name} must be one-dimensional")
+    if length is not None and len(values) != length:
+        raise MeasureError(f"{name} has {len(values)} points, {length} expected")
+    if not np.all(np.isfinite(values)):
+        raise MeasureError(f"{name} holds NaN or infinity")
+    return values
+
+
+def _time(name, values, minimum=2, strict=False):
+    values = _vector(name, values)
+    if len(values) < minimum:
+        raise MeasureError(f"{name} has {len(values)} points, at least {minimum} needed")
+    steps = np.diff(values)
+    if np.any(steps <= 0) if strict else np.any(steps < 0):
+        raise MeasureError(f"{name} is not in time order")
+    return values
+
+
+def _scalar(name, value):
+    value = float(value)
+    if not np.isfinite(value):
+        raise MeasureError(f"{name} is {value}")
+    return value
+
+
+def _over_time(name, values, t):
+    values = np.asarray(values, dtype=float)
+    if values.ndim == 0:
+        values = np.full(len(t), float(values))
+    return _vector(name, values, len(t))
+
+
+def _inside(name, times, t):
+    if np.any(times < t[0]) or np.any(times > t[-1]):
+        raise MeasureError(f"{name} outside the data span {t[0]:.4g} to {t[-1]:.4g} s")
+
+
+# Edges
+
+def crossings(t, v, level, edge="rise"):
+    if edge not in ("rise", "fall", "both"):
+        raise MeasureError(f"edge must be rise, fall or both, not {edge!r}")
+    t = _time("time", t)
+    v = _vector("wave", v, len(t))
+    level = _scalar("level", level)
+
+    # a point exactly at the level counts as above, so rises and falls alternate
+    above = v >= level
+    rising = ~above[:-1] & above[1:]
+    falling = above[:-1] & ~above[1:]
+    if edge == "rise":
+        pick = rising
+    elif edge == "fall":
+        pick = falling
+    else:
+        pick = rising | falling
+
+    index = np.flatnonzero(pick)
+    fraction = (level - v[index]) / (v[index + 1] - v[index])
+    return t[index] + fraction * (t[index + 1] - t[index])
+
+
+def clock_edges(t, v, vdd):
+    edges = crossings(t, v, _scalar("vdd", vdd) / 2, "rise")
+    if len(edges) == 0:
+        raise MeasureError("no rising clock edge")
+    return edges
+
+
+def bits_at(t, bits, times, level):
+    t = _time("time", t)
+    times = _vector("times", np.atleast_1d(times))
+    _inside("sampling time", times, t)
+    level = _scalar("level", level)
+    if len(bits) == 0:
+        raise MeasureError("no bit waveforms")
+
+    columns = []
+    for number, bit in enumerate(bits):
+        bit = _vector(f"bit {number}", bit, len(t))
+        columns.append(np.interp(times, t, bit) > level)
+    return np.column_stack(columns).astype(int)
+
+
+# Nominal transfer
+
+def nominal_code(tin):
+    return MID_CODE + CODES_PER_8NS * tin / 8e-9
+
+
+def time_from_code(mean_code):
+    return (mean_code - MID_CODE) / CODES_PER_8NS * 8e-9
+
+
+def code_error_pct_fs(mean_code, tin):
+    mean_code = _scalar("mean code", mean_code)
+    tin = _scalar("tin", tin)
+    return abs(time_from_code(mean_code) - tin) / FULL_SCALE * 100
+
+
+# Overflow
+
+def pfd_slips(ckp_rises, ckn_rises, starts, t0, t1):
+    ckp_rises = _time("CKP edges", ckp_rises, minimum=0)
+    ckn_rises = _time("CKN edges", ckn_rises, minimum=0)
+    starts = _time("starts", starts, minimum=1, strict=True)
+    t0 = _scalar("t0", t0)
+    t1 = _scalar("t1", t1)
+    if t1 <= t0:
+        raise MeasureError(f"empty window {t0:.4g} to {t1:.4g} s")
+
+    # coincident edges are netted, so they never count as a lead of two
+    times = np.concatenate([ckp_rises, ckn_rises])
+    steps = np.concatenate([np.ones(len(ckp_rises), int), -np.ones(len(ckn_rises), int)])
+    instants, position = np.unique(times, return_inverse=True)
+    net = np.zeros(len(instants), int)
+    np.add.at(net, position, steps)
+
+    bounds = np.append(starts, np.inf)
+    slips = 0
+    for begin, end in zip(bounds[:-1], bounds[1:]):
+        inside = (instants >= begin) & (instants < end)
+        lead = 0
+        reached = 1
+        for instant, change in zip(instants[inside], net[inside]):
+            lead += change
+            if abs(lead) > reached:
+                if t0 <= instant < t1:
+                    slips += abs(lead) - reached
+                reached = abs(lead)
+    return int(slips)
+
+
+def sro_advances(ph_edges, clk_rises):
+    if len(ph_edges) != PHASES:
+        raise MeasureError(f"{len(ph_edges)} SRO phases, {PHASES} expected")
+    clk_rises = _time("CLK edges", clk_rises, strict=True)
+    edges = np.sort(np.concatenate(
+        [_vector(f"PH{number} edges", phase) for number, phase in enumerate(ph_edges)]))
+    return np.diff(np.searchsorted(edges, clk_rises, side="left"))
+
+
+def sro_slips(advances, low=18, high=27):
+    advances = _vector("advances", advances)
+    if len(advances) == 0:
+        raise MeasureError("no samples")
+    return int(np.count_nonzero((advances < low) | (advances > high)))
+
+
+# Power
+
+def mean_power_mw(t, terms, t0, t1):
+    t = _time("time", t)
+    t0 = _scalar("t0", t0)
+    t1 = _scalar("t1", t1)
+    if t1 <= t0:
+        raise MeasureError(f"empty window {t0:.4g} to {t1:.4g} s")
+    _inside("power window", np.array([t0, t1]), t)
+    if len(terms) == 0:
+        raise MeasureError("no supply terms")
+
+    power = np.zeros(len(t))
+    for number, (voltage, current) in enumerate(terms):
+        voltage = _over_time(f"term {number} voltage", voltage, t)
+        current = _over_time(f"term {number} current", current, t)
+        power -= voltage * current
+
+    inner = (t > t0) & (t < t1)
+    span = np.concatenate([[t0], t[inner], [t1]])
+    samples = np.concatenate([[np.interp(t0, t, power)], power[inner], [np.interp(t1, t, power)]])
+    energy = np.sum((samples[1:] + samples[:-1]) / 2 * np.diff(span))
+    return energy / (t1 - t0) * 1e3
+
+
+# Frequency and offset
+
+def cycle_phase(rises, times):
+    rises = _time("edges", rises, strict=True)
+    times = _vector("times", np.atleast_1d(times))
+    if np.any(times < rises[0]) or np.any(times > rises[-1]):
+        raise MeasureError("phase asked outside the edges")
+    return np.interp(times, rises, np.arange(len(rises), dtype=float))
+
+
+def frequency_difference(p_rises, n_rises, t_a, t_b):
+    t_a = _scalar("t_a", t_a)
+    t_b = _scalar("t_b", t_b)
+    if t_b <= t_a:
+        raise MeasureError(f"t_b {t_b:.4g} s is not after t_a {t_a:.4g} s")
+    phase_p = cycle_phase(p_rises, [t_a, t_b])
+    phase_n = cycle_phase(n_rises, [t_a, t_b])
+    return (np.diff(phase_p)[0] - np.diff(phase_n)[0]) / (t_b - t_a)
+
+
+def input_referred_offset(df_zero, df_input, t_input):
+    df_zero = _scalar("df_zero", df_zero)
+    df_input = _scalar("df_input", df_input)
+    t_input = _scalar("t_input", t_input)
+    if t_input <= 0:
+        raise MeasureError(f"input pulse width {t_input:.4g} s must be positive")
+
+    # UP_IN speeds CCO_P, so any other sign means a swapped or dead input
+    gain = (df_input - df_zero) / t_input
+    if gain <= 0:
+        raise MeasureError(f"input gain {gain:.4g} Hz/s is not positive")
+    return df_zero / gain
+
+
+# Convert testbench
+
+def convert_figures(waves, tin, vdda, vddd, iref=10e-6, discard=24, count=128):
+    if discard < 0 or count < 1:
+        raise MeasureError(f"discard {discard} and count {count} make no window")
+    t = waves.time
+    threshold = vddd / 2
+
+    run_rises = crossings(t, waves["run"], threshold, "rise")
+    if len(run_rises) == 0:
+        raise MeasureError("RUN never rises")
+    clk_rises = clock_edges(t, waves["clk"], vddd)
+
+    first = int(np.searchsorted(clk_rises, run_rises[0], side="left")) + discard
+    last = first + count
+    if last >= len(clk_rises):
+        raise MeasureError(
+            f"{len(clk_rises)} CLK edges, {last + 1} needed for {discard} discarded "
+            f"and {count} counted samples")
+    counted = clk_rises[first:last + 1]
+    t0, t1 = counted[0], counted[-1]
+
+    bits = [waves[f"d{number}"] for number in range(PHASES)]
+    codes = bits_at(t, bits, counted[:-1] + 10e-9, threshold).sum(axis=1)
+    mean_code = float(np.mean(codes))
+
+    ckp_rises = crossings(t, waves["ckp"], threshold, "rise")
+    ckn_rises = crossings(t, waves["ckn"], threshold, "rise")
+
+    ph_edges = [crossings(t, waves[f"ph{number}"], threshold, "both") for number in range(PHASES)]
+    advances = sro_advances(ph_edges, counted)
+
+    supplies = [(vdda, waves["ivdda"]), (vddd, waves["ivddd"])]
+    power = mean_power_mw(t, supplies, t0, t1) + iref * vdda * 1e3
+
+    return {
+        "code_error_pct_fs": code_error_pct_fs(mean_code, tin),
+        "pfd_slips": pfd_slips(ckp_rises, ckn_rises, run_rises, t0, t1),
+        "sro_slips": sro_slips(advances),
+        "power_mw": power,
+        "mean_code": mean_code,
+    }

@@ -1,0 +1,49 @@
+"""Running ngspice on a deck that a bench script wrote."""
+import os
+import re
+import subprocess
+from pathlib import Path
+
+SPICEINIT = """set num_threads=1
+set ng_nomodcheck
+set ngbehavior=hsa
+"""
+
+FATAL = re.compile(r"(^|\s)(error|aborted|timestep too small|singular matrix|"
+                   r"no such vector|simulation interrupted)", re.IGNORECASE)
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def run(deck, workdir, timeout_s=3600):
+    """Run ngspice in batch mode; raise SimulationError on any failure."""
+    workdir = Path(workdir)
+    (workdir / ".spiceinit").write_text(SPICEINIT)
+    log = workdir / (Path(deck).stem + ".log")
+    try:
+        proc = subprocess.run(["ngspice", "-b", str(deck)], cwd=workdir,
+                              stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                              text=True, timeout=timeout_s)
+    except subprocess.TimeoutExpired as exc:
+        raise SimulationError(f"ngspice timed out after {timeout_s} s on {deck}") from exc
+    log.write_text(proc.stdout)
+    if proc.returncode != 0:
+        raise SimulationError(f"ngspice exited {proc.returncode} on {deck}, see {log}")
+    for line in proc.stdout.splitlines():
+        if FATAL.search(line) and "warning" not in line.lower():
+            raise SimulationError(f"ngspice reported '{line.strip()}' on {deck}, see {log}")
+    return proc.stdout
+
+
+def signoff_env():
+    """The corner and paths that signoff hands a command bench."""
+    need = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_VDDD",
+            "SIGNOFF_CORNER"]
+    missing = [name for name in need if not os.environ.get(name)]
+    if missing:
+        raise SimulationError("not run by signoff, missing " + ", ".join(missing))
+    env = {name: os.environ[name] for name in need}
+    env["SIGNOFF_SEED"] = os.environ.get("SIGNOFF_SEED", "")
+    return env
