@@ -20,6 +20,7 @@ vtrim4 tb4 0 0
 xfix vdda vddd vbench clk_src en_src start_src stop_src tb0 tb1 tb2 tb3 tb4
 + d0 d1 d2 d3 d4 d5 d6 d7 d8 ovl fixture
 
+.option klu
 .tran 20p 240n
 .save v(vddd) v(xfix.en) v(xfix.xtdc.ckp) v(xfix.xtdc.ckn) v(xfix.xtdc.ph0)
 .control

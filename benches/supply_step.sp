@@ -28,7 +28,8 @@ vup up_src 0 pwl(0 {vddd}
 
 xf vdda vddd vbench en_src up_src dn_src pa_src pb_src tb0 tb1 tb2 tb3 tb4 cco_fixture
 
-.tran 20p 330n
+.option klu
+.tran 50p 330n
 .save v(xf.ckp) v(xf.ckn) v(xf.up_in)
 .control
 set wr_singlescale

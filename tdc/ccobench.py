@@ -66,7 +66,8 @@ def deck(env, cases, extra=""):
         stimulus.supplies(),
         _sources(),
         FIXTURE_CALL,
-        f".tran 20p {TSTOP:.6e}",
+        ".option klu",
+        f".tran 50p {TSTOP:.6e}",
         f".save {saves}",
         ".control", *control, ".endc", ".end"]) + "\n"
 
