@@ -30,14 +30,34 @@ xf vdda vddd vbench en_src up_src dn_src pa_src pb_src tb0 tb1 tb2 tb3 tb4 cco_f
 
 .option klu
 .tran 50p 330n
-.save v(xf.ckp) v(xf.ckn) v(xf.up_in)
+.save v(xf.up_in) v(xf.sump) v(xf.sumn)
++ v(xf.xcco.xrp.n1) v(xf.xcco.xrp.n2) v(xf.xcco.xrp.n3) v(xf.xcco.xrp.n4) v(xf.xcco.xrp.n5) v(xf.xcco.xrp.n6) v(xf.xcco.xrp.n7) v(xf.xcco.xrp.n8) v(xf.xcco.xrp.n9)
++ v(xf.xcco.xrn.n1) v(xf.xcco.xrn.n2) v(xf.xcco.xrn.n3) v(xf.xcco.xrn.n4) v(xf.xcco.xrn.n5) v(xf.xcco.xrn.n6) v(xf.xcco.xrn.n7) v(xf.xcco.xrn.n8) v(xf.xcco.xrn.n9)
 .control
 set wr_singlescale
 set wr_vecnames
 run
-let ckp = v(xf.ckp)
-let ckn = v(xf.ckn)
 let upin = v(xf.up_in)
-wrdata waves.txt ckp ckn upin
+let sump = v(xf.sump)
+let sumn = v(xf.sumn)
+let p1 = v(xf.xcco.xrp.n1)
+let p2 = v(xf.xcco.xrp.n2)
+let p3 = v(xf.xcco.xrp.n3)
+let p4 = v(xf.xcco.xrp.n4)
+let p5 = v(xf.xcco.xrp.n5)
+let p6 = v(xf.xcco.xrp.n6)
+let p7 = v(xf.xcco.xrp.n7)
+let p8 = v(xf.xcco.xrp.n8)
+let p9 = v(xf.xcco.xrp.n9)
+let n1 = v(xf.xcco.xrn.n1)
+let n2 = v(xf.xcco.xrn.n2)
+let n3 = v(xf.xcco.xrn.n3)
+let n4 = v(xf.xcco.xrn.n4)
+let n5 = v(xf.xcco.xrn.n5)
+let n6 = v(xf.xcco.xrn.n6)
+let n7 = v(xf.xcco.xrn.n7)
+let n8 = v(xf.xcco.xrn.n8)
+let n9 = v(xf.xcco.xrn.n9)
+wrdata waves.txt upin sump sumn p1 p2 p3 p4 p5 p6 p7 p8 p9 n1 n2 n3 n4 n5 n6 n7 n8 n9
 .endc
 .end

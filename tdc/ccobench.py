@@ -7,13 +7,18 @@ in every sample; the offset is what the loop would read at zero input.
 """
 from pathlib import Path
 
+import numpy as np
+
 from tdc import measure, sim, stimulus, waves
 
 EN_RISE = stimulus.CLK0
 WINDOW = (EN_RISE + 2 * stimulus.TS, EN_RISE + 10 * stimulus.TS)
-TSTOP = WINDOW[1] + 5e-9
+TSTOP = WINDOW[1] + 20e-9
 UP_WIDTH = 4e-9
-PROBES = ["ckp=v(xf.ckp)", "ckn=v(xf.ckn)", "upin=v(xf.up_in)"]
+STAGES = 9
+PROBES = ["upin=v(xf.up_in)", "sump=v(xf.sump)", "sumn=v(xf.sumn)"]
+PROBES += [f"p{i}=v(xf.xcco.xrp.n{i})" for i in range(1, STAGES + 1)]
+PROBES += [f"n{i}=v(xf.xcco.xrn.n{i})" for i in range(1, STAGES + 1)]
 
 FIXTURE_CALL = ("xf vdda vddd vbench en_src up_src dn_src pa_src pb_src tb0 tb1 tb2 tb3 tb4 "
                 "cco_fixture")
@@ -72,10 +77,28 @@ def deck(env, cases, extra=""):
         ".control", *control, ".endc", ".end"]) + "\n"
 
 
+def ring_phase_points(t, stages, supply):
+    """Every transition of a ring's stages, each a 1/(2*stages) cycle step.
+
+    A stage swings between ground and its SUM node, so it is read at half the
+    SUM voltage. The DAC pattern steps the ring frequency every sample, and
+    phase read from one edge a cycle would be interpolated across those steps;
+    with every stage the steps between readings are 18 times shorter.
+    """
+    supply = np.asarray(supply, dtype=float)
+    times = [measure.crossings(t, np.asarray(v, dtype=float) - supply / 2, 0.0, "both")
+             for v in stages]
+    merged = np.sort(np.concatenate(times))
+    if merged.size < 2 * len(stages):
+        raise measure.MeasureError(f"the ring made only {merged.size} transitions")
+    return merged
+
+
 def frequency_difference(data, vddd, window=WINDOW):
-    p = measure.crossings(data.time, data["ckp"], vddd / 2, "rise")
-    n = measure.crossings(data.time, data["ckn"], vddd / 2, "rise")
-    return measure.frequency_difference(p, n, *window)
+    """fP - fN over the window, from the stage transitions of both rings."""
+    p = ring_phase_points(data.time, [data[f"p{i}"] for i in range(1, STAGES + 1)], data["sump"])
+    n = ring_phase_points(data.time, [data[f"n{i}"] for i in range(1, STAGES + 1)], data["sumn"])
+    return measure.frequency_difference(p, n, *window) / (2 * STAGES)
 
 
 def input_width(data, vddd, window=WINDOW):

@@ -1,0 +1,65 @@
+Design notes
+============
+
+Each entry is a failure met while designing, with its cause and the fix.
+The figures name the bench and corner that showed them and come from
+schematic simulation unless an entry says otherwise.
+
+Bias units off by 15% from a wide reference
+-------------------------------------------
+A w = 10 µm reference diode mirrored into w = 2 µm units gave 1.89 µA
+instead of 2.21 µA at tt (bias_units bench). The kit's models are binned by
+width, so a W ratio is not a current ratio. Every ratio in the bias tree,
+the DAC and the CCO pair is now built from separate unit instances of one
+size.
+
+IREF pin starved at ss_cold
+---------------------------
+IREF and VBN are separate ports, joined at DC by an NMOS held on by VDDA.
+At w = 4, l = 0.5 it dropped most of the supply at ss_cold and the units fell
+to 1.5 µA. An lvt device at l = 0.15 keeps the drop small at every corner.
+
+NMOS cascode bias at the edge of saturation
+-------------------------------------------
+The first VBNC diode left the unit device with 0.24 V across it, where its
+output resistance collapses. A w = 0.5, l = 5 diode raises that to 0.30 V.
+
+Ring node too high with regular-threshold devices
+-------------------------------------------------
+With regular-VT ring inverters SUMP sat at 1.46 V at tt, far above the
+1.17 V budget at ss_cold, because the pfet threshold is about 1 V. lvt ring
+devices, 0.8 µm long, bring the node to 0.88 V at tt and 0.98 V at ss_cold
+(cco_tune bench).
+
+Centre source kicked at EN
+--------------------------
+While EN held the rings, SUMP rose towards VDDA and pushed the cascoded centre
+source into triode. At EN this kicked VBP by 60 mV, which recovered over about
+1 µs through 18 pF of gate on a 2.2 µA diode, and the first tuning figures
+were taken during that drift. A shorted-stage replica load, switched in while
+EN is low, now holds SUMP near 1.2 V, and VBP moves by less than 0.5 mV.
+
+Trim units at twice their current
+---------------------------------
+The trim units ran at 54 nA instead of 24 nA because the narrow w = 0.48,
+l = 4 PMOS in the trim reference gave 2.2 times its nominal current. A
+w = 0.42, l = 8 device gives about 25 nA.
+
+Level restorer lost the ring swing
+----------------------------------
+With regular-VT inputs the level restorer stopped toggling at a 0.77 V ring
+swing (24 µA of ring current at tt). lvt inputs work down to 0.68 V, which
+covers the lowest ring current in the loop (about 27 µA at ff_hot).
+
+Vectors lost across reset
+-------------------------
+In ngspice a `let` vector does not survive `reset`, so a deck that runs several
+cases in one session carries its results in `set` variables, or writes each
+case to its own wave file as the CCO-pair benches do.
+
+Trim bench stopped before its last edge
+---------------------------------------
+The first trim runs failed with "phase asked outside the edges": the
+transient ended 5 ns after the measurement window, before the first CKP
+edge past it, so the phase at the window end could not be interpolated. The
+run now ends 20 ns after the window, more than one ring period.
