@@ -3,29 +3,34 @@
 .subckt cco_ring EN SUM CK VDDD VSS
 * enable stage
 * PMOS bodies sit on SUM, one well a ring. EN low holds N1 high and every node still.
-XMEP N1 EN SUM SUM sky130_fd_pr__pfet_01v8_lvt w=14.4 l=0.8 ad=4.176 as=4.176 pd=29.38 ps=29.38
+* The hold device and the series pair are kept small so that N1 loads and drives like
+* the other stages.
+XMEP N1 EN SUM SUM sky130_fd_pr__pfet_01v8_lvt w=2 l=0.8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMFP N1 N9 SUM SUM sky130_fd_pr__pfet_01v8_lvt w=14.4 l=0.8 ad=4.176 as=4.176 pd=29.38 ps=29.38
-* doubled for the series pair
-XMFN N1 N9 E1 VSS sky130_fd_pr__nfet_01v8_lvt w=7.2 l=0.8 ad=2.088 as=2.088 pd=14.98 ps=14.98
-XMEN E1 EN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=7.2 l=0.8 ad=2.088 as=2.088 pd=14.98 ps=14.98
+* EN sits at VDDD, so XMEN is nearly a short and XMFN alone sets the fall
+XMFN N1 N9 E1 VSS sky130_fd_pr__nfet_01v8_lvt w=1.75 l=0.8 ad=0.5075 as=0.5075 pd=4.08 ps=4.08
+XMEN E1 EN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.8 l=0.8 ad=0.812 as=0.812 pd=6.18 ps=6.18
 
-* stages, lvt and 0.8 um long for 65 MHz at about 47 uA with SUM below 1 V
+* stages, lvt and 0.8 um long for 65 MHz at about 47 uA with SUM near 1 V
+* The NMOS is sized so that rise and fall delays match at SUM/2 to about 1%. The offset
+* is read from every stage transition taken as 1/18 cycle, and an 18% rise/fall skew
+* read as a 150 kHz wander of fP - fN from one 40 ns window to the next.
 XMP2 N2 N1 SUM SUM sky130_fd_pr__pfet_01v8_lvt w=14.4 l=0.8 ad=4.176 as=4.176 pd=29.38 ps=29.38
-XMN2 N2 N1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3.6 l=0.8 ad=1.044 as=1.044 pd=7.78 ps=7.78
+XMN2 N2 N1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.4 l=0.8 ad=0.406 as=0.406 pd=3.38 ps=3.38
 XMP3 N3 N2 SUM SUM sky130_fd_pr__pfet_01v8_lvt w=14.4 l=0.8 ad=4.176 as=4.176 pd=29.38 ps=29.38
-XMN3 N3 N2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3.6 l=0.8 ad=1.044 as=1.044 pd=7.78 ps=7.78
+XMN3 N3 N2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.4 l=0.8 ad=0.406 as=0.406 pd=3.38 ps=3.38
 XMP4 N4 N3 SUM SUM sky130_fd_pr__pfet_01v8_lvt w=14.4 l=0.8 ad=4.176 as=4.176 pd=29.38 ps=29.38
-XMN4 N4 N3 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3.6 l=0.8 ad=1.044 as=1.044 pd=7.78 ps=7.78
+XMN4 N4 N3 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.4 l=0.8 ad=0.406 as=0.406 pd=3.38 ps=3.38
 XMP5 N5 N4 SUM SUM sky130_fd_pr__pfet_01v8_lvt w=14.4 l=0.8 ad=4.176 as=4.176 pd=29.38 ps=29.38
-XMN5 N5 N4 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3.6 l=0.8 ad=1.044 as=1.044 pd=7.78 ps=7.78
+XMN5 N5 N4 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.4 l=0.8 ad=0.406 as=0.406 pd=3.38 ps=3.38
 XMP6 N6 N5 SUM SUM sky130_fd_pr__pfet_01v8_lvt w=14.4 l=0.8 ad=4.176 as=4.176 pd=29.38 ps=29.38
-XMN6 N6 N5 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3.6 l=0.8 ad=1.044 as=1.044 pd=7.78 ps=7.78
+XMN6 N6 N5 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.4 l=0.8 ad=0.406 as=0.406 pd=3.38 ps=3.38
 XMP7 N7 N6 SUM SUM sky130_fd_pr__pfet_01v8_lvt w=14.4 l=0.8 ad=4.176 as=4.176 pd=29.38 ps=29.38
-XMN7 N7 N6 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3.6 l=0.8 ad=1.044 as=1.044 pd=7.78 ps=7.78
+XMN7 N7 N6 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.4 l=0.8 ad=0.406 as=0.406 pd=3.38 ps=3.38
 XMP8 N8 N7 SUM SUM sky130_fd_pr__pfet_01v8_lvt w=14.4 l=0.8 ad=4.176 as=4.176 pd=29.38 ps=29.38
-XMN8 N8 N7 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3.6 l=0.8 ad=1.044 as=1.044 pd=7.78 ps=7.78
+XMN8 N8 N7 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.4 l=0.8 ad=0.406 as=0.406 pd=3.38 ps=3.38
 XMP9 N9 N8 SUM SUM sky130_fd_pr__pfet_01v8_lvt w=14.4 l=0.8 ad=4.176 as=4.176 pd=29.38 ps=29.38
-XMN9 N9 N8 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3.6 l=0.8 ad=1.044 as=1.044 pd=7.78 ps=7.78
+XMN9 N9 N8 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.4 l=0.8 ad=0.406 as=0.406 pd=3.38 ps=3.38
 
 * hold load
 * While EN is low a shorted stage replica draws about the running current. The centre
@@ -33,7 +38,7 @@ XMN9 N9 N8 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3.6 l=0.8 ad=1.044 as=1.044 pd=
 XMHIN ENB EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMHIP ENB EN VDDD VDDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMHP H1 H1 SUM SUM sky130_fd_pr__pfet_01v8_lvt w=57.6 l=0.8 ad=16.704 as=16.704 pd=115.78 ps=115.78
-XMHN H1 H1 H2 VSS sky130_fd_pr__nfet_01v8_lvt w=14.4 l=0.8 ad=4.176 as=4.176 pd=29.38 ps=29.38
+XMHN H1 H1 H2 VSS sky130_fd_pr__nfet_01v8_lvt w=5.6 l=0.8 ad=1.624 as=1.624 pd=11.78 ps=11.78
 XMHS H2 ENB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * level restorer from the ring swing to VDDD
@@ -124,6 +129,7 @@ XMTD8 VTRIM VTRIM VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.
 XMTD9 VTRIM VTRIM VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * trim units, 24 nA each
+* Switch width follows the bit current, so every TB node sits at the same voltage.
 * Long channels keep each unit near 1.5% sigma at this low current.
 * bit 0, 1 unit
 XMU0_0 TB0 VTRIM VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -132,15 +138,15 @@ XMB0N SUMN TRIMB0 TB0 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1
 * bit 1, 2 units
 XMU1_0 TB1 VTRIM VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMU1_1 TB1 VTRIM VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMB1P SUMP TRIM1 TB1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMB1N SUMN TRIMB1 TB1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMB1P SUMP TRIM1 TB1 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMB1N SUMN TRIMB1 TB1 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * bit 2, 4 units
 XMU2_0 TB2 VTRIM VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMU2_1 TB2 VTRIM VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMU2_2 TB2 VTRIM VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMU2_3 TB2 VTRIM VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMB2P SUMP TRIM2 TB2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMB2N SUMN TRIMB2 TB2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMB2P SUMP TRIM2 TB2 VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMB2N SUMN TRIMB2 TB2 VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 * bit 3, 8 units
 XMU3_0 TB3 VTRIM VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMU3_1 TB3 VTRIM VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -150,8 +156,8 @@ XMU3_4 TB3 VTRIM VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.5
 XMU3_5 TB3 VTRIM VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMU3_6 TB3 VTRIM VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMU3_7 TB3 VTRIM VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMB3P SUMP TRIM3 TB3 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMB3N SUMN TRIMB3 TB3 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMB3P SUMP TRIM3 TB3 VSS sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
+XMB3N SUMN TRIMB3 TB3 VSS sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
 * bit 4, 16 units
 XMU4_0 TB4 VTRIM VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMU4_1 TB4 VTRIM VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -169,8 +175,8 @@ XMU4_12 TB4 VTRIM VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.
 XMU4_13 TB4 VTRIM VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMU4_14 TB4 VTRIM VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMU4_15 TB4 VTRIM VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMB4P SUMP TRIM4 TB4 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMB4N SUMN TRIMB4 TB4 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMB4P SUMP TRIM4 TB4 VSS sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 ad=1.949 as=1.949 pd=14.02 ps=14.02
+XMB4N SUMN TRIMB4 TB4 VSS sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 ad=1.949 as=1.949 pd=14.02 ps=14.02
 
 * wire estimates, summing nodes
 CWP SUMP VSS 5f

@@ -63,3 +63,38 @@ The first trim runs failed with "phase asked outside the edges": the
 transient ended 5 ns after the measurement window, before the first CKP
 edge past it, so the phase at the window end could not be interpolated. The
 run now ends 20 ns after the window, more than one ring period.
+
+SRO bias disturbed at EN
+------------------------
+While EN held the SRO, its ring supply node rose to VDDA, and the start of
+the ring knocked VBP down by 35 mV (a 12% current error) for over 100 ns
+(sro_tune bench, tt). A small load on the ring supply while EN is low keeps
+it near 1.0 V, and VBP no longer moves at EN.
+
+SRO tuning range short of the target
+------------------------------------
+The SRO frequency rises more slowly than its current, because the ring
+supply voltage climbs with current, so dI2 = 0.4 I_mid gave only ±17 MHz.
+I_mid = 20 µA with dI2 = 12 µA gives a centre of 62.8 MHz and dF2 = 26.8 MHz
+at tt (sro_tune bench). The UP side gains 22.9 MHz and the DN side
+30.7 MHz, an asymmetry that stays open.
+
+First quantizer word wrong after RUN
+------------------------------------
+A dfrtp whose reset is released while CLK is still high takes the value that
+its master latch caught at that edge, so the first word after RUN held two
+ones instead of five (quant_pattern bench). A dlxtn_1 latch now releases the
+second-rank preset only while CLK is low.
+
+Quantizer miscounted at ss_cold
+-------------------------------
+One inv_1 driving 27 flop clocks slewed about 0.4 ns at ss_cold, and four
+samples were miscounted. A clkbuf_4 inside the quantizer drives the flop
+clocks.
+
+Input-PFD clear pulse too short
+-------------------------------
+clkdlybuf4s25 alone gave a 0.23 ns clear pulse, too short to clear both flops
+at ss_cold. dlygate4sd3 followed by clkdlybuf4s25 gives 0.61 ns at tt and
+0.70 ns at ss_cold, ending 0.91 ns after CLK at ss_cold (control_slip bench),
+well before the earliest STOP at 2 ns.

@@ -77,28 +77,46 @@ def deck(env, cases, extra=""):
         ".control", *control, ".endc", ".end"]) + "\n"
 
 
-def ring_phase_points(t, stages, supply):
-    """Every transition of a ring's stages, each a 1/(2*stages) cycle step.
+def ring_edge_trains(t, stages, supply):
+    """Rising and falling transitions of each stage, one train a cycle each.
 
     A stage swings between ground and its SUM node, so it is read at half the
-    SUM voltage. The DAC pattern steps the ring frequency every sample, and
-    phase read from one edge a cycle would be interpolated across those steps;
-    with every stage the steps between readings are 18 times shorter.
+    SUM voltage.
     """
     supply = np.asarray(supply, dtype=float)
-    times = [measure.crossings(t, np.asarray(v, dtype=float) - supply / 2, 0.0, "both")
-             for v in stages]
-    merged = np.sort(np.concatenate(times))
-    if merged.size < 2 * len(stages):
-        raise measure.MeasureError(f"the ring made only {merged.size} transitions")
-    return merged
+    trains = []
+    for v in stages:
+        level = np.asarray(v, dtype=float) - supply / 2
+        for edge in ("rise", "fall"):
+            train = measure.crossings(t, level, 0.0, edge)
+            if train.size < 2:
+                raise measure.MeasureError(f"a ring stage made only {train.size} {edge} transitions")
+            trains.append(train)
+    return trains
+
+
+def ring_phase(trains, times):
+    """Ring phase in cycles at each time, the mean over every transition train.
+
+    Each train is interpolated between its own edges, so the uneven spacing
+    of rise and fall delays along the ring cancels. The DAC pattern steps the
+    frequency every sample, and one train alone would be interpolated across
+    those steps; the mean of 18 trains spaced through the cycle is not.
+    """
+    phases = [measure.cycle_phase(train, times) for train in trains]
+    # trains start at different points of the first cycle; align them on the first
+    offsets = [np.round(p[0] - phases[0][0]) for p in phases]
+    return np.mean([p - o for p, o in zip(phases, offsets)], axis=0)
 
 
 def frequency_difference(data, vddd, window=WINDOW):
     """fP - fN over the window, from the stage transitions of both rings."""
-    p = ring_phase_points(data.time, [data[f"p{i}"] for i in range(1, STAGES + 1)], data["sump"])
-    n = ring_phase_points(data.time, [data[f"n{i}"] for i in range(1, STAGES + 1)], data["sumn"])
-    return measure.frequency_difference(p, n, *window) / (2 * STAGES)
+    times = [window[0], window[1]]
+    p = ring_phase(ring_edge_trains(data.time, [data[f"p{i}"] for i in range(1, STAGES + 1)],
+                                    data["sump"]), times)
+    n = ring_phase(ring_edge_trains(data.time, [data[f"n{i}"] for i in range(1, STAGES + 1)],
+                                    data["sumn"]), times)
+    return ((p[1] - p[0]) - (n[1] - n[0])) / (window[1] - window[0])
 
 
 def input_width(data, vddd, window=WINDOW):
