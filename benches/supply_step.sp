@@ -18,18 +18,18 @@ vtrim2 tb2 0 {vddd}
 vtrim3 tb3 0 {vddd}
 vtrim4 tb4 0 0
 
-* input gain: 4 ns UP_IN pulses in the four samples from 125 ns
+* input gain: 8 ns UP_IN pulses in the four samples from 125 ns
 vdn dn_src 0 {vddd}
 vup up_src 0 pwl(0 {vddd}
-+ 135n {vddd} 135.2n 0 139n 0 139.2n {vddd}
-+ 155n {vddd} 155.2n 0 159n 0 159.2n {vddd}
-+ 175n {vddd} 175.2n 0 179n 0 179.2n {vddd}
-+ 195n {vddd} 195.2n 0 199n 0 199.2n {vddd})
++ 135n {vddd} 135.2n 0 143n 0 143.2n {vddd}
++ 155n {vddd} 155.2n 0 163n 0 163.2n {vddd}
++ 175n {vddd} 175.2n 0 183n 0 183.2n {vddd}
++ 195n {vddd} 195.2n 0 203n 0 203.2n {vddd})
 
 xf vdda vddd vbench en_src up_src dn_src pa_src pb_src tb0 tb1 tb2 tb3 tb4 cco_fixture
 
 .option klu
-.tran 50p 330n
+.tran 50p 350n
 .save v(xf.up_in) v(xf.sump) v(xf.sumn)
 + v(xf.xcco.xrp.n1) v(xf.xcco.xrp.n2) v(xf.xcco.xrp.n3) v(xf.xcco.xrp.n4) v(xf.xcco.xrp.n5) v(xf.xcco.xrp.n6) v(xf.xcco.xrp.n7) v(xf.xcco.xrp.n8) v(xf.xcco.xrp.n9)
 + v(xf.xcco.xrn.n1) v(xf.xcco.xrn.n2) v(xf.xcco.xrn.n3) v(xf.xcco.xrn.n4) v(xf.xcco.xrn.n5) v(xf.xcco.xrn.n6) v(xf.xcco.xrn.n7) v(xf.xcco.xrn.n8) v(xf.xcco.xrn.n9)

@@ -21,6 +21,8 @@ def main():
     print(f"step_max_ps = {step * 1e12:.6g}")
     print(f"trim_code = {code}")
     print(f"input_gain_mhz_per_ns = {bench.gain * 1e-15:.6g}")
+    mismatch = (bench.gain - bench.gain_dn) / ((bench.gain + bench.gain_dn) / 2)
+    print(f"half_tail_mismatch_pct = {abs(mismatch) * 100:.6g}")
 
 
 if __name__ == "__main__":

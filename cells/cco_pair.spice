@@ -114,7 +114,8 @@ XMITRIMB3P TRIMB3 TRIM3 VDDD VDDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.243
 XMITRIMB4N TRIMB4 TRIM4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMITRIMB4P TRIMB4 TRIM4 VDDD VDDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
-* trim reference, about 250 nA into a diode of ten units
+* trim reference, about 250 nA into a diode of twelve units
+* Twelve, not ten: 21 nA units keep the largest step under 80 ps at ss_cold (trim bench).
 XMTR0 TR VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMTR1 VTRIM VBPC TR VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMTD0 VTRIM VTRIM VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -127,8 +128,10 @@ XMTD6 VTRIM VTRIM VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.
 XMTD7 VTRIM VTRIM VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMTD8 VTRIM VTRIM VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMTD9 VTRIM VTRIM VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMTD10 VTRIM VTRIM VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMTD11 VTRIM VTRIM VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* trim units, 24 nA each
+* trim units, 21 nA each
 * Switch width follows the bit current, so every TB node sits at the same voltage.
 * Long channels keep each unit near 1.5% sigma at this low current.
 * bit 0, 1 unit

@@ -98,3 +98,38 @@ clkdlybuf4s25 alone gave a 0.23 ns clear pulse, too short to clear both flops
 at ss_cold. dlygate4sd3 followed by clkdlybuf4s25 gives 0.61 ns at tt and
 0.70 ns at ss_cold, ending 0.91 ns after CLK at ss_cold (control_slip bench),
 well before the earliest STOP at 2 ns.
+
+Offset reading wandered with the ring's uneven transitions
+----------------------------------------------------------
+Read over consecutive 40 ns windows, fP - fN on the CCO-pair fixture wandered
+by ±150 kHz (±200 ps of offset) with a period near 125 ns, which buried the
+offset, trim-step and supply-step figures. Two causes stacked up. A single
+edge a cycle was interpolated across the DAC pattern's frequency steps, and
+when every stage transition was counted as 1/18 cycle, the unequal rise and
+fall delays of the ring (900 ps against 750 ps, and 1,031 ps against 697 ps in
+the enable stage) made the reading depend on where the window edge fell in
+the cycle. The stage NMOS devices were resized so that rise and fall match
+within about 1% at tt, and the reading now interpolates each of the 18
+transition trains on its own edges and averages them, so uneven spacing
+cancels.
+
+Trim step over 80 ps at ss_cold
+-------------------------------
+With 25 nA units the nominal trim bench gave a largest step of 81.9 ps at
+ss_cold (54.6 ps at tt), because the units and the input gain shift apart
+over the corners. An eleventh reference diode unit brought it to 77.3 ps,
+still too close to the limit for mismatch samples, and a twelfth lowers the
+units to about 21 nA.
+
+Supply-step reading ran out of edges
+------------------------------------
+The first supply-step runs ended 5 ns after the last window, before every
+transition train had an edge beyond it, and the post script stopped with
+"phase asked outside the edges". The deck now runs 25 ns past the window.
+
+Input range judged on one PFD output
+------------------------------------
+The first input-range deck compared the DN_IN width with 8 ns and read
+8.62 ns at ss_cold. Both outputs of a tri-state PFD carry the reset delay
+(0.61 ns here), so the CCO pair sees UP_IN - DN_IN; judged on that
+difference the error is 9 ps at ss_cold.

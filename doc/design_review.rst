@@ -62,9 +62,11 @@ review could show, with what was changed and the run that now covers it.
        (2% gives tin + 0.01 abs(tin)), a bend that trim cannot remove and
        the model does not see.
      - Degrades sndr and inl
-     - The CCO-pair bench is to measure the UP_IN and DN_IN gains apart and
-       pass both to the model; half-tails budgeted at 0.3% sigma.
-     - Pending: the model and its two-gain input are not built yet.
+     - The trim bench measures the UP_IN and DN_IN gains apart under
+       mismatch; half-tails budgeted at 0.3% sigma, to be passed to the
+       model as two gains.
+     - Row half_tail_match (trim bench, 10 samples at every corner); the
+       model's two-gain input is pending with the model.
    * - The trim bench and the engine could search on opposite signs, and
        TRIM had no defined direction, so a trim DAC wired to pass the bench
        sends the real engine to code 0 or 31.
@@ -81,5 +83,5 @@ review could show, with what was changed and the run that now covers it.
      - Blocks function at the range edge
      - START is specified 10 to 11 ns after CLK, so STOP falls 2 to 19 ns
        after it; the clear pulse ends well before 2 ns at ss_cold.
-     - Convert bench at -7.2 ns (STOP at 2.8 ns); the extremes at ss_cold
-       are still to be run.
+     - Row input_range at every corner: STOP 2 ns after CLK at -8 ns and
+       START 11 ns after CLK at +8 ns, judged on the net UP_IN - DN_IN width.

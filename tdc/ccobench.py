@@ -14,9 +14,9 @@ from tdc import measure, sim, stimulus, waves
 EN_RISE = stimulus.CLK0
 WINDOW = (EN_RISE + 2 * stimulus.TS, EN_RISE + 10 * stimulus.TS)
 TSTOP = WINDOW[1] + 20e-9
-UP_WIDTH = 4e-9
+INPUT_WIDTH = 8e-9
 STAGES = 9
-PROBES = ["upin=v(xf.up_in)", "sump=v(xf.sump)", "sumn=v(xf.sumn)"]
+PROBES = ["upin=v(xf.up_in)", "dnin=v(xf.dn_in)", "sump=v(xf.sump)", "sumn=v(xf.sumn)"]
 PROBES += [f"p{i}=v(xf.xcco.xrp.n{i})" for i in range(1, STAGES + 1)]
 PROBES += [f"n{i}=v(xf.xcco.xrn.n{i})" for i in range(1, STAGES + 1)]
 
@@ -30,9 +30,10 @@ def _sources():
     t0 = stimulus.CLK0
     width = ts - edge
     return "\n".join([
-        "vdn dn_src 0 {vddd}",
         f"vup up_src 0 pulse({{vddd}} {{uplow}} {t0 + 10e-9:.6e} {edge:.1e} {edge:.1e} "
-        f"{UP_WIDTH - edge:.6e} {ts:.6e})",
+        f"{INPUT_WIDTH - edge:.6e} {ts:.6e})",
+        f"vdn dn_src 0 pulse({{vddd}} {{dnlow}} {t0 + 10e-9:.6e} {edge:.1e} {edge:.1e} "
+        f"{INPUT_WIDTH - edge:.6e} {ts:.6e})",
         f"vpa pa_src 0 pulse({{vddd}} 0 {t0:.6e} {edge:.1e} {edge:.1e} {width:.6e} {2 * ts:.6e})",
         f"vpb pb_src 0 pulse(0 {{vddd}} {t0:.6e} {edge:.1e} {edge:.1e} {width:.6e} {2 * ts:.6e})",
         f"ven en_src 0 pwl(0 {{vddd}} {EN_RISE:.6e} {{vddd}} {EN_RISE + edge:.6e} 0)",
@@ -44,21 +45,30 @@ def _trim_params(code, vddd):
 
 
 def deck(env, cases, extra=""):
-    """A deck that runs each (code, with_input) case in turn, one wave file each."""
+    """A deck that runs each (code, input) case in turn, one wave file each.
+
+    input is None, "up" or "dn": a pulse of INPUT_WIDTH on that PFD output in
+    every sample.
+    """
     vddd = float(env["SIGNOFF_VDDD"])
     root = Path(__file__).resolve().parents[1]
     first = _trim_params(cases[0][0], vddd)
     params = " ".join(f"{k}={v:g}" for k, v in first.items())
-    uplow = 0.0 if cases[0][1] else vddd
+    def lows(pulse):
+        return (0.0 if pulse == "up" else vddd, 0.0 if pulse == "dn" else vddd)
+
+    uplow, dnlow = lows(cases[0][1])
     saves = " ".join(p.split("=", 1)[1] for p in PROBES)
     lets = "\n".join(f"let {p.split('=', 1)[0]} = {p.split('=', 1)[1]}" for p in PROBES)
     names = " ".join(p.split("=", 1)[0] for p in PROBES)
     control = ["set wr_singlescale", "set wr_vecnames"]
-    for index, (code, with_input) in enumerate(cases):
+    for index, (code, pulse) in enumerate(cases):
         if index:
             for name, value in _trim_params(code, vddd).items():
                 control.append(f"alterparam {name} = {value:g}")
-            control.append(f"alterparam uplow = {0.0 if with_input else vddd:g}")
+            up, dn = lows(pulse)
+            control.append(f"alterparam uplow = {up:g}")
+            control.append(f"alterparam dnlow = {dn:g}")
             control.append("reset")
         control += ["run", lets, f"wrdata case{index}.txt {names}"]
     return "\n".join([
@@ -66,7 +76,7 @@ def deck(env, cases, extra=""):
         f".include {env['SIGNOFF_HEADER']}",
         f".include {env['SIGNOFF_NETLIST']}",
         f".include {root / 'benches' / 'common' / 'cco_fixture.spice'}",
-        f".param {params} uplow={uplow:g}",
+        f".param {params} uplow={uplow:g} dnlow={dnlow:g}",
         extra,
         stimulus.supplies(),
         _sources(),
@@ -119,19 +129,19 @@ def frequency_difference(data, vddd, window=WINDOW):
     return ((p[1] - p[0]) - (n[1] - n[0])) / (window[1] - window[0])
 
 
-def input_width(data, vddd, window=WINDOW):
-    """Mean UP_IN pulse width over the window, as the CCO pair sees it."""
-    rises = measure.crossings(data.time, data["upin"], vddd / 2, "rise")
-    falls = measure.crossings(data.time, data["upin"], vddd / 2, "fall")
+def input_width(data, vddd, window=WINDOW, column="upin"):
+    """Mean input pulse width over the window, as the CCO pair sees it."""
+    rises = measure.crossings(data.time, data[column], vddd / 2, "rise")
+    falls = measure.crossings(data.time, data[column], vddd / 2, "fall")
     rises = rises[(rises >= window[0]) & (rises < window[1])]
     widths = []
     for t in rises:
         later = falls[falls > t]
         if later.size == 0:
-            raise measure.MeasureError("UP_IN pulse without a falling edge")
+            raise measure.MeasureError(f"{column} pulse without a falling edge")
         widths.append(later[0] - t)
     if len(widths) < 4:
-        raise measure.MeasureError(f"only {len(widths)} UP_IN pulses in the window")
+        raise measure.MeasureError(f"only {len(widths)} {column} pulses in the window")
     return sum(widths) / len(widths)
 
 
@@ -144,6 +154,7 @@ class Bench:
         self.work = Path(env["SIGNOFF_DIR"])
         self.batches = 0
         self.gain = None
+        self.gain_dn = None
         self.offsets = {}
 
     def _run(self, cases):
@@ -156,21 +167,27 @@ class Bench:
         return [waves.load(folder / f"case{i}.txt") for i in range(len(cases))]
 
     def evaluate(self, codes):
-        """Offsets (s) at each code; the first batch also measures the input gain."""
+        """Offsets (s) at each code; the first batch also measures the input gains.
+
+        The offset is scaled by the UP_IN gain. The DN_IN gain is measured
+        alongside, because the two half-tails scale the two signs of the input.
+        """
         todo = [c for c in dict.fromkeys(codes) if c not in self.offsets]
         if todo:
-            cases = [(c, False) for c in todo]
+            cases = [(c, None) for c in todo]
             if self.gain is None:
-                cases = [(todo[0], True)] + cases
+                cases = [(todo[0], "up"), (todo[0], "dn")] + cases
             results = self._run(cases)
             if self.gain is None:
-                with_input, results = results[0], results[1:]
-                width = input_width(with_input, self.vddd)
-                df_input = frequency_difference(with_input, self.vddd)
+                up, dn, results = results[0], results[1], results[2:]
                 df_zero = frequency_difference(results[0], self.vddd)
-                self.gain = (df_input - df_zero) / width
-                if not self.gain > 0:
-                    raise measure.MeasureError(f"input gain {self.gain:.4g} Hz/s is not positive")
+                self.gain = (frequency_difference(up, self.vddd) - df_zero) / \
+                    input_width(up, self.vddd, column="upin")
+                self.gain_dn = (df_zero - frequency_difference(dn, self.vddd)) / \
+                    input_width(dn, self.vddd, column="dnin")
+                for name, gain in (("UP_IN", self.gain), ("DN_IN", self.gain_dn)):
+                    if not gain > 0:
+                        raise measure.MeasureError(f"{name} gain {gain:.4g} Hz/s is not positive")
             for code, data in zip(todo, results):
                 self.offsets[code] = frequency_difference(data, self.vddd) / self.gain
         return {c: self.offsets[c] for c in codes}
