@@ -1,16 +1,8 @@
 import numpy as np
 import pytest
+from fakes import FakeWaves
 
 from tdc import ccobench, measure
-
-
-class FakeWaves:
-    def __init__(self, time, columns):
-        self.time = time
-        self._columns = columns
-
-    def __getitem__(self, name):
-        return self._columns[name]
 
 
 def ring(t, freq, supply, phase0=0.0):

@@ -1,19 +1,11 @@
 import numpy as np
 import pytest
+from fakes import FakeWaves
 
 from tdc import edges, measure, stimulus
 
 DT = 0.25e-9
 VDD = 1.8
-
-
-class FakeWaves:
-    def __init__(self, time, columns):
-        self.time = time
-        self._columns = columns
-
-    def __getitem__(self, name):
-        return self._columns[name]
 
 
 def sample_codes():

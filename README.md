@@ -30,10 +30,43 @@ t̂ = (n̄ − 4.5) / 1.6 × 8 ns. Full scale is the 16 ns span from −8 to +8 
 
 ## Results
 
+The whole converter converts on transistors at all three corners. The
+figures below are from the `signoff run signoff/tdc.toml` of the CI run
+(RUNREF), simulated on the schematics of every block with the kit cells
+extracted (parasitics "c"); no layout exists yet, so no figure is from an
+extracted layout, and none is from the model, which is not built yet.
+
 RESULTS_TABLE
 
 Open rows and parts not yet built are listed, with their reasons, in
 `signoff/pending`, which CI prints at the end of every run.
+
+### Block budgets at typical
+
+The plan's first-cut budgets against what the blocks reach, from the block
+benches under `benches/blocks/` (schematic, dev configurations in `dev/`).
+
+| Quantity | Plan | Reached | Bench, corner |
+|---|---|---|---|
+| CCO centre frequency | 65 MHz | 68.0 / 67.9 MHz (P / N) | cco_tune, tt |
+| CCO centre at ss_cold | within 15% | 83.8 MHz (+23% on tt) | cco_tune, ss_cold (ff_hot not rerun since the ring was resized) |
+| K1 = kv1·I_DAC | 2.0 MHz | 1.81 MHz | cco_tune, tt |
+| kv1·ΔI | 16 MHz | 14.5 MHz | cco_tune, tt |
+| Ring node voltage | at most 1.17 V at ss_cold | 1.02 V at tt, 1.11 V at ss_cold | cco_tune |
+| CCO pair supply current | about 130 µA | 131 µA | cco_tune, tt |
+| SRO centre | 62.5 MHz, within 15% | 62.8 MHz; 67.6 (ss_cold), 57.0 (ff_hot) | sro_tune |
+| SRO gain ΔF2 | about 26 MHz | 26.8 MHz (UP side 22.9, DN side 30.7) | sro_tune, tt |
+| Loop gain 36·K1·ΔF2·Ts² | 0.75 | 0.70 | from the two rows above |
+| Excess delay, CLK to D | at most 2 ns at ss_cold | 0.79 ns at tt, 1.32 ns at ss_cold | quant_pattern |
+| Untrimmed offset, nominal | σ at most 0.28 ns | 0.059 ns (tt), 0.117 ns (ss_cold), −0.017 ns (ff_hot) | trim, no mismatch |
+| Trim LSB step | 60 ps | about 50 ps at tt, largest step 45.7 ps (tt) and 70.7 ps (ss_cold) | trim, no mismatch |
+| Power | about 0.5 mW | 0.58 mW | convert, tt, +3.6 ns |
+
+Two budgets are missed. At ss_cold the CCOs run 23% faster than at tt while
+the SRO runs 7.5% faster, against the plan's 5% tracking. The loop still
+converts there without a slip (convert at ±7.2 ns), but the margin to a slip
+has not been measured. The SRO's tuning is also asymmetric (22.9 MHz up,
+30.7 MHz down).
 
 ## Set-up
 
