@@ -133,3 +133,19 @@ The first input-range deck compared the DN_IN width with 8 ns and read
 8.62 ns at ss_cold. Both outputs of a tri-state PFD carry the reset delay
 (0.61 ns here), so the CCO pair sees UP_IN - DN_IN; judged on that
 difference the error is 9 ps at ss_cold.
+
+Open misses
+-----------
+These rows are run by CI and stand in the pending list with their figures.
+
+* Trim step at ss_cold under mismatch. The trim bench gave 54.3 to 87.4 ps
+  over 10 samples, two over 80 ps, where the nominal circuit gives 70.7 ps.
+  The spread (σ 11 ps) is far above what 1.5% unit matching would give, so
+  the unit currents or their steering switches mismatch more than the first
+  estimate. Attempt 1 lowered the units from 25 to 21 nA.
+* Supply step at ss_cold and ff_hot. Under mismatch the 100 mV step moves
+  the offset by up to 63.8 ps at ss_cold and 21.6 ps at ff_hot (15.2 ps at
+  tt, 10.0 ps at tt without mismatch). The cause is not yet found.
+* Half-tail gain match. UP_IN and DN_IN gains differ by up to 1.70% at
+  ss_cold (σ 0.51%), against a 0.3% σ budget; each half-tail is four
+  w = 2, l = 4 units, about four times too little area.
