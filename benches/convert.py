@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 """Convert bench: the whole converter on transistors at one DC input."""
+import importlib.util
 import os
 import sys
 from pathlib import Path
@@ -14,6 +15,16 @@ COUNT = 128
 EN_RISE = 37e-9
 # RUN rises two CLK edges after EN; one more sample of margin at each end
 SAMPLES = 3 + 1 + DISCARD + COUNT + 2
+
+
+# the rows function and overflow read +-7.2 ns at every corner, function_tt
+# every input at tt; the other points serve only the model's agreement row
+ROW_EDGE = 7.2e-9
+
+
+def transistors_needed(corner, tin, model_built):
+    """Whether a row other than the model's agreement reads this run."""
+    return model_built or corner == "tt" or abs(tin) >= ROW_EDGE * (1 - 1e-6)
 
 
 def parse_time(text):
@@ -51,6 +62,11 @@ def deck(env, tin):
 def main():
     env = sim.signoff_env()
     tin = parse_time(os.environ.get("SIGNOFF_TIN", ""))
+    model_built = importlib.util.find_spec("tdc.model") is not None
+    if not transistors_needed(env["SIGNOFF_CORNER"], tin, model_built):
+        # A 40 CPU-minute run that no row could read; fail it plainly instead.
+        sys.exit(f"convert: not run at {env['SIGNOFF_CORNER']}, tin = {tin:.4g} s: "
+                 "only the model's agreement row reads this point, and the model is not built yet")
     work = Path(env["SIGNOFF_DIR"])
     path = work / "convert.sp"
     path.write_text(deck(env, tin))
