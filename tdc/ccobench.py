@@ -2,8 +2,9 @@
 
 The pair runs with the feedback DAC at mid code (cells 0-4 and cells 5-8
 taking turns on SUMP each sample), so the frequency difference is read over
-whole DAC patterns. The input gain comes from a run with a short UP_IN pulse
-in every sample; the offset is what the loop would read at zero input.
+whole DAC patterns. The input gains come from runs with an 8 ns pulse on
+UP_IN or on DN_IN in every sample; the offset is what the loop would read at
+zero input.
 """
 from pathlib import Path
 
@@ -44,7 +45,7 @@ def _trim_params(code, vddd):
     return {f"tv{b}": (0.0 if code >> b & 1 else vddd) for b in range(5)}
 
 
-def deck(env, cases, extra=""):
+def deck(env, cases):
     """A deck that runs each (code, input) case in turn, one wave file each.
 
     input is None, "up" or "dn": a pulse of INPUT_WIDTH on that PFD output in
@@ -54,13 +55,12 @@ def deck(env, cases, extra=""):
     root = Path(__file__).resolve().parents[1]
     first = _trim_params(cases[0][0], vddd)
     params = " ".join(f"{k}={v:g}" for k, v in first.items())
+
     def lows(pulse):
         return (0.0 if pulse == "up" else vddd, 0.0 if pulse == "dn" else vddd)
 
     uplow, dnlow = lows(cases[0][1])
-    saves = " ".join(p.split("=", 1)[1] for p in PROBES)
-    lets = "\n".join(f"let {p.split('=', 1)[0]} = {p.split('=', 1)[1]}" for p in PROBES)
-    names = " ".join(p.split("=", 1)[0] for p in PROBES)
+    saves, lets, names = stimulus.probe_lines(PROBES)
     control = ["set wr_singlescale", "set wr_vecnames"]
     for index, (code, pulse) in enumerate(cases):
         if index:
@@ -77,7 +77,6 @@ def deck(env, cases, extra=""):
         f".include {env['SIGNOFF_NETLIST']}",
         f".include {root / 'benches' / 'common' / 'cco_fixture.spice'}",
         f".param {params} uplow={uplow:g} dnlow={dnlow:g}",
-        extra,
         stimulus.supplies(),
         _sources(),
         FIXTURE_CALL,

@@ -54,7 +54,7 @@ def sources():
                                stimulus.clk_edge(EN_LOW[1]) + EN_LOW_AT[1])
     return "\n".join([
         stimulus.clock(),
-        stimulus._inverted_pwl("vstart", "start_src", start, stimulus.PULSE),
+        stimulus.inverted_pwl("vstart", "start_src", start, stimulus.PULSE),
         stimulus.stop_edges(stop_times()),
         en,
     ])

@@ -15,7 +15,7 @@ def clk_edge(k):
     return CLK0 + k * TS
 
 
-def _inverted_pwl(name, node, rises, width, level="{vddd}"):
+def inverted_pwl(name, node, rises, width, level="{vddd}"):
     """A PWL source that falls (pin rises) at each time in rises, for width."""
     points = ["0 " + level]
     last = 0.0
@@ -51,13 +51,11 @@ def stop_steady(tin, node="stop_src", delay=START_DELAY):
 
 
 def stop_edges(times, node="stop_src"):
-    return _inverted_pwl("vstop", node, times, PULSE)
+    return inverted_pwl("vstop", node, times, PULSE)
 
 
-def enable(t_rise, node="en_src", t_fall=None):
+def enable(t_rise, node="en_src"):
     pts = ["0 {vddd}", f"{t_rise:.6e} {{vddd}}", f"{t_rise + EDGE:.6e} 0"]
-    if t_fall is not None:
-        pts += [f"{t_fall:.6e} 0", f"{t_fall + EDGE:.6e} {{vddd}}"]
     return f"ven {node} 0 pwl(" + " ".join(pts) + ")"
 
 
@@ -92,10 +90,17 @@ PROBES += [f"d{i}=v(d{i})" for i in range(9)]
 PROBES += ["ivdda=i(vdda)", "ivddd=i(vddd)"]
 
 
+def probe_lines(probes):
+    """The .save list, the let lines and the wave-file columns of name=vector probes."""
+    pairs = [p.split("=", 1) for p in probes]
+    saves = " ".join(vector for _, vector in pairs)
+    lets = "\n".join(f"let {name} = {vector}" for name, vector in pairs)
+    names = " ".join(name for name, _ in pairs)
+    return saves, lets, names
+
+
 def probe_control(path, probes=PROBES):
     """.save and .control lines that write the probes to a wave file."""
-    saves = " ".join(p.split("=", 1)[1] for p in probes)
-    lets = "\n".join(f"let {p.split('=', 1)[0]} = {p.split('=', 1)[1]}" for p in probes)
-    names = " ".join(p.split("=", 1)[0] for p in probes)
+    saves, lets, names = probe_lines(probes)
     return (f".save {saves}\n.control\nset wr_singlescale\nset wr_vecnames\nrun\n{lets}\n"
             f"wrdata {path} {names}\n.endc")

@@ -39,7 +39,10 @@ extracted layout, and none is from the model, which is not built yet.
 RESULTS_TABLE
 
 Open rows and parts not yet built are listed, with their reasons, in
-`signoff/pending`, which CI prints at the end of every run.
+`signoff/pending`, which CI prints at the end of every run. Until the model
+exists, the convert bench does not simulate the six points (−3.6, 0 and
++3.6 ns at ss_cold and ff_hot) that only the model's agreement row reads;
+those runs stop with that reason, and the row stays pending.
 
 ### Block budgets at typical
 
