@@ -21,7 +21,7 @@ def sample_codes():
     return codes
 
 
-def build(codes, overload_tail=3, ovl_samples=(), run_low=(71, 75)):
+def build(codes, overload_tail=3, ovl_samples=(), run_low=(56, 60)):
     """Synthetic wave file of the edges bench with a clean loop."""
     t = np.arange(0, stimulus.clk_edge(edges.LAST_EDGE) + 5e-9, DT)
     clk_phase = ((t - stimulus.CLK0) % stimulus.TS) < stimulus.TS / 2
