@@ -149,3 +149,14 @@ These rows are run by CI and stand in the pending list with their figures.
 * Half-tail gain match. UP_IN and DN_IN gains differ by up to 1.70% at
   ss_cold (σ 0.51%), against a 0.3% σ budget; each half-tail is four
   w = 2, l = 4 units, about four times too little area.
+
+SRO overflow after an EN restart
+--------------------------------
+The edges bench on its shorter timeline (138 samples, events 17 to 20
+samples apart) found one sample, nine samples after EN restarted the loop
+at +3.6 ns (tt), in which the SRO advanced 30 states: UP2 was held for the
+whole sample and the SRO ran at its top frequency. The quantizer folds such a
+sample, so the loop's start-up transient can still overflow the SRO, which
+the first edges timeline (176 samples) happened not to show. The cause in the
+loop's state at release is not yet found; the row recovery stands in the
+pending list.
