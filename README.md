@@ -31,12 +31,36 @@ t̂ = (n̄ − 4.5) / 1.6 × 8 ns. Full scale is the 16 ns span from −8 to +8 
 ## Results
 
 The whole converter converts on transistors at all three corners. The
-figures below are from the `signoff run signoff/tdc.toml` of the CI run
-(RUNREF), simulated on the schematics of every block with the kit cells
-extracted (parasitics "c"); no layout exists yet, so no figure is from an
-extracted layout, and none is from the model, which is not built yet.
+figures below are simulated on the schematics of every block, with the kit
+cells taken from the kit's extracted layout (parasitics "c"). No layout exists
+yet, so no figure is from an extracted layout, and none is from the model,
+which is not built yet.
 
-RESULTS_TABLE
+| Row | Limit | Worst figure | Where | Run | Status |
+|---|---|---|---|---|---|
+| function_tt | ≤ 2 % FS | 0.53 % FS | tt, +3.6 ns | CI run A | met |
+| function | ≤ 2 % FS | 1.88 % FS | ss_cold, −7.2 ns | CI run A | met |
+| overflow_pfd | 0 slips | 0 | every corner, ±7.2 ns | CI run A | met |
+| overflow_sro | 0 samples | 0 | every corner, ±7.2 ns | CI run A | met |
+| power | ≤ 1 mW | 0.58 mW | tt | CI run A | met |
+| startup | ≤ 100 ns | 56.4 ns | ff_hot | CI run A | met |
+| offset_untrimmed | ±1 ns | 0.54 ns | ss_cold, 10 samples | trim bench, ss_cold | met there |
+| offset_trimmed | ±50 ps | 19.6 ps | ss_cold, 10 samples | trim bench, ss_cold | met there |
+| trim_step | ≤ 80 ps | 87.4 ps | ss_cold, 10 samples | trim bench, ss_cold | pending |
+| supply_step | ≤ 20 ps | 63.8 ps | ss_cold, 10 samples | supply_step, each corner | pending |
+| half_tail_match (own) | ≤ 1.0 % | 1.70 % | ss_cold, 10 samples | trim bench, ss_cold | pending |
+| input_range (own) | ≤ 100 ps | 9.2 ps | ss_cold | input_range, ss_cold | met there |
+| recovery (own) | ≤ 2 samples | 61 samples | tt | edges, 138-sample timeline | pending |
+| model_agreement, inl, sndr, loop_stability | | | | | the model is not built |
+| logic_bench, logic_reset, flow_routing, slack_slow, slack_fast | | | | | the logic is not built |
+
+CI run A is `.ci/run` on a clean clone of the commit that added the pending
+rows for supply_step, trim_step and half_tail_match; its convert runs give
+every convert figure above. The trim, supply-step, input-range and edges
+figures come from `signoff sim` runs of the same benches at the corner named,
+made while the design was closed out; "met there" means that corner only was
+run outside CI. The recovery figure is from the shorter edges timeline that
+the project now uses; the earlier 176-sample timeline read 1 sample.
 
 Open rows and parts not yet built are listed, with their reasons, in
 `signoff/pending`, which CI prints at the end of every run. Until the model
@@ -85,6 +109,10 @@ make test               # pytest, then signoff run signoff/tdc.toml
 
 `make convert TIN=-7.2n` picks another input. `.ci/run` installs the Python
 packages in `requirements.txt` and calls `make test`.
+
+CI is long, well above the 30-minute aim. One convert run is 3.2 µs of the
+whole converter and took 31 to 36 minutes of one core in CI run A (the
+slowest was ff_hot at +7.2 ns, 35.6 minutes). CI_TIME
 
 ## Ports
 
