@@ -160,3 +160,13 @@ sample, so the loop's start-up transient can still overflow the SRO, which
 the first edges timeline (176 samples) happened not to show. The cause in the
 loop's state at release is not yet found; the row recovery stands in the
 pending list.
+
+CI above two hours
+------------------
+The first whole CI run needed about 35 core-minutes for each of 15 convert
+runs and 5 to 8 for each of 30 trim samples, and could not finish within two
+hours on 8 cores. The convert bench now stops at the six points that only the
+model's agreement row reads until the model exists, the edges timeline is 138
+samples instead of 176, and the trim bench steps at 100 ps instead of 50 ps,
+which moved the nominal ss_cold offsets by about 10 ps (trim bench, no
+mismatch: untrimmed 0.117 to 0.126 ns, largest step 70.7 to 68.8 ps).

@@ -81,7 +81,7 @@ def deck(env, cases):
         _sources(),
         FIXTURE_CALL,
         ".option klu",
-        f".tran 50p {TSTOP:.6e}",
+        f".tran 100p {TSTOP:.6e}",
         f".save {saves}",
         ".control", *control, ".endc", ".end"]) + "\n"
 

@@ -58,8 +58,8 @@ CI run A is `.ci/run` on a clean clone of the commit that added the pending
 rows for supply_step, trim_step and half_tail_match; its convert runs give
 every convert figure above. The trim, supply-step, input-range and edges
 figures come from `signoff sim` runs of the same benches at the corner named,
-made while the design was closed out; "met there" means that corner only was
-run outside CI. The recovery figure is from the shorter edges timeline that
+made while the design was closed out, with the trim bench stepping at 50 ps;
+"met there" means that corner only was run outside CI. The recovery figure is from the shorter edges timeline that
 the project now uses; the earlier 176-sample timeline read 1 sample.
 
 Open rows and parts not yet built are listed, with their reasons, in
@@ -112,7 +112,12 @@ packages in `requirements.txt` and calls `make test`.
 
 CI is long, well above the 30-minute aim. One convert run is 3.2 µs of the
 whole converter and took 31 to 36 minutes of one core in CI run A (the
-slowest was ff_hot at +7.2 ns, 35.6 minutes). CI_TIME
+slowest was ff_hot at +7.2 ns, 35.6 minutes). CI run A, with all 15 convert runs, did not
+finish within the two hours that CI allows. CI now leaves out the six convert
+points that only the model's agreement row reads, runs the shorter edges
+timeline and steps the trim bench at 100 ps, for an estimated 90 to 100
+minutes on 8 cores; that estimate is from the run times above, not from a
+finished run.
 
 ## Ports
 
