@@ -35,7 +35,8 @@ review could show, with what was changed and the run that now covers it.
      - Blocks function
      - Both input-PFD flops cleared at every rising CLK edge.
      - Edges bench, row recovery (dropped STOP, stray STOP, EN between START
-       and STOP).
+       and STOP): each recovers at once at tt, but the EN restart is
+       followed by one SRO overflow and the row is pending.
    * - A search on signs can end a whole 60 ps step from zero (+55 ps at
        code 21, -5 ps at code 22).
      - Blocks offset_trimmed
