@@ -118,7 +118,7 @@ def ring_phase(trains, times):
     return np.mean([p - o for p, o in zip(phases, offsets)], axis=0)
 
 
-def frequency_difference(data, vddd, window=WINDOW):
+def frequency_difference(data, window=WINDOW):
     """fP - fN over the window, from the stage transitions of both rings."""
     times = [window[0], window[1]]
     p = ring_phase(ring_edge_trains(data.time, [data[f"p{i}"] for i in range(1, STAGES + 1)],
@@ -179,14 +179,14 @@ class Bench:
             results = self._run(cases)
             if self.gain is None:
                 up, dn, results = results[0], results[1], results[2:]
-                df_zero = frequency_difference(results[0], self.vddd)
-                self.gain = (frequency_difference(up, self.vddd) - df_zero) / \
+                df_zero = frequency_difference(results[0])
+                self.gain = (frequency_difference(up) - df_zero) / \
                     input_width(up, self.vddd, column="upin")
-                self.gain_dn = (df_zero - frequency_difference(dn, self.vddd)) / \
+                self.gain_dn = (df_zero - frequency_difference(dn)) / \
                     input_width(dn, self.vddd, column="dnin")
                 for name, gain in (("UP_IN", self.gain), ("DN_IN", self.gain_dn)):
                     if not gain > 0:
                         raise measure.MeasureError(f"{name} gain {gain:.4g} Hz/s is not positive")
             for code, data in zip(todo, results):
-                self.offsets[code] = frequency_difference(data, self.vddd) / self.gain
+                self.offsets[code] = frequency_difference(data) / self.gain
         return {c: self.offsets[c] for c in codes}

@@ -25,12 +25,12 @@ def pair(fp, fn, supply_p=0.9, supply_n=0.88):
 
 
 def test_frequency_difference_known_answer():
-    df = ccobench.frequency_difference(pair(67.0e6, 66.8e6), 1.8)
+    df = ccobench.frequency_difference(pair(67.0e6, 66.8e6))
     assert df == pytest.approx(200e3, rel=0.02)
 
 
 def test_frequency_difference_sign():
-    df = ccobench.frequency_difference(pair(66.8e6, 67.0e6), 1.8)
+    df = ccobench.frequency_difference(pair(66.8e6, 67.0e6))
     assert df == pytest.approx(-200e3, rel=0.02)
 
 
