@@ -21,13 +21,18 @@ xfix vdda vddd vbench clk_src en_src start_src stop_src tb0 tb1 tb2 tb3 tb4
 + d0 d1 d2 d3 d4 d5 d6 d7 d8 ovl fixture
 
 .option klu
-.tran 20p 240n
+.tran 200p 150n
 .save v(vddd) v(xfix.en) v(xfix.xtdc.ckp) v(xfix.xtdc.ckn) v(xfix.xtdc.ph0)
 .control
 run
 meas tran vd avg v(vddd) from=1n to=2n
 let half = vd / 2
 meas tran ten when v(xfix.en)=$&half rise=1
+* A ring with fewer than two edges fails its measure and keeps the end of the
+* run, so the start time reads above the limit instead of voiding the run.
+let tp = 150n
+let tn = 150n
+let ts = 150n
 meas tran tp when v(xfix.xtdc.ckp)=$&half rise=2 from=$&ten
 meas tran tn when v(xfix.xtdc.ckn)=$&half rise=2 from=$&ten
 meas tran ts when v(xfix.xtdc.ph0)=$&half rise=2 from=$&ten

@@ -12,14 +12,24 @@ RESET_CODE = 16
 
 def main():
     bench = ccobench.Bench(sim.signoff_env())
+
+    # bit weights, with the input gains read at the reset code (the MSB alone)
     offsets = bench.evaluate([RESET_CODE, 0, 1, 2, 4, 8])
     step, _ = search.step_max(offsets)
-    code, trimmed, _ = search.trim_search(lambda c: bench.evaluate([c])[c])
+
+    # The bit decisions run on the offsets that the weights predict, and one more
+    # deck reads the two codes of the last comparison.
+    predicted = search.predicted_offsets(offsets)
+    code = search.sign_search(lambda c: predicted[c])
+    final = bench.evaluate(search.final_candidates(code))
+    code = search.closer_code(code, final)
+    predicted_error = final[code] - predicted[code]
 
     print(f"offset_untrimmed_ns = {offsets[RESET_CODE] * 1e9:.6g}")
-    print(f"offset_trimmed_ps = {trimmed * 1e12:.6g}")
+    print(f"offset_trimmed_ps = {final[code] * 1e12:.6g}")
     print(f"step_max_ps = {step * 1e12:.6g}")
     print(f"trim_code = {code}")
+    print(f"prediction_error_ps = {predicted_error * 1e12:.6g}")
     print(f"input_gain_mhz_per_ns = {bench.gain * 1e-15:.6g}")
     mismatch = (bench.gain - bench.gain_dn) / ((bench.gain + bench.gain_dn) / 2)
     print(f"half_tail_mismatch_pct = {abs(mismatch) * 100:.6g}")

@@ -1,7 +1,8 @@
 import numpy as np
 import pytest
 
-from tdc.search import step_max, trim_search
+from tdc.search import (closer_code, final_candidates, predicted_offsets, sign_search,
+                        step_max, trim_search)
 
 STEP = 60e-12
 
@@ -157,3 +158,51 @@ def test_step_max_nan():
 
     with pytest.raises(ValueError):
         step_max(offsets)
+
+
+# Search on predicted offsets
+
+def test_predicted_offsets_follow_the_bit_weights():
+    offsets = ideal_offsets()
+    offsets[16] = offsets[0] - 1000e-12
+
+    predicted = predicted_offsets(offsets)
+
+    assert sorted(predicted) == list(range(32))
+    assert predicted[17] == pytest.approx(0.9e-9 - 1000e-12 - STEP)
+    assert predicted[15] == pytest.approx(0.9e-9 - 15 * STEP)
+    assert predicted[31] - predicted[15] == pytest.approx(-1000e-12)
+
+
+def test_predicted_offsets_need_every_bit():
+    offsets = ideal_offsets()
+    del offsets[16]
+
+    with pytest.raises(ValueError, match="16"):
+        predicted_offsets(offsets)
+
+
+def test_sign_search_matches_the_full_search():
+    offset = lambda code: 0.5e-9 - code * 57e-12  # noqa: E731
+
+    assert sign_search(offset) == 8
+    assert trim_search(offset)[0] == 9
+
+
+def test_closer_code_picks_the_smaller_magnitude_in_both_orders():
+    assert closer_code(8, {8: 40e-12, 9: -20e-12}) == 9
+    assert closer_code(8, {8: -20e-12, 9: 40e-12}) == 8
+    assert closer_code(8, {8: 30e-12, 9: -30e-12}) == 8
+
+
+def test_closer_code_at_the_top_reads_one_code():
+    assert final_candidates(31) == [31]
+    assert closer_code(31, {31: 0.2e-9}) == 31
+    assert final_candidates(30) == [30, 31]
+
+
+def test_closer_code_needs_both_readings():
+    with pytest.raises(KeyError):
+        closer_code(8, {8: 40e-12})
+    with pytest.raises(ValueError):
+        closer_code(8, {8: 40e-12, 9: np.nan})

@@ -27,15 +27,15 @@ riref VDDA iref 1meg
 xtdc VDDA VDDD 0 iref en clk start stop trim0 trim1 trim2 trim3 trim4
 + D0 D1 D2 D3 D4 D5 D6 D7 D8 OVL tdc
 
-* output loads, one flop input each
-xl0 clk D0 VBENCH 0 0 VBENCH VBENCH q0 sky130_fd_sc_hd__dfrtp_1
-xl1 clk D1 VBENCH 0 0 VBENCH VBENCH q1 sky130_fd_sc_hd__dfrtp_1
-xl2 clk D2 VBENCH 0 0 VBENCH VBENCH q2 sky130_fd_sc_hd__dfrtp_1
-xl3 clk D3 VBENCH 0 0 VBENCH VBENCH q3 sky130_fd_sc_hd__dfrtp_1
-xl4 clk D4 VBENCH 0 0 VBENCH VBENCH q4 sky130_fd_sc_hd__dfrtp_1
-xl5 clk D5 VBENCH 0 0 VBENCH VBENCH q5 sky130_fd_sc_hd__dfrtp_1
-xl6 clk D6 VBENCH 0 0 VBENCH VBENCH q6 sky130_fd_sc_hd__dfrtp_1
-xl7 clk D7 VBENCH 0 0 VBENCH VBENCH q7 sky130_fd_sc_hd__dfrtp_1
-xl8 clk D8 VBENCH 0 0 VBENCH VBENCH q8 sky130_fd_sc_hd__dfrtp_1
-xlovl clk OVL VBENCH 0 0 VBENCH VBENCH qovl sky130_fd_sc_hd__dfrtp_1
+* output loads, one kit-inverter input each (2.3 fF, above a flop D pin at 2.0 fF)
+xl0 D0 0 0 VBENCH VBENCH q0 sky130_fd_sc_hd__inv_1
+xl1 D1 0 0 VBENCH VBENCH q1 sky130_fd_sc_hd__inv_1
+xl2 D2 0 0 VBENCH VBENCH q2 sky130_fd_sc_hd__inv_1
+xl3 D3 0 0 VBENCH VBENCH q3 sky130_fd_sc_hd__inv_1
+xl4 D4 0 0 VBENCH VBENCH q4 sky130_fd_sc_hd__inv_1
+xl5 D5 0 0 VBENCH VBENCH q5 sky130_fd_sc_hd__inv_1
+xl6 D6 0 0 VBENCH VBENCH q6 sky130_fd_sc_hd__inv_1
+xl7 D7 0 0 VBENCH VBENCH q7 sky130_fd_sc_hd__inv_1
+xl8 D8 0 0 VBENCH VBENCH q8 sky130_fd_sc_hd__inv_1
+xlovl OVL 0 0 VBENCH VBENCH qovl sky130_fd_sc_hd__inv_1
 .ends fixture
