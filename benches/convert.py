@@ -8,7 +8,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from tdc import measure, sim, stimulus, waves  # noqa: E402
+from tdc import ccobench, measure, sim, stimulus, waves  # noqa: E402
 
 DISCARD = 24
 COUNT = 128
@@ -17,9 +17,11 @@ EN_RISE = 37e-9
 SAMPLES = 3 + 1 + DISCARD + COUNT + 2
 
 
-# the rows function and overflow read +-7.2 ns at every corner, function_tt
-# every input at tt; the other points serve only the model's agreement row
+# the rows function and overflow read +-7.2 ns at every corner, offset_agreement
+# 0 at every corner, function_tt every input at tt; the other points serve only
+# the model's agreement row
 ROW_EDGE = 7.2e-9
+TRIM_CODE = 16
 
 # Whole-converter runs only; the offset benches keep the default tolerance.
 RELTOL = ".option reltol=3e-3"
@@ -27,7 +29,7 @@ RELTOL = ".option reltol=3e-3"
 
 def transistors_needed(corner, tin, model_built):
     """Whether a row other than the model's agreement reads this run."""
-    return model_built or corner == "tt" or abs(tin) >= ROW_EDGE * (1 - 1e-6)
+    return model_built or corner == "tt" or tin == 0 or abs(tin) >= ROW_EDGE * (1 - 1e-6)
 
 
 def parse_time(text):
@@ -51,7 +53,7 @@ def deck(env, tin):
         stimulus.start(),
         stimulus.stop_steady(tin),
         stimulus.enable(EN_RISE),
-        stimulus.trim(16),
+        stimulus.trim(TRIM_CODE),
         stimulus.FIXTURE_CALL,
         # KLU is about 1.7 times faster than the default solver on this circuit
         ".option klu",
@@ -79,8 +81,20 @@ def main():
     data = waves.load(work / "waves.txt")
     figures = measure.convert_figures(data, tin, float(env["SIGNOFF_VDD"]),
                                       float(env["SIGNOFF_VDDD"]), discard=DISCARD, count=COUNT)
-    for name in ("code_error_pct_fs", "pfd_slips", "sro_slips", "power_mw", "mean_code"):
+    for name in ("code_error_pct_fs", "pfd_slips", "sro_slips", "power_mw", "mean_code",
+                 "theta1_change", "theta1_drift"):
         print(f"{name} = {figures[name]:.6g}")
+
+    if tin == 0:
+        # The product's search trims the whole loop, while the trim bench reads the
+        # CCO pair alone; the two must agree at the same code.
+        pair = ccobench.Bench(env)
+        offset = pair.evaluate([TRIM_CODE])[TRIM_CODE]
+        reading = measure.corrected_reading(figures["mean_code"], figures["theta1_change"],
+                                            pair.gain, COUNT, stimulus.TS)
+        print(f"loop_reading_ps = {reading * 1e12:.6g}")
+        print(f"pair_offset_ps = {offset * 1e12:.6g}")
+        print(f"offset_agreement_ps = {abs(reading - offset) * 1e12:.6g}")
 
 
 if __name__ == "__main__":

@@ -6,6 +6,7 @@ FULL_SCALE = 16e-9
 MID_CODE = 4.5
 CODES_PER_8NS = 1.6
 PHASES = 9
+DRIFT_SAMPLES = 32
 
 
 class MeasureError(ValueError):
@@ -209,6 +210,29 @@ def frequency_difference(p_rises, n_rises, t_a, t_b):
     return (np.diff(phase_p)[0] - np.diff(phase_n)[0]) / (t_b - t_a)
 
 
+def theta1(ckp_rises, ckn_rises, times):
+    """Phase of CCO_P over CCO_N in cycles, each ring counted from its first edge."""
+    return cycle_phase(ckp_rises, times) - cycle_phase(ckn_rises, times)
+
+
+def corrected_reading(mean_code, theta_change, gain, count, ts=20e-9):
+    """The converter's reading over a window, with the first integrator's change added back.
+
+    The DAC balances the input only up to what theta1 gained across the window,
+    so theta_change (cycles) over count samples is worth theta_change / (gain count ts)
+    of input, where gain is the CCO pair's frequency difference per second of
+    input pulse width in every sample (Hz/s).
+    """
+    mean_code = _scalar("mean code", mean_code)
+    theta_change = _scalar("theta1 change", theta_change)
+    gain = _scalar("input gain", gain)
+    if gain <= 0:
+        raise MeasureError(f"input gain {gain:.4g} Hz/s is not positive")
+    if count < 1:
+        raise MeasureError(f"count {count} makes no window")
+    return time_from_code(mean_code) + theta_change / (gain * count * _scalar("ts", ts))
+
+
 def input_referred_offset(df_zero, df_input, t_input):
     df_zero = _scalar("df_zero", df_zero)
     df_input = _scalar("df_input", df_input)
@@ -255,6 +279,11 @@ def convert_figures(waves, tin, vdda, vddd, iref=10e-6, discard=24, count=128):
     ph_edges = [crossings(t, waves[f"ph{number}"], threshold, "both") for number in range(PHASES)]
     advances = sro_advances(ph_edges, counted)
 
+    # first integrator at every counted edge; its drift shows a loop still settling
+    theta = theta1(ckp_rises, ckn_rises, counted)
+    span = max(1, min(DRIFT_SAMPLES, count // 2))
+    drift = float(np.mean(theta[-span:]) - np.mean(theta[:span]))
+
     supplies = [(vdda, waves["ivdda"]), (vddd, waves["ivddd"])]
     power = mean_power_mw(t, supplies, t0, t1) + iref * vdda * 1e3
 
@@ -264,4 +293,6 @@ def convert_figures(waves, tin, vdda, vddd, iref=10e-6, discard=24, count=128):
         "sro_slips": sro_slips(advances),
         "power_mw": power,
         "mean_code": mean_code,
+        "theta1_change": float(theta[-1] - theta[0]),
+        "theta1_drift": drift,
     }

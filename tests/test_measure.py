@@ -406,6 +406,25 @@ def test_convert_figures():
     assert figures["power_mw"] == pytest.approx(0.18 + 0.036 + 0.018)
 
 
+def test_convert_figures_theta1():
+    waves = convert_case(CODES, ADVANCES, extra_ckp=[200e-9])
+
+    figures = measure.convert_figures(waves, 1e-9, VDD, VDD, discard=DISCARD, count=COUNT)
+
+    # CKP gains a whole cycle at 200 ns, between the fourth and fifth counted edges
+    assert figures["theta1_change"] == pytest.approx(1.0)
+    assert figures["theta1_drift"] == pytest.approx(0.75)
+
+
+def test_convert_figures_theta1_still():
+    waves = convert_case(CODES, ADVANCES, extra_ckp=[])
+
+    figures = measure.convert_figures(waves, 1e-9, VDD, VDD, discard=DISCARD, count=COUNT)
+
+    assert figures["theta1_change"] == pytest.approx(0.0, abs=1e-9)
+    assert figures["theta1_drift"] == pytest.approx(0.0, abs=1e-9)
+
+
 def test_convert_figures_sign_of_tin():
     waves = convert_case(CODES, ADVANCES, extra_ckp=[])
 
@@ -455,3 +474,42 @@ def test_convert_figures_run_never_rises():
     with pytest.raises(MeasureError, match="RUN"):
         measure.convert_figures(Waves(waves.names, data), 1e-9, VDD, VDD,
                                 discard=DISCARD, count=COUNT)
+
+
+# First integrator and the corrected reading
+
+def test_theta1_lead_and_lag():
+    ckp = np.arange(0, 200e-9, 15e-9)
+    ckn = ckp + 5e-9
+
+    assert measure.theta1(ckp, ckn, [20e-9, 100e-9]) == pytest.approx([1 / 3, 1 / 3])
+    assert measure.theta1(ckn, ckp, [20e-9, 100e-9]) == pytest.approx([-1 / 3, -1 / 3])
+
+
+def test_theta1_outside_the_edges():
+    ckp = np.arange(0, 200e-9, 15e-9)
+
+    with pytest.raises(MeasureError):
+        measure.theta1(ckp, ckp + 5e-9, [2e-9])
+
+
+def test_corrected_reading():
+    gain = 14.4e6 / 8e-9
+    # 0.1 cycle over 128 samples of 20 ns at this gain is 21.7 ps of input
+    assert measure.corrected_reading(4.5, 0.1, gain, 128) == pytest.approx(21.70e-12, rel=1e-3)
+    assert measure.corrected_reading(4.5, -0.1, gain, 128) == pytest.approx(-21.70e-12, rel=1e-3)
+    assert measure.corrected_reading(4.6, 0.0, gain, 128) == pytest.approx(0.5e-9)
+    assert measure.corrected_reading(4.6, 0.1, gain, 64) == pytest.approx(0.5e-9 + 43.40e-12,
+                                                                          rel=1e-4)
+
+
+@pytest.mark.parametrize("args", [
+    (4.5, 0.1, 0.0, 128),
+    (4.5, 0.1, -1.8e15, 128),
+    (4.5, np.nan, 1.8e15, 128),
+    (np.inf, 0.1, 1.8e15, 128),
+    (4.5, 0.1, 1.8e15, 0),
+])
+def test_corrected_reading_bad_input(args):
+    with pytest.raises(MeasureError):
+        measure.corrected_reading(*args)
