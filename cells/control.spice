@@ -25,4 +25,16 @@ XCLK_TRIM CLK_DELAYED VSS VSS VDDD VDDD CLK_LATE sky130_fd_sc_hd__clkdlybuf4s25_
 XCLK_LATE_B CLK_LATE VSS VSS VDDD VDDD CLK_LATE_B sky130_fd_sc_hd__inv_1
 XCLR_IN CLK CLK_LATE_B CLR2 VSS VSS VDDD VDDD CLR_IN sky130_fd_sc_hd__a21o_1
 
+* wire estimates, a block of two rows about 35 um long
+CW_CLK CLK VSS 4f
+CW_SLIP SLIP VSS 3f
+CW_EN_META EN_META VSS 1f
+CW_RUN_NEXT RUN_NEXT VSS 1f
+CW_SLIP_UP_D SLIP_UP_D VSS 1f
+CW_SLIP_DN_D SLIP_DN_D VSS 1f
+CW_SLIP_UP SLIP_UP VSS 1f
+CW_SLIP_DN SLIP_DN VSS 1f
+CW_CLK_DELAYED CLK_DELAYED VSS 1f
+CW_CLK_LATE CLK_LATE VSS 1f
+CW_CLK_LATE_B CLK_LATE_B VSS 1f
 .ends

@@ -12,4 +12,8 @@ XBOTH UP DN VSS VSS VDDD VDDD BOTH sky130_fd_sc_hd__and2_1
 XDELAY BOTH VSS VSS VDDD VDDD BOTH_LATE sky130_fd_sc_hd__buf_1
 XRESET BOTH_LATE CLR VSS VSS VDDD VDDD RESET_B sky130_fd_sc_hd__nor2_1
 
+* wire estimates
+CW_RESET RESET_B VSS 2f
+CW_BOTH BOTH VSS 1f
+CW_BOTH_LATE BOTH_LATE VSS 1f
 .ends

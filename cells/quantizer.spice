@@ -64,4 +64,35 @@ XD7 DB7 VSS VSS VDDD VDDD D7 sky130_fd_sc_hd__inv_1
 XDB8 X8 VSS VSS VDDD VDDD DB8 sky130_fd_sc_hd__inv_1
 XD8 DB8 VSS VSS VDDD VDDD D8 sky130_fd_sc_hd__inv_1
 
+* wire estimates, about 0.1 fF/um of route
+* The flops sit in three rows of three bit slices, so the clock and preset each run about 200 um.
+CW_CLK CLK_LOCAL VSS 20f
+CW_PRESET PRESET_B VSS 20f
+CW_S0 S0 VSS 1f
+CW_H0 H0 VSS 1f
+CW_X0 X0 VSS 1f
+CW_S1 S1 VSS 1f
+CW_H1 H1 VSS 1f
+CW_X1 X1 VSS 1f
+CW_S2 S2 VSS 1f
+CW_H2 H2 VSS 1f
+CW_X2 X2 VSS 1f
+CW_S3 S3 VSS 1f
+CW_H3 H3 VSS 1f
+CW_X3 X3 VSS 1f
+CW_S4 S4 VSS 1f
+CW_H4 H4 VSS 1f
+CW_X4 X4 VSS 1f
+CW_S5 S5 VSS 1f
+CW_H5 H5 VSS 1f
+CW_X5 X5 VSS 1f
+CW_S6 S6 VSS 1f
+CW_H6 H6 VSS 1f
+CW_X6 X6 VSS 1f
+CW_S7 S7 VSS 1f
+CW_H7 H7 VSS 1f
+CW_X7 X7 VSS 1f
+CW_S8 S8 VSS 1f
+CW_H8 H8 VSS 1f
+CW_X8 X8 VSS 1f
 .ends

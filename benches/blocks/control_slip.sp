@@ -20,10 +20,17 @@ XIUP UPS 0 0 VDDD VDDD UP2 sky130_fd_sc_hd__inv_1
 XICP CPS 0 0 VDDD VDDD CKP sky130_fd_sc_hd__inv_1
 XIDN DNS 0 0 VDDD VDDD DN2 sky130_fd_sc_hd__inv_1
 XICN CNS 0 0 VDDD VDDD CKN sky130_fd_sc_hd__inv_1
+* a lone START at 85 ns sets the input PFD, and the clear pulse at the 90 ns edge must reset it
+VSTS STS 0 pwl(0 {vddd} 85n {vddd} 85.2n 0 95n 0 95.2n {vddd})
+XIST STS 0 0 VDDD VDDD START sky130_fd_sc_hd__inv_1
+XISP VDDD 0 0 VDDD VDDD STOP sky130_fd_sc_hd__inv_1
 
 XCTL CLK EN UP2 DN2 CKP CKN RUN CLR_IN CLR2 OVL VDDD 0 control
 
-* loads: the input PFD clear, the rings' enables and the quantizer preset, OVL flop, wire estimates
+* loads: the input PFD, the rings' enables and the quantizer preset, OVL flop, wire estimates
+XPFD_IN START STOP CLR_IN UP_IN DN_IN VDDD 0 pfd
+CUP_IN UP_IN 0 8f
+CDN_IN DN_IN 0 8f
 XOVL_LOAD CLK OVL VDDD 0 0 VDDD VDDD OVL_Q sky130_fd_sc_hd__dfrtp_1
 CRUN RUN 0 30f
 CCLR CLR_IN 0 5f
@@ -31,7 +38,7 @@ CCLR2 CLR2 0 5f
 
 .tran 10p 220n
 .control
-save v(vddd) v(clk) v(en) v(run) v(clr_in) v(clr2) v(ovl)
+save v(vddd) v(clk) v(en) v(run) v(clr_in) v(clr2) v(ovl) v(up_in)
 run
 let half = v(vddd)[0]/2
 meas tran run_start when v(run)=$&half rise=1
@@ -40,6 +47,9 @@ meas tran clr_held min v(clr_in) from=40n to=69n
 meas tran clr_start trig v(clk) val=$&half td=89n rise=1 targ v(clr_in) val=$&half td=89n rise=1
 meas tran clr_end trig v(clk) val=$&half td=89n rise=1 targ v(clr_in) val=$&half td=89n fall=1
 meas tran clr_width trig v(clr_in) val=$&half td=89n rise=1 targ v(clr_in) val=$&half td=89n fall=1
+meas tran up_in_set find v(up_in) at=89n
+meas tran clr_to_up_in trig v(clk) val=$&half td=89n rise=1 targ v(up_in) val=$&half td=89n fall=1
+meas tran up_in_after max v(up_in) from=93n to=100n
 meas tran up_slip_stop when v(run)=$&half fall=1 td=100n
 meas tran up_slip_restart when v(run)=$&half rise=1 td=100n
 meas tran up_ovl_rise when v(ovl)=$&half rise=1 td=100n
@@ -54,6 +64,9 @@ let clr_in_held_v = clr_held
 let clr_in_start_ps = clr_start*1e12
 let clr_in_end_ns = clr_end*1e9
 let clr_in_width_ns = clr_width*1e9
+let up_in_set_v = up_in_set
+let clr_to_up_in_ps = clr_to_up_in*1e12
+let up_in_after_clr_v = up_in_after
 let up_run_low_from_ns = up_slip_stop*1e9
 let up_run_low_ns = (up_slip_restart - up_slip_stop)*1e9
 let up_ovl_from_ns = up_ovl_rise*1e9
@@ -62,6 +75,6 @@ let dn_run_low_from_ns = dn_slip_stop*1e9
 let dn_run_low_ns = (dn_slip_restart - dn_slip_stop)*1e9
 let dn_ovl_from_ns = dn_ovl_rise*1e9
 let dn_ovl_ns = (dn_ovl_fall - dn_ovl_rise)*1e9
-print run_start_ns run_delay_ps clr_in_held_v clr_in_start_ps clr_in_end_ns clr_in_width_ns up_run_low_from_ns up_run_low_ns up_ovl_from_ns up_ovl_ns dn_run_low_from_ns dn_run_low_ns dn_ovl_from_ns dn_ovl_ns
+print run_start_ns run_delay_ps clr_in_held_v clr_in_start_ps clr_in_end_ns clr_in_width_ns up_in_set_v clr_to_up_in_ps up_in_after_clr_v up_run_low_from_ns up_run_low_ns up_ovl_from_ns up_ovl_ns dn_run_low_from_ns dn_run_low_ns dn_ovl_from_ns dn_ovl_ns
 .endc
 .end
