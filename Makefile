@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/tdc.toml
 TIN ?= 3.6n
 
-.PHONY: all build convert pytest signoff test lock pending clean
+.PHONY: all build convert pytest signoff test lock pending crossed clean
 
 all: build
 
@@ -15,6 +15,12 @@ benches/common/edges_stimulus.spice: benches/edges_stimulus.py tdc/edges.py tdc/
 # whole converter at typical on one DC input
 convert: build
 	$(SIGNOFF) sim $(CONFIG) convert --corner tt --at tin=$(TIN)
+
+# block benches at the crossed corners, outside CI; results in build/crossed/
+CROSSED_BENCHES := bias_units cco_tune sro_tune pfd_edges quant_pattern quant_sro control_slip input_range
+CROSSED_CORNERS := ss_cold_low,ff_hot_low,ss_hot_high,ff_rc_high,ss_rc_low
+crossed: build
+	$(SIGNOFF) sim dev/crossed.toml $(CROSSED_BENCHES) --corner $(CROSSED_CORNERS) --out build/crossed
 
 pytest:
 	$(PYTHON) -m pytest -q tests
