@@ -52,7 +52,7 @@ CW8 PH8 0 3f
 
 .tran 0.1n 380n
 .control
-save v(vddd) v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7) v(ph8) v(xsro.top) i(vsa) i(vsd)
+save v(vddd) v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7) v(ph8) v(xsro.top) v(xsro.dump) i(vsa) i(vsd)
 run
 let half = v(vddd)[0]/2
 * held word, PH0 as bit 0 (101010101 is 341)
@@ -74,10 +74,12 @@ meas tran i_mid_d avg i(vsd) from=60n to=130n
 meas tran i_up avg i(vsa) from=160n to=240n
 meas tran v_top avg v(xsro.top) from=60n to=130n
 meas tran v_top_up avg v(xsro.top) from=160n to=240n
+meas tran v_top_dn avg v(xsro.top) from=300n to=380n
+meas tran v_dump avg v(xsro.dump) from=60n to=130n
 let start_ns = (t_first - 20.1n)*1e9
 let i_sro_ua = -i_mid*1e6
 let i_sro_up_ua = -i_up*1e6
 let i_sro_vddd_ua = -i_mid_d*1e6
-print held_word f_mid_mhz f_up_mhz f_dn_mhz df2_mhz i_sro_ua i_sro_up_ua i_sro_vddd_ua v_top v_top_up start_ns
+print held_word f_mid_mhz f_up_mhz f_dn_mhz df2_mhz i_sro_ua i_sro_up_ua i_sro_vddd_ua v_top v_top_up v_top_dn v_dump start_ns
 .endc
 .end
