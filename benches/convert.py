@@ -23,9 +23,6 @@ SAMPLES = 3 + 1 + DISCARD + COUNT + 2
 ROW_EDGE = 7.2e-9
 TRIM_CODE = 16
 
-# Whole-converter runs only; the offset benches keep the default tolerance.
-RELTOL = ".option reltol=3e-3"
-
 
 def transistors_needed(corner, tin, model_built):
     """Whether a row other than the model's agreement reads this run."""
@@ -57,7 +54,6 @@ def deck(env, tin):
         stimulus.FIXTURE_CALL,
         # KLU is about 1.7 times faster than the default solver on this circuit
         ".option klu",
-        RELTOL,
         f".tran 200p {tstop:.6e}",
         stimulus.probe_control("waves.txt"),
         ".end",
