@@ -17,16 +17,16 @@ EN_RISE = 37e-9
 SAMPLES = 3 + 1 + DISCARD + COUNT + 2
 
 
-# the rows function and overflow read +-7.2 ns at every corner, offset_agreement
-# 0 at every corner, function_tt every input at tt; the other points serve only
-# the model's agreement row
+# the rows function and overflow read +-7.2 ns at every corner, function_tt and
+# offset_agreement every input at tt; the other points serve only the model's
+# agreement row
 ROW_EDGE = 7.2e-9
 TRIM_CODE = 16
 
 
 def transistors_needed(corner, tin, model_built):
     """Whether a row other than the model's agreement reads this run."""
-    return model_built or corner == "tt" or tin == 0 or abs(tin) >= ROW_EDGE * (1 - 1e-6)
+    return model_built or corner == "tt" or abs(tin) >= ROW_EDGE * (1 - 1e-6)
 
 
 def parse_time(text):

@@ -28,18 +28,28 @@ vup up_src 0 pwl(0 {vddd}
 
 xf vdda vddd vbench en_src up_src dn_src pa_src pb_src tb0 tb1 tb2 tb3 tb4 cco_fixture
 
+* The offset is read 40 to 120 ns after the step and again 320 to 400 ns after it.
 .option klu
-.tran 50p 350n
-.save v(xf.up_in) v(xf.sump) v(xf.sumn)
+.tran 50p 630n
+.save v(vdda) v(xf.up_in) v(xf.sump) v(xf.sumn)
++ v(xf.vbp) v(xf.vbpc) v(xf.vbn) v(xf.vbnc) v(xf.xcco.vbcs) v(xf.xcco.vbcc) v(xf.xcco.vtrim)
 + v(xf.xcco.xrp.n1) v(xf.xcco.xrp.n2) v(xf.xcco.xrp.n3) v(xf.xcco.xrp.n4) v(xf.xcco.xrp.n5) v(xf.xcco.xrp.n6) v(xf.xcco.xrp.n7) v(xf.xcco.xrp.n8) v(xf.xcco.xrp.n9)
 + v(xf.xcco.xrn.n1) v(xf.xcco.xrn.n2) v(xf.xcco.xrn.n3) v(xf.xcco.xrn.n4) v(xf.xcco.xrn.n5) v(xf.xcco.xrn.n6) v(xf.xcco.xrn.n7) v(xf.xcco.xrn.n8) v(xf.xcco.xrn.n9)
 .control
 set wr_singlescale
 set wr_vecnames
 run
+let vdda = v(vdda)
 let upin = v(xf.up_in)
 let sump = v(xf.sump)
 let sumn = v(xf.sumn)
+let vbp = v(xf.vbp)
+let vbpc = v(xf.vbpc)
+let vbn = v(xf.vbn)
+let vbnc = v(xf.vbnc)
+let vbcs = v(xf.xcco.vbcs)
+let vbcc = v(xf.xcco.vbcc)
+let vtrim = v(xf.xcco.vtrim)
 let p1 = v(xf.xcco.xrp.n1)
 let p2 = v(xf.xcco.xrp.n2)
 let p3 = v(xf.xcco.xrp.n3)
@@ -58,6 +68,6 @@ let n6 = v(xf.xcco.xrn.n6)
 let n7 = v(xf.xcco.xrn.n7)
 let n8 = v(xf.xcco.xrn.n8)
 let n9 = v(xf.xcco.xrn.n9)
-wrdata waves.txt upin sump sumn p1 p2 p3 p4 p5 p6 p7 p8 p9 n1 n2 n3 n4 n5 n6 n7 n8 n9
+wrdata waves.txt vdda upin sump sumn vbp vbpc vbn vbnc vbcs vbcc vtrim p1 p2 p3 p4 p5 p6 p7 p8 p9 n1 n2 n3 n4 n5 n6 n7 n8 n9
 .endc
 .end

@@ -33,12 +33,12 @@ XMP9 N9 N8 SUM SUM sky130_fd_pr__pfet_01v8_lvt w=14.4 l=0.8 ad=4.176 as=4.176 pd
 XMN9 N9 N8 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.4 l=0.8 ad=0.406 as=0.406 pd=3.38 ps=3.38
 
 * hold load
-* While EN is low a shorted stage replica draws about the running current. The centre
-* source then never drops into triode, which kicked VBP by 60 mV at EN and took a microsecond to settle.
+* While EN is low one stage NMOS as a diode draws the centre current, at about 1.08 V at
+* every corner, just above the running SUM. A shorted-stage replica needed 1.46 V at ss_cold,
+* which pushed the centre source into triode and kicked its cascode gate by 200 mV at EN.
 XMHIN ENB EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMHIP ENB EN VDDD VDDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMHP H1 H1 SUM SUM sky130_fd_pr__pfet_01v8_lvt w=57.6 l=0.8 ad=16.704 as=16.704 pd=115.78 ps=115.78
-XMHN H1 H1 H2 VSS sky130_fd_pr__nfet_01v8_lvt w=5.6 l=0.8 ad=1.624 as=1.624 pd=11.78 ps=11.78
+XMHN SUM SUM H2 VSS sky130_fd_pr__nfet_01v8_lvt w=1.4 l=0.8 ad=0.406 as=0.406 pd=3.38 ps=3.38
 XMHS H2 ENB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * level restorer from the ring swing to VDDD
@@ -52,46 +52,66 @@ XMOP CK RA VDDD VDDD sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3
 .ends cco_ring
 
 .subckt cco_pair EN UP_IN DN_IN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 SUMP SUMN CKP CKN VBP VBPC VBN VBNC VDDA VDDD VSS
+* VBP and VBPC are unused here and stay on the port list for the top level. Every current
+* of the pair is drawn from the NMOS unit of VBN, so its ratios to the DAC and the SRO hold
+* at every corner.
 
 * rings
 XRP EN SUMP CKP VDDD VSS cco_ring
 XRN EN SUMN CKN VDDD VSS cco_ring
 
+* centre reference, four NMOS units into one centre unit as a low-voltage cascode diode
+* lvt because a regular-VT gate sits 0.26 V above ground at ss_cold, too low for a cascoded sink.
+XMCS0 CSS0 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMCSC0 VBCS VBNC CSS0 VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMCS1 CSS1 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMCSC1 VBCS VBNC CSS1 VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMCS2 CSS2 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMCSC2 VBCS VBNC CSS2 VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMCS3 CSS3 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMCSC3 VBCS VBNC CSS3 VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMCR CR VBCS VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMCRC VBCS VBCC CR VDDA sky130_fd_pr__pfet_01v8_lvt w=14 l=1 ad=4.06 as=4.06 pd=28.58 ps=28.58
+
+* centre cascode gate, one NMOS unit into a long lvt diode
+* It leaves 0.30 V (ss_cold) to 0.43 V (ff_hot) across the centre unit, about 70 mV above its Vdsat.
+XMGS GS VBN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMGSC VBCC VBNC GS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMGD VBCC VBCC VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
 * centre source, SUMP
-* eight units, 1,250 um2 a source for 0.25% centre matching
-XMCP0 CSP VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=26 l=6 ad=7.54 as=7.54 pd=52.58 ps=52.58
-XMCP1 CSP VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=26 l=6 ad=7.54 as=7.54 pd=52.58 ps=52.58
-XMCP2 CSP VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=26 l=6 ad=7.54 as=7.54 pd=52.58 ps=52.58
-XMCP3 CSP VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=26 l=6 ad=7.54 as=7.54 pd=52.58 ps=52.58
-XMCP4 CSP VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=26 l=6 ad=7.54 as=7.54 pd=52.58 ps=52.58
-XMCP5 CSP VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=26 l=6 ad=7.54 as=7.54 pd=52.58 ps=52.58
-XMCP6 CSP VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=26 l=6 ad=7.54 as=7.54 pd=52.58 ps=52.58
-XMCP7 CSP VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=26 l=6 ad=7.54 as=7.54 pd=52.58 ps=52.58
-XMCCP SUMP VBPC CSP VDDA sky130_fd_pr__pfet_01v8 w=110 l=1 ad=31.9 as=31.9 pd=220.58 ps=220.58
+* seven reference units of 8.8 uA, about 62 uA and 1,120 um2 a source
+XMCP0 CSP VBCS VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMCP1 CSP VBCS VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMCP2 CSP VBCS VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMCP3 CSP VBCS VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMCP4 CSP VBCS VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMCP5 CSP VBCS VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMCP6 CSP VBCS VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMCCP SUMP VBCC CSP VDDA sky130_fd_pr__pfet_01v8_lvt w=14 l=1 ad=4.06 as=4.06 pd=28.58 ps=28.58 m=7
 
 * centre source, SUMN
-* eight units, 1,250 um2 a source for 0.25% centre matching
-XMCN0 CSN VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=26 l=6 ad=7.54 as=7.54 pd=52.58 ps=52.58
-XMCN1 CSN VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=26 l=6 ad=7.54 as=7.54 pd=52.58 ps=52.58
-XMCN2 CSN VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=26 l=6 ad=7.54 as=7.54 pd=52.58 ps=52.58
-XMCN3 CSN VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=26 l=6 ad=7.54 as=7.54 pd=52.58 ps=52.58
-XMCN4 CSN VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=26 l=6 ad=7.54 as=7.54 pd=52.58 ps=52.58
-XMCN5 CSN VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=26 l=6 ad=7.54 as=7.54 pd=52.58 ps=52.58
-XMCN6 CSN VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=26 l=6 ad=7.54 as=7.54 pd=52.58 ps=52.58
-XMCN7 CSN VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=26 l=6 ad=7.54 as=7.54 pd=52.58 ps=52.58
-XMCCN SUMN VBPC CSN VDDA sky130_fd_pr__pfet_01v8 w=110 l=1 ad=31.9 as=31.9 pd=220.58 ps=220.58
+* seven reference units of 8.8 uA, about 62 uA and 1,120 um2 a source
+XMCN0 CSN VBCS VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMCN1 CSN VBCS VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMCN2 CSN VBCS VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMCN3 CSN VBCS VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMCN4 CSN VBCS VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMCN5 CSN VBCS VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMCN6 CSN VBCS VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMCCN SUMN VBCC CSN VDDA sky130_fd_pr__pfet_01v8_lvt w=14 l=1 ad=4.06 as=4.06 pd=28.58 ps=28.58 m=7
 
-* steering half-tails, four units each
+* steering half-tails, four NMOS units each
 * UP_IN moves tail A from SUMP to SUMN and DN_IN moves tail B from SUMN to SUMP.
-XMTA0 TSA VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMTA1 TSA VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMTA2 TSA VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMTA3 TSA VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMTA0 TSA VBN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMTA1 TSA VBN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMTA2 TSA VBN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMTA3 TSA VBN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMTAC TCA VBNC TSA VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMTB0 TSB VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMTB1 TSB VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMTB2 TSB VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMTB3 TSB VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMTB0 TSB VBN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMTB1 TSB VBN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMTB2 TSB VBN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMTB3 TSB VBN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMTBC TCB VBNC TSB VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMSAP SUMP UPB TCA VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMSAN SUMN UP_IN TCA VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -114,70 +134,80 @@ XMITRIMB3P TRIMB3 TRIM3 VDDD VDDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.243
 XMITRIMB4N TRIMB4 TRIM4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMITRIMB4P TRIMB4 TRIM4 VDDD VDDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
-* trim reference, about 250 nA into a diode of twelve units
-* Twelve, not ten: 21 nA units keep the largest step under 80 ps at ss_cold (trim bench).
-XMTR0 TR VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMTR1 VTRIM VBPC TR VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMTD0 VTRIM VTRIM VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMTD1 VTRIM VTRIM VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMTD2 VTRIM VTRIM VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMTD3 VTRIM VTRIM VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMTD4 VTRIM VTRIM VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMTD5 VTRIM VTRIM VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMTD6 VTRIM VTRIM VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMTD7 VTRIM VTRIM VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMTD8 VTRIM VTRIM VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMTD9 VTRIM VTRIM VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMTD10 VTRIM VTRIM VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMTD11 VTRIM VTRIM VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* trim reference
+* One half-tail unit feeds a diode of eight lvt units, and one of those a diode of twelve trim
+* units. The LSB is 1/96 of the half-tail unit, so the step holds at every corner.
+XMTRS TRS VBN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMTRC TRD VBNC TRS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMTRD0 TRD TRD VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMTRD1 TRD TRD VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMTRD2 TRD TRD VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMTRD3 TRD TRD VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMTRD4 TRD TRD VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMTRD5 TRD TRD VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMTRD6 TRD TRD VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMTRD7 TRD TRD VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMTRM VTRIM TRD VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMTD0 VTRIM VTRIM VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMTD1 VTRIM VTRIM VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMTD2 VTRIM VTRIM VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMTD3 VTRIM VTRIM VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMTD4 VTRIM VTRIM VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMTD5 VTRIM VTRIM VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMTD6 VTRIM VTRIM VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMTD7 VTRIM VTRIM VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMTD8 VTRIM VTRIM VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMTD9 VTRIM VTRIM VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMTD10 VTRIM VTRIM VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMTD11 VTRIM VTRIM VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* trim units, 21 nA each
+* trim units, about 23 nA each
 * Switch width follows the bit current, so every TB node sits at the same voltage.
-* Long channels keep each unit near 1.5% sigma at this low current.
+* Weak inversion, so the units are made large (80 um2) for about 1.5% sigma.
 * bit 0, 1 unit
-XMU0_0 TB0 VTRIM VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMU0_0 TB0 VTRIM VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMB0P SUMP TRIM0 TB0 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMB0N SUMN TRIMB0 TB0 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * bit 1, 2 units
-XMU1_0 TB1 VTRIM VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMU1_1 TB1 VTRIM VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMU1_0 TB1 VTRIM VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMU1_1 TB1 VTRIM VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMB1P SUMP TRIM1 TB1 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMB1N SUMN TRIMB1 TB1 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * bit 2, 4 units
-XMU2_0 TB2 VTRIM VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMU2_1 TB2 VTRIM VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMU2_2 TB2 VTRIM VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMU2_3 TB2 VTRIM VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMU2_0 TB2 VTRIM VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMU2_1 TB2 VTRIM VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMU2_2 TB2 VTRIM VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMU2_3 TB2 VTRIM VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMB2P SUMP TRIM2 TB2 VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XMB2N SUMN TRIMB2 TB2 VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 * bit 3, 8 units
-XMU3_0 TB3 VTRIM VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMU3_1 TB3 VTRIM VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMU3_2 TB3 VTRIM VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMU3_3 TB3 VTRIM VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMU3_4 TB3 VTRIM VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMU3_5 TB3 VTRIM VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMU3_6 TB3 VTRIM VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMU3_7 TB3 VTRIM VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMU3_0 TB3 VTRIM VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMU3_1 TB3 VTRIM VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMU3_2 TB3 VTRIM VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMU3_3 TB3 VTRIM VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMU3_4 TB3 VTRIM VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMU3_5 TB3 VTRIM VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMU3_6 TB3 VTRIM VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMU3_7 TB3 VTRIM VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMB3P SUMP TRIM3 TB3 VSS sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
 XMB3N SUMN TRIMB3 TB3 VSS sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
 * bit 4, 16 units
-XMU4_0 TB4 VTRIM VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMU4_1 TB4 VTRIM VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMU4_2 TB4 VTRIM VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMU4_3 TB4 VTRIM VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMU4_4 TB4 VTRIM VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMU4_5 TB4 VTRIM VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMU4_6 TB4 VTRIM VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMU4_7 TB4 VTRIM VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMU4_8 TB4 VTRIM VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMU4_9 TB4 VTRIM VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMU4_10 TB4 VTRIM VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMU4_11 TB4 VTRIM VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMU4_12 TB4 VTRIM VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMU4_13 TB4 VTRIM VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMU4_14 TB4 VTRIM VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMU4_15 TB4 VTRIM VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMU4_0 TB4 VTRIM VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMU4_1 TB4 VTRIM VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMU4_2 TB4 VTRIM VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMU4_3 TB4 VTRIM VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMU4_4 TB4 VTRIM VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMU4_5 TB4 VTRIM VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMU4_6 TB4 VTRIM VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMU4_7 TB4 VTRIM VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMU4_8 TB4 VTRIM VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMU4_9 TB4 VTRIM VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMU4_10 TB4 VTRIM VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMU4_11 TB4 VTRIM VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMU4_12 TB4 VTRIM VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMU4_13 TB4 VTRIM VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMU4_14 TB4 VTRIM VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMU4_15 TB4 VTRIM VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMB4P SUMP TRIM4 TB4 VSS sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 ad=1.949 as=1.949 pd=14.02 ps=14.02
 XMB4N SUMN TRIMB4 TB4 VSS sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 ad=1.949 as=1.949 pd=14.02 ps=14.02
 

@@ -2,7 +2,7 @@
 
 .subckt dac_cell D DB SUMP SUMN VBN VBNC VSS
 * 2 uA unit, same device as the bias unit
-XMS S VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMS S VBN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMC C VBNC S VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * steering switches, small gates for the kit drivers

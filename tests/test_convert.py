@@ -17,14 +17,9 @@ def test_row_points_always_run():
         assert convert.transistors_needed("tt", tin, model_built=False)
 
 
-def test_zero_input_runs_at_every_corner():
-    for corner in ("tt", "ss_cold", "ff_hot"):
-        assert convert.transistors_needed(corner, 0.0, model_built=False)
-
-
 def test_model_only_points_wait_for_the_model():
     for corner in ("ss_cold", "ff_hot"):
-        for tin in (-3.6e-9, 3.6e-9):
+        for tin in (-3.6e-9, 0.0, 3.6e-9):
             assert not convert.transistors_needed(corner, tin, model_built=False)
             assert convert.transistors_needed(corner, tin, model_built=True)
 

@@ -22,24 +22,35 @@ xcco en up_in dn_in trim0 trim1 trim2 trim3 trim4 sump sumn ckp ckn
 + vbp vbpc vbn vbnc VDDA VDDD 0 cco_pair
 
 * mid-code DAC pattern: cells 0-4 follow PA, cells 5-8 follow PB
-xdd0 PA_SRC 0 0 VBENCH VBENCH d0 sky130_fd_sc_hd__inv_1
-xdb0 d0 0 0 VBENCH VBENCH db0 sky130_fd_sc_hd__inv_1
-xdd1 PA_SRC 0 0 VBENCH VBENCH d1 sky130_fd_sc_hd__inv_1
-xdb1 d1 0 0 VBENCH VBENCH db1 sky130_fd_sc_hd__inv_1
-xdd2 PA_SRC 0 0 VBENCH VBENCH d2 sky130_fd_sc_hd__inv_1
-xdb2 d2 0 0 VBENCH VBENCH db2 sky130_fd_sc_hd__inv_1
-xdd3 PA_SRC 0 0 VBENCH VBENCH d3 sky130_fd_sc_hd__inv_1
-xdb3 d3 0 0 VBENCH VBENCH db3 sky130_fd_sc_hd__inv_1
-xdd4 PA_SRC 0 0 VBENCH VBENCH d4 sky130_fd_sc_hd__inv_1
-xdb4 d4 0 0 VBENCH VBENCH db4 sky130_fd_sc_hd__inv_1
-xdd5 PB_SRC 0 0 VBENCH VBENCH d5 sky130_fd_sc_hd__inv_1
-xdb5 d5 0 0 VBENCH VBENCH db5 sky130_fd_sc_hd__inv_1
-xdd6 PB_SRC 0 0 VBENCH VBENCH d6 sky130_fd_sc_hd__inv_1
-xdb6 d6 0 0 VBENCH VBENCH db6 sky130_fd_sc_hd__inv_1
-xdd7 PB_SRC 0 0 VBENCH VBENCH d7 sky130_fd_sc_hd__inv_1
-xdb7 d7 0 0 VBENCH VBENCH db7 sky130_fd_sc_hd__inv_1
-xdd8 PB_SRC 0 0 VBENCH VBENCH d8 sky130_fd_sc_hd__inv_1
-xdb8 d8 0 0 VBENCH VBENCH db8 sky130_fd_sc_hd__inv_1
+* Each cell is driven as the quantizer drives it, DB one inverter ahead of D. The
+* other order moved the offset by 50 ps at tt and 150 ps at ss_cold.
+xdx0 PA_SRC 0 0 VBENCH VBENCH x0 sky130_fd_sc_hd__inv_1
+xdb0 x0 0 0 VBENCH VBENCH db0 sky130_fd_sc_hd__inv_1
+xdd0 db0 0 0 VBENCH VBENCH d0 sky130_fd_sc_hd__inv_1
+xdx1 PA_SRC 0 0 VBENCH VBENCH x1 sky130_fd_sc_hd__inv_1
+xdb1 x1 0 0 VBENCH VBENCH db1 sky130_fd_sc_hd__inv_1
+xdd1 db1 0 0 VBENCH VBENCH d1 sky130_fd_sc_hd__inv_1
+xdx2 PA_SRC 0 0 VBENCH VBENCH x2 sky130_fd_sc_hd__inv_1
+xdb2 x2 0 0 VBENCH VBENCH db2 sky130_fd_sc_hd__inv_1
+xdd2 db2 0 0 VBENCH VBENCH d2 sky130_fd_sc_hd__inv_1
+xdx3 PA_SRC 0 0 VBENCH VBENCH x3 sky130_fd_sc_hd__inv_1
+xdb3 x3 0 0 VBENCH VBENCH db3 sky130_fd_sc_hd__inv_1
+xdd3 db3 0 0 VBENCH VBENCH d3 sky130_fd_sc_hd__inv_1
+xdx4 PA_SRC 0 0 VBENCH VBENCH x4 sky130_fd_sc_hd__inv_1
+xdb4 x4 0 0 VBENCH VBENCH db4 sky130_fd_sc_hd__inv_1
+xdd4 db4 0 0 VBENCH VBENCH d4 sky130_fd_sc_hd__inv_1
+xdx5 PB_SRC 0 0 VBENCH VBENCH x5 sky130_fd_sc_hd__inv_1
+xdb5 x5 0 0 VBENCH VBENCH db5 sky130_fd_sc_hd__inv_1
+xdd5 db5 0 0 VBENCH VBENCH d5 sky130_fd_sc_hd__inv_1
+xdx6 PB_SRC 0 0 VBENCH VBENCH x6 sky130_fd_sc_hd__inv_1
+xdb6 x6 0 0 VBENCH VBENCH db6 sky130_fd_sc_hd__inv_1
+xdd6 db6 0 0 VBENCH VBENCH d6 sky130_fd_sc_hd__inv_1
+xdx7 PB_SRC 0 0 VBENCH VBENCH x7 sky130_fd_sc_hd__inv_1
+xdb7 x7 0 0 VBENCH VBENCH db7 sky130_fd_sc_hd__inv_1
+xdd7 db7 0 0 VBENCH VBENCH d7 sky130_fd_sc_hd__inv_1
+xdx8 PB_SRC 0 0 VBENCH VBENCH x8 sky130_fd_sc_hd__inv_1
+xdb8 x8 0 0 VBENCH VBENCH db8 sky130_fd_sc_hd__inv_1
+xdd8 db8 0 0 VBENCH VBENCH d8 sky130_fd_sc_hd__inv_1
 xdac d0 d1 d2 d3 d4 d5 d6 d7 d8 db0 db1 db2 db3 db4 db5 db6 db7 db8 sump sumn vbn vbnc 0 dac
 
 * inner PFD clock inputs as load
