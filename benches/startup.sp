@@ -21,6 +21,9 @@ xfix vdda vddd vbench clk_src en_src start_src stop_src tb0 tb1 tb2 tb3 tb4
 + d0 d1 d2 d3 d4 d5 d6 d7 d8 ovl fixture
 
 .option klu
+* At ff_hot the default gmin and source stepping failed, and the transient
+* operating point that ngspice fell back to took over 25 minutes.
+.option itl1=1000 gminsteps=100
 .tran 200p 150n
 .save v(vddd) v(xfix.en) v(xfix.xtdc.ckp) v(xfix.xtdc.ckn) v(xfix.xtdc.ph0)
 .control
