@@ -134,22 +134,6 @@ The first input-range deck compared the DN_IN width with 8 ns and read
 (0.61 ns here), so the CCO pair sees UP_IN - DN_IN; judged on that
 difference the error is 9 ps at ss_cold.
 
-Open misses
------------
-These rows are run by CI and stand in the pending list with their figures.
-
-* Trim step at ss_cold under mismatch. The trim bench gave 54.3 to 87.4 ps
-  over 10 samples, two over 80 ps, where the nominal circuit gives 70.7 ps.
-  The spread (σ 11 ps) is far above what 1.5% unit matching would give, so
-  the unit currents or their steering switches mismatch more than the first
-  estimate. Attempt 1 lowered the units from 25 to 21 nA.
-* Supply step at ss_cold and ff_hot. Under mismatch the 100 mV step moves
-  the offset by up to 63.8 ps at ss_cold and 21.6 ps at ff_hot (15.2 ps at
-  tt, 10.0 ps at tt without mismatch). The cause is not yet found.
-* Half-tail gain match. UP_IN and DN_IN gains differ by up to 1.70% at
-  ss_cold (σ 0.51%), against a 0.3% σ budget; each half-tail is four
-  w = 2, l = 4 units, about four times too little area.
-
 SRO overflow after an EN restart
 --------------------------------
 The edges bench on its shorter timeline (138 samples, events 17 to 20
@@ -170,3 +154,124 @@ model's agreement row reads until the model exists, the edges timeline is 138
 samples instead of 176, and the trim bench steps at 100 ps instead of 50 ps,
 which moved the nominal ss_cold offsets by about 10 ps (trim bench, no
 mismatch: untrimmed 0.117 to 0.126 ns, largest step 70.7 to 68.8 ps).
+
+Centre sources on lines that did not follow VDDA
+------------------------------------------------
+At ss_cold a regular-VT PMOS gate sits close to ground (VBP 0.258 V, VBPC
+0.11 V), so the sinks that set VBP and VBPC work at the edge of triode.
+A 100 mV step on VDDA moved VBPC - VDDA by -13 mV, the common-mode ring
+frequency fell by 3.6 MHz over microseconds, and the rings' gain mismatch
+turned that into 63.8 ps of offset shift (supply_step, 10 samples). The
+centre sources are now lvt PMOS units on their own gate lines (VBCS, VBCC),
+set by a one-unit low-voltage-cascode diode fed from four NMOS units. Both
+lines sit 0.6 to 1 V above ground at ss_cold and follow VDDA within 3 mV
+through the step. VBPC still feeds the SRO and still sits 0.107 V above
+ground at ss_cold.
+
+Centre sources binned apart from the SRO
+----------------------------------------
+The w = 26 centre sources and the w = 0.42 trim reference were mirrored from
+the w = 4 reference unit, so at ss_cold the CCOs ran 23% above tt while the
+SRO ran 7.5% above. With every ratio built from one unit size the CCO
+centre moves +11.0% (ss_cold) and -7.9% (ff_hot), against +7.6% and -9.2%
+for the SRO (cco_tune, sro_tune). The trim LSB is 1/96 of the half-tail
+unit (a 1/72 LSB gave 68.5 to 70.4 ps a step), so its step follows the
+input gain.
+
+Series-stacked units are not a unit ratio
+-----------------------------------------
+A half-tail unit made of two series pairs of the w = 2, l = 4 NMOS carried
+0.92 of one unit at tt, 0.94 at ss_cold and 0.91 at ff_hot, because of the
+body effect of the upper device. Every NMOS unit of the macro is now
+w = 4, l = 8, the same W/L at four times the area.
+
+Hold load pushed the centre source into triode
+----------------------------------------------
+The shorted-stage hold replica held SUMP at 1.46 V at ss_cold while EN was
+low, and at EN the centre cascode gate VBCC fell by 200 mV and took about
+150 ns to recover. One stage NMOS as a diode (lvt, w = 1.4, l = 0.8) holds
+the ring current at 1.08 V at all three corners, just above the running
+node, and VBCC now moves by 2.4 mV at EN (bias_settle, ss_cold).
+
+Centre frequency 10% high
+-------------------------
+Eight 8 µA centre units ran at 72.0 MHz at tt, because the bench's 1 MΩ
+beside IREF puts 2.21 µA in each NMOS unit. Seven units a ring give
+64.9 MHz.
+
+Offset readings limited by the rings' own wander
+------------------------------------------------
+With no stimulus at all, fP - fN on the CCO-pair fixture moves between 81
+and 112 kHz from one 40 ns window to the next at ss_cold while every bias
+line stays within 0.5 mV. The rings pull each other through the nodes they
+share (the DAC, half-tail and trim switch pairs and the centre gate lines).
+A supply-step deck with no step reads 10.3 ps in its window and 25.6 ps
+later, and the largest trim step reads 78.4 ps at ss_cold although the bit
+currents differ by 0.9% at most. The supply-step, trim-step and half-tail
+figures carry this floor. It is not fixed yet.
+
+DAC switching order moved the CCO-pair offset
+---------------------------------------------
+The CCO-pair fixture drove each DAC cell's D one inverter ahead of DB,
+while the quantizer drives DB one inverter ahead of D. Reversing the
+fixture's order moved the offset from +26.5 to -24.2 ps at tt and from
++0.126 to -0.023 ns at ss_cold (trim bench, nominal). The steering switch
+that turns on last recharges the cell's common node, and the overlap splits
+the unit between SUMP and SUMN, so each order charges one sum node more.
+The fixture now drives the DAC in the quantizer's order. The loop reads
+-55.5 ps at tin = 0 at tt (convert, corrected by theta1), so the two still
+differ by 31 ps. A DAC cell whose error does not depend on the order is the
+fix still to come.
+
+SRO lost charge to its steering switches
+----------------------------------------
+With CKP and CKN in phase the SRO ran about 1.1 MHz below its held centre
+at every corner (sro_pulse). The steered groups dumped into VSS, so their
+switch nodes swung between about 0.45 V and the ring supply, and each PFD
+edge took a fixed charge out of the ring. This also made the DN side's
+small-signal gain 13% larger than the UP side's. Both groups now dump into
+a node held at the ring-supply level by an NMOS diode and a 0.8 pF MIM
+capacitor, and the zero-phase error is +0.10 MHz at tt.
+
+SRO sides cannot match held and pulsed together
+-----------------------------------------------
+The SRO's frequency rises more slowly than its current (about I to the
+power 0.7 at tt). Held, the UP and DN sides are the two secants of that
+curve, while short pulses see its slope. A 12 µA UP and 10 µA DN group gave
+-7.7% held but +16% small-signal pulsed. The DN group is now 11 µA, which
+balances the pulsed gains that the loop sees (+1.9 to +5.2% small-signal,
+-10.2 to -10.4% at 0.4 cycle) and leaves the held sides 19 to 28% apart.
+Every unit is now its own instance, since m copies share one mismatch draw.
+
+SRO restorers stopped at ss, 85 °C, 1.98 V
+------------------------------------------
+With DN held the ring ran at 31 MHz with a 0.8 V swing, but the restorer
+node only moved between 1.19 and 1.98 V and PH[8:0] stopped (sro_tune at
+the crossed corner ss_hot_high). The lvt input could not pull against the
+w = 0.42, l = 0.5 cross-coupled load on the full 1.98 V supply. An l = 1 load
+gives 33.3 MHz held DN there, and the SRO centre at tt is unchanged
+(62.93 MHz).
+
+Quantizer clock wire slows CLK to D
+-----------------------------------
+Wire estimates on the quantizer's clock and preset nets (20 fF each) moved
+CLK to D from 1.32 to 1.47 ns at ss_cold (quant_pattern), which leaves
+0.53 ns of the 2 ns excess-delay budget.
+
+Looser simulator tolerance moved the transfer
+---------------------------------------------
+The whole-converter runs were tried at reltol = 3e-3 against the default
+1e-3 at the five inputs at tt (convert, first circuit with the new output
+loads). At -7.2 ns and +7.2 ns the mean codes agreed within one count, at
+0 they differed by two, and at -3.6 and +3.6 ns by 11 and 10 counts
+(3.781 against 3.867 and 5.203 against 5.125), 0.43 ns of reading. The
+looser tolerance saved 16% of CPU (27.5 against 32.6 CPU-minutes a run)
+and was not taken.
+
+Startup deck voided by a ring that never started
+------------------------------------------------
+A failed measure in the startup deck voided the run instead of failing the
+row, so a ring that never starts could not be told from a broken deck. The
+deck now keeps the end of the run (150 ns) as the time of a ring with fewer
+than two edges and prints a start time above the limit (112.8 ns with the
+planted RUN-gate fault at tt).

@@ -86,3 +86,104 @@ review could show, with what was changed and the run that now covers it.
        after it; the clear pulse ends well before 2 ns at ss_cold.
      - Row input_range at every corner: STOP 2 ns after CLK at -8 ns and
        START 11 ns after CLK at +8 ns, judged on the net UP_IN - DN_IN width.
+
+Review of the first circuit
+---------------------------
+
+The first whole circuit was read block by block and run at inputs and
+START phases that no bench uses. Each row below is a case that a run or the
+netlist showed, with its state after the second circuit. Figures are from
+the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 30 26
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 8. Centre sources (w = 26) and trim reference (w = 0.42) mirrored
+       from the w = 4 unit moved apart over corners: CCOs +23% at ss_cold
+       against +7.5% for the SRO, trim step 87.4 ps under mismatch.
+     - Blocks trim_step
+     - Every ratio from units of one size; centre sources on their own lvt
+       unit and gate lines; trim LSB 1/96 of the half-tail unit. CCO and
+       SRO now shift +11.0/+7.6% (ss_cold) and -7.9/-9.2% (ff_hot).
+     - Row trim_step (trim bench, 10 samples a corner); cco_tune and
+       sro_tune at every corner.
+   * - 9. A 100 mV step on VDDA shifted the offset by 63.8 ps at ss_cold
+       through VBP and VBPC, whose sinks sit at the edge of triode there.
+     - Blocks supply_step
+     - Centre sources moved to VBCS and VBCC, which follow VDDA within
+       3 mV. A reading floor of 10 to 25 ps from the rings' wander remains
+       and keeps the row open.
+     - Row supply_step (supply_step deck, both windows printed).
+   * - 10. At ss_cold the loop read -0.23 ns at tin = 0 where the CCO-pair
+       bench read +0.12 ns at the same code.
+     - Blocks offset_trimmed on the product
+     - The bench drove the DAC with D ahead of DB and the quantizer with
+       DB ahead of D, which alone moved the bench by 150 ps at ss_cold; the
+       fixture now follows the quantizer. An order-insensitive DAC is
+       still to come.
+     - Row offset_agreement (convert at tin = 0 runs the CCO-pair deck),
+       at tt; the other corners wait for the model's points.
+   * - 11. Function read 1.875% FS at -7.2 ns at ss_cold, against 2%.
+     - Degrades margin
+     - Follows finding 10.
+     - Rows function and function_budget (1.0% FS).
+   * - 12. Codes at tin = 0 spread with sigma 0.90 (tt), twice what the
+       budgeted loop gain gives.
+     - Threatens loop_stability, sndr
+     - The SRO's gain with pulses of the loop's own width is 21 to 25 MHz
+       per unit of duty, 8% below its held gain, so the SRO does not raise
+       the loop gain. The cause is still open.
+     - sro_pulse bench at every corner; pending item loop_gain.
+   * - 13. SRO UP side 22.9 MHz, DN side 30.7 MHz.
+     - Degrades sndr margin
+     - Dump node at the ring level and an 11 µA DN group balance the
+       pulsed gains within 5.2% (small signal) and 10.4% (0.4 cycle); the
+       held sides stay 19 to 28% apart.
+     - sro_pulse and sro_tune; pending item sro_gain_symmetry.
+   * - 14. Nine samples after an EN restart at +3.6 ns one sample advanced
+       the SRO 30 states.
+     - Blocks recovery
+     - The SRO holds its word and restarts within 2.3 ns of EN with no lost
+       cycle at every corner, so the first integrator's excursion after
+       release is the suspect.
+     - Row recovery (edges bench); sro_restart bench.
+   * - 15. CI ran 98 of its 120 minutes with 9 convert runs.
+     - Blocks every later CI
+     - Inverter output loads, startup at the convert step, trim search on
+       predicted offsets. A looser reltol moved the transfer at +-3.6 ns
+       and was not taken.
+     - The wall time and CPU sum that .ci/run prints.
+   * - 16. The 25 ps agreement is finer than a 128-sample mean (39 ps).
+     - Degrades the check
+     - The loop's mean is corrected by theta1 at both ends of the window.
+     - Convert prints loop_reading_ps and theta1_change.
+   * - 17. Finding 12 must be settled before the CCO pair is drawn.
+     - Orders the work
+     - The layout waits for the loop gain.
+     - Pending items loop_gain and cco_pair_layout.
+   * - 18. A model fault that only slows the quantizer clock cannot lift
+       the pole radius past 0.9.
+     - Orders the work
+     - The model fault will change a loop gain.
+     - Pending item fault_circuit_model.
+   * - 19. A startup fault in cco_pair is hidden by its extracted layout,
+       and a ring that never starts voids the startup deck.
+     - Blocks the fault check
+     - The fault swaps the inputs of the RUN gate in control; the deck
+       reads a ring with fewer than two edges as 112.8 ns.
+     - Fault startup_run_gate against row startup.
+   * - 20. The first levers for finding 15 give 20 to 25%, not 40%.
+     - Degrades CI time
+     - As finding 15.
+     - Pending item ci_cost.
+   * - 21. At ss_cold theta1 drifted over the whole 3 µs run.
+     - Degrades function
+     - The hold load no longer kicks the centre cascode line at EN; every
+       bias line settles within 0.7 mV by 85 ns after EN at ss_cold.
+     - bias_settle bench; convert prints theta1_drift (the first and the
+       last 32 counted samples).

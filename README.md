@@ -22,7 +22,7 @@ and 1.8 V devices.
                           dac (9 × 2 µA) ◄── D[8:0], DB[8:0]      │ UP2/DN2
                                    ▲                              ▼
  CLK ──────────────────────► quantizer (18 DFF, 9 XOR) ◄─PH[8:0]─ sro (9 stages)
- IREF ─► bias ─► VBP, VBPC, VBN, VBNC            control: EN retiming, clears, OVL
+ IREF ─► bias ─► VBP, VBPC, VBN, VBNC (CCO pair: own VBCS, VBCC)   control: EN retiming, clears, OVL
 ```
 
 The mean code follows n̄ = 4.5 + 1.6 · tin / 8 ns, and a time is read back as
@@ -36,31 +36,44 @@ cells taken from the kit's extracted layout (parasitics "c"). No layout exists
 yet, so no figure is from an extracted layout, and none is from the model,
 which is not built yet.
 
-| Row | Limit | Worst figure | Where | Run | Status |
-|---|---|---|---|---|---|
-| function_tt | ≤ 2 % FS | 0.53 % FS | tt, +3.6 ns | CI run A | met |
-| function | ≤ 2 % FS | 1.88 % FS | ss_cold, −7.2 ns | CI run A | met |
-| overflow_pfd | 0 slips | 0 | every corner, ±7.2 ns | CI run A | met |
-| overflow_sro | 0 samples | 0 | every corner, ±7.2 ns | CI run A | met |
-| power | ≤ 1 mW | 0.58 mW | tt | CI run A | met |
-| startup | ≤ 100 ns | 56.4 ns | ff_hot | CI run A | met |
-| offset_untrimmed | ±1 ns | 0.54 ns | ss_cold, 10 samples | trim bench, ss_cold | met there |
-| offset_trimmed | ±50 ps | 19.6 ps | ss_cold, 10 samples | trim bench, ss_cold | met there |
-| trim_step | ≤ 80 ps | 87.4 ps | ss_cold, 10 samples | trim bench, ss_cold | pending |
-| supply_step | ≤ 20 ps | 63.8 ps | ss_cold, 10 samples | supply_step, each corner | pending |
-| half_tail_match (own) | ≤ 1.0 % | 1.70 % | ss_cold, 10 samples | trim bench, ss_cold | pending |
-| input_range (own) | ≤ 100 ps | 9.2 ps | ss_cold | input_range, ss_cold | met there |
-| recovery (own) | ≤ 2 samples | 61 samples | tt | edges, 138-sample timeline | pending |
-| model_agreement, inl, sndr, loop_stability | | | | | the model is not built |
-| logic_bench, logic_reset, flow_routing, slack_slow, slack_fast | | | | | the logic is not built |
+| Row | Limit | Worst figure | Where | Status |
+|---|---|---|---|---|
+| function_tt | ≤ 2 % FS | 0.49 % FS | tt, 0 ns | met |
+| function | ≤ 2 % FS | 0.90 % FS | ss_cold, −7.2 ns | met |
+| function_budget (own) | ≤ 1.0 % FS | 0.90 % FS | ss_cold, −7.2 ns | met |
+| overflow_pfd | 0 slips | 0 | every corner, ±7.2 ns | met |
+| overflow_sro | 0 samples | 0 | every corner, ±7.2 ns | met |
+| power | ≤ 1 mW | 0.60 mW | tt, +7.2 ns | met |
+| startup | ≤ 100 ns | 58.5 ns | ff_hot | met |
+| offset_untrimmed | ±1 ns | −0.47 ns | ss_cold, 10 samples | met |
+| offset_trimmed | ±50 ps | −26.4 ps | ss_cold, 10 samples | met |
+| trim_step | ≤ 80 ps | 66.7 ps | ss_cold, 10 samples | met |
+| supply_step | ≤ 20 ps | 23.4 ps | ff_hot, 10 samples | pending |
+| half_tail_match (own) | ≤ 1.0 % | 1.57 % | ff_hot, 10 samples | pending |
+| offset_agreement (own) | ≤ 25 ps | 20.7 ps | tt | met at tt |
+| input_range (own) | ≤ 100 ps | 7.9 ps | every corner | met |
+| recovery (own) | ≤ 2 samples | 61 samples (first circuit) | tt | pending |
+| model_agreement, inl, sndr, loop_stability | | | | the model is not built |
+| logic_bench, logic_reset, flow_routing, slack_slow, slack_fast | | | | the logic is not built |
 
-CI run A is `.ci/run` on a clean clone of the commit that added the pending
-rows for supply_step, trim_step and half_tail_match; its convert runs give
-every convert figure above. The trim, supply-step, input-range and edges
-figures come from `signoff sim` runs of the same benches at the corner named,
-made while the design was closed out, with the trim bench stepping at 50 ps;
-"met there" means that corner only was run outside CI. The recovery figure is from the shorter edges timeline that
-the project now uses; the earlier 176-sample timeline read 1 sample.
+Every figure except startup at ff_hot and recovery comes from CI run B,
+`.ci/run` on a clean clone of the commit that set the supply-step and
+half-tail pending rows to their earlier figures. Run B was stopped after its
+convert, trim, supply-step, input-range and startup runs, because its startup
+run at ff_hot lost its operating point and ran into the bench's time limit.
+The startup and edges decks then got longer DC iteration and gmin stepping,
+which changes no circuit, and CI run C is the whole `.ci/run` of the final
+commit. The startup figure at ff_hot is from the run B deck with that option
+alone, run by hand. The recovery figure is from the first circuit and waits
+for run C's edges run.
+
+At tin = 0 the loop reads −40.0 ps at tt (mean code 4.4844, corrected by the
+first integrator's phase at both ends of the window) and the CCO-pair bench
+−19.3 ps at the same trim code. The first integrator's drift between the
+first and the last 32 counted samples is at most 0.005 cycle at any corner,
+so the loop has settled within the 24 discarded samples. The offset
+agreement is run at tt only, because its zero-input converter runs at
+ss_cold and ff_hot come with the model's agreement points.
 
 Open rows and parts not yet built are listed, with their reasons, in
 `signoff/pending`, which CI prints at the end of every run. Until the model
@@ -68,32 +81,33 @@ exists, the convert bench does not simulate the six points (−3.6, 0 and
 +3.6 ns at ss_cold and ff_hot) that only the model's agreement row reads;
 those runs stop with that reason, and the row stays pending.
 
-### Block budgets at typical
+### Block budgets
 
 The plan's first-cut budgets against what the blocks reach, from the block
-benches under `benches/blocks/` (schematic, dev configurations in `dev/`).
+benches under `benches/blocks/` (schematic, no mismatch, dev configurations
+in `dev/`), on the second circuit.
 
-| Quantity | Plan | Reached | Bench, corner |
+| Quantity | Plan | Reached | Bench |
 |---|---|---|---|
-| CCO centre frequency | 65 MHz | 68.0 / 67.9 MHz (P / N) | cco_tune, tt |
-| CCO centre at ss_cold | within 15% | 83.8 MHz (+23% on tt) | cco_tune, ss_cold (ff_hot not rerun since the ring was resized) |
-| K1 = kv1·I_DAC | 2.0 MHz | 1.81 MHz | cco_tune, tt |
-| kv1·ΔI | 16 MHz | 14.5 MHz | cco_tune, tt |
-| Ring node voltage | at most 1.17 V at ss_cold | 1.02 V at tt, 1.11 V at ss_cold | cco_tune |
-| CCO pair supply current | about 130 µA | 131 µA | cco_tune, tt |
-| SRO centre | 62.5 MHz, within 15% | 62.8 MHz; 67.6 (ss_cold), 57.0 (ff_hot) | sro_tune |
-| SRO gain ΔF2 | about 26 MHz | 26.8 MHz (UP side 22.9, DN side 30.7) | sro_tune, tt |
-| Loop gain 36·K1·ΔF2·Ts² | 0.75 | 0.70 | from the two rows above |
-| Excess delay, CLK to D | at most 2 ns at ss_cold | 0.79 ns at tt, 1.32 ns at ss_cold | quant_pattern |
-| Untrimmed offset, nominal | σ at most 0.28 ns | 0.059 ns (tt), 0.117 ns (ss_cold), −0.017 ns (ff_hot) | trim, no mismatch |
-| Trim LSB step | 60 ps | about 50 ps at tt, largest step 45.7 ps (tt) and 70.7 ps (ss_cold) | trim, no mismatch |
-| Power | about 0.5 mW | 0.58 mW | convert, tt, +3.6 ns |
+| CCO centre frequency | 65 MHz | 64.86 / 64.85 MHz (P / N) at tt | cco_tune |
+| CCO centre shift from tt | within 5% of the SRO's | +11.0% ss_cold, −7.9% ff_hot (SRO +7.6%, −9.2%) | cco_tune, sro_tune |
+| K1 = kv1·I_DAC | 2.0 MHz | 1.89 (tt), 2.18 (ss_cold), 1.74 MHz (ff_hot) | cco_tune |
+| kv1·ΔI | 16 MHz | 15.18 (tt), 17.47 (ss_cold), 13.98 MHz (ff_hot) | cco_tune |
+| Ring node voltage | at most 1.17 V at ss_cold | 1.00 V tt, 1.06 V ss_cold, 0.94 V ff_hot | cco_tune |
+| CCO pair supply current | about 130 µA | 137.6 µA at tt | cco_tune |
+| Bias settling after EN | within the discarded samples | every line within 0.7 mV by 85 ns at ss_cold | bias_settle |
+| SRO centre | 62.5 MHz, within 15% | 62.85 (tt), 67.63 (ss_cold), 57.11 MHz (ff_hot) | sro_tune |
+| SRO gain with loop pulses | about 26 MHz | 22.1 MHz small-signal at tt; sides within 5.2% small-signal, 10.4% at 0.4 cycle | sro_pulse |
+| SRO gain held | about 26 MHz | UP 22.85, DN 27.59 MHz at tt (sides 19% apart) | sro_tune |
+| Loop gain 36·K1·ΔF2·Ts² | 0.75 | about 0.6 at tt from the two block benches | cco_tune, sro_pulse |
+| Excess delay, CLK to D | at most 2 ns at ss_cold | 0.87 ns at tt, 1.47 ns at ss_cold | quant_pattern |
+| Trim LSB | 60 ps | 49.6 to 52.9 ps from the MSB weight | cco_tune |
 
-Two budgets are missed. At ss_cold the CCOs run 23% faster than at tt while
-the SRO runs 7.5% faster, against the plan's 5% tracking. The loop still
-converts there without a slip (convert at ±7.2 ns), but the margin to a slip
-has not been measured. The SRO's tuning is also asymmetric (22.9 MHz up,
-30.7 MHz down).
+The CCOs now track the SRO within 3.4 points at both outer corners, against
+15 points on the first circuit. The SRO's UP and DN sides still differ by
+19 to 28% when held, although the pulsed gains that the loop sees are
+balanced. The loop gain that these block benches give does not explain the
+code spread that the converter shows at tin = 0, which stays open.
 
 ## Set-up
 
@@ -108,16 +122,36 @@ make test               # pytest, then signoff run signoff/tdc.toml
 ```
 
 `make convert TIN=-7.2n` picks another input. `.ci/run` installs the Python
-packages in `requirements.txt` and calls `make test`.
+packages in `requirements.txt` and calls `make test`. `make crossed` runs the
+block benches at the crossed corners (ss at −40 °C and 1.62 V, ff at 85 °C
+and 1.62 V, ss at 85 °C and 1.98 V, and ff and ss devices with the other
+side's R and C), outside CI.
 
-CI is long, well above the 30-minute aim. One convert run is 3.2 µs of the
-whole converter and took 31 to 36 minutes of one core in CI run A (the
-slowest was ff_hot at +7.2 ns, 35.6 minutes). CI run A, with all 15 convert runs, did not
-finish within the two hours that CI allows. CI now leaves out the six convert
-points that only the model's agreement row reads, runs the shorter edges
-timeline and steps the trim bench at 100 ps, for an estimated 90 to 100
-minutes on 8 cores; that estimate is from the run times above, not from a
-finished run.
+### CI time
+
+CI is long, well above the 30-minute aim. `.ci/run` prints its wall time and
+the CPU time of every simulation and script that it ran. CI run C took
+WALL_C of wall time and CPU_C of CPU on the 8-core machine that ran it.
+
+In run B, on the same machine, a convert run took 31.0 to 36.2 minutes of
+one core, a trim sample 3.4 to 4.4 minutes, a supply-step sample 1.5 to
+3.3 minutes, and a startup or input-range run about 1.5 minutes. The nine
+convert runs are about 300 of the roughly 530 CPU-minutes, as they were on
+the first circuit (31 to 36 minutes each). The inverter output loads, the
+startup deck at the convert step (it ran over 8 minutes a corner at 20 ps),
+and the trim search on predicted offsets (ten cases a sample instead of
+about thirteen) brought the total down by an estimated sixth (about 530
+against about 630 CPU-minutes, the first circuit's total estimated from its
+per-run times), not the 40% aimed at. A looser reltol (3e-3) saved 16% of a convert run but moved the
+mean code at ±3.6 ns by 10 and 11 counts, so it was not taken, and the
+supply-step deck now runs 630 ns instead of 350 ns to read the offset again
+after settling.
+
+The model's additions (six more convert points, five model samples a
+corner, the logic and its flow, two more faults) would add about 265
+CPU-minutes, for about 100 minutes of wall time on 8 cores. That is above
+half of the two hours that CI allows, and the pending item ci_cost stands
+until the convert runs are cheaper.
 
 ## Ports
 
