@@ -275,3 +275,12 @@ row, so a ring that never starts could not be told from a broken deck. The
 deck now keeps the end of the run (150 ns) as the time of a ring with fewer
 than two edges and prints a start time above the limit (112.8 ns with the
 planted RUN-gate fault at tt).
+
+Startup deck lost its operating point at ff_hot
+-----------------------------------------------
+In CI run B the startup deck at ff_hot failed dynamic and true gmin
+stepping and source stepping, and the transient operating point that
+ngspice fell back to ran into the bench's 30-minute limit. The convert deck,
+with the same circuit in another order, converged by dynamic gmin stepping.
+With `.option itl1=1000 gminsteps=100` the same deck converges at once and
+reads 58.5 ns. The edges deck has the same option.
