@@ -17,7 +17,7 @@ xfix vdda vddd vbench clk_src en_src start_src stop_src tb0 tb1 tb2 tb3 tb4
 
 .option klu
 * operating point as in the startup deck
-.option itl1=1000 gminsteps=100
+.option gmin=1e-10
 .tran 200p 2.765u
 .save v(xfix.clk) v(xfix.xtdc.run) v(ovl) v(xfix.xtdc.ph0) v(xfix.xtdc.ph1) v(xfix.xtdc.ph2)
 + v(xfix.xtdc.ph3) v(xfix.xtdc.ph4) v(xfix.xtdc.ph5) v(xfix.xtdc.ph6) v(xfix.xtdc.ph7)

@@ -22,8 +22,9 @@ xfix vdda vddd vbench clk_src en_src start_src stop_src tb0 tb1 tb2 tb3 tb4
 
 .option klu
 * At ff_hot the default gmin and source stepping failed, and the transient
-* operating point that ngspice fell back to took over 25 minutes.
-.option itl1=1000 gminsteps=100
+* operating point that ngspice fell back to took over 25 minutes. A gmin of
+* 0.1 nS (0.2 nA at 1.98 V) lets dynamic gmin stepping converge at every corner.
+.option gmin=1e-10
 .tran 200p 150n
 .save v(vddd) v(xfix.en) v(xfix.xtdc.ckp) v(xfix.xtdc.ckn) v(xfix.xtdc.ph0)
 .control

@@ -282,5 +282,9 @@ In CI run B the startup deck at ff_hot failed dynamic and true gmin
 stepping and source stepping, and the transient operating point that
 ngspice fell back to ran into the bench's 30-minute limit. The convert deck,
 with the same circuit in another order, converged by dynamic gmin stepping.
-With `.option itl1=1000 gminsteps=100` the same deck converges at once and
-reads 58.5 ns. The edges deck has the same option.
+`.option itl1=1000 gminsteps=100` made ff_hot converge but switched
+ngspice to spice3 gmin stepping, which failed at tt and ss_cold in CI run C.
+`.option gmin=1e-10` keeps dynamic gmin stepping, which then converges at
+all three corners (startup reads 56.9, 55.7 and 58.5 ns at tt, ss_cold and
+ff_hot), and adds 0.2 nA at most across a junction. The edges deck has the
+same option.

@@ -44,7 +44,7 @@ which is not built yet.
 | overflow_pfd | 0 slips | 0 | every corner, ±7.2 ns | met |
 | overflow_sro | 0 samples | 0 | every corner, ±7.2 ns | met |
 | power | ≤ 1 mW | 0.60 mW | tt, +7.2 ns | met |
-| startup | ≤ 100 ns | 58.5 ns | ff_hot | met |
+| startup | ≤ 100 ns | 58.5 ns | ff_hot (signoff sim) | met |
 | offset_untrimmed | ±1 ns | −0.47 ns | ss_cold, 10 samples | met |
 | offset_trimmed | ±50 ps | −26.4 ps | ss_cold, 10 samples | met |
 | trim_step | ≤ 80 ps | 66.7 ps | ss_cold, 10 samples | met |
@@ -56,16 +56,16 @@ which is not built yet.
 | model_agreement, inl, sndr, loop_stability | | | | the model is not built |
 | logic_bench, logic_reset, flow_routing, slack_slow, slack_fast | | | | the logic is not built |
 
-Every figure except startup at ff_hot and recovery comes from CI run B,
-`.ci/run` on a clean clone of the commit that set the supply-step and
-half-tail pending rows to their earlier figures. Run B was stopped after its
-convert, trim, supply-step, input-range and startup runs, because its startup
-run at ff_hot lost its operating point and ran into the bench's time limit.
-The startup and edges decks then got longer DC iteration and gmin stepping,
-which changes no circuit, and CI run C is the whole `.ci/run` of the final
-commit. The startup figure at ff_hot is from the run B deck with that option
-alone, run by hand. The recovery figure is from the first circuit and waits
-for run C's edges run.
+Every figure except startup and recovery comes from CI run B, `.ci/run` on
+a clean clone of the commit that set the supply-step and half-tail pending
+rows to their earlier figures, and was repeated to the digit by the convert
+runs of CI run C. Both runs were stopped by hand. In run B the startup deck
+at ff_hot lost its operating point and ran into the bench's time limit, and
+the first remedy (longer DC iteration and spice3 gmin stepping) made run C
+lose it at tt and ss_cold instead. With a 0.1 nS gmin the startup deck
+converges at every corner, and its figures are from `signoff sim` of that
+deck at the three corners. No whole CI run of the final commit was made.
+The recovery figure is from the first circuit.
 
 At tin = 0 the loop reads −40.0 ps at tt (mean code 4.4844, corrected by the
 first integrator's phase at both ends of the window) and the CCO-pair bench
@@ -130,8 +130,8 @@ side's R and C), outside CI.
 ### CI time
 
 CI is long, well above the 30-minute aim. `.ci/run` prints its wall time and
-the CPU time of every simulation and script that it ran. CI run C took
-WALL_C of wall time and CPU_C of CPU on the 8-core machine that ran it.
+the CPU time of every simulation and script that it ran. No whole run of the
+final commit has been made, so neither figure is recorded yet.
 
 In run B, on the same machine, a convert run took 31.0 to 36.2 minutes of
 one core, a trim sample 3.4 to 4.4 minutes, a supply-step sample 1.5 to
