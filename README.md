@@ -109,6 +109,21 @@ The CCOs now track the SRO within 3.4 points at both outer corners, against
 balanced. The loop gain that these block benches give does not explain the
 code spread that the converter shows at tin = 0, which stays open.
 
+### Crossed corners
+
+Each block's shortest bench was run once outside CI at the crossings of the
+specification's ranges (`make crossed`, schematic, no mismatch): ss at
+−40 °C and 1.62 V (the locked ss_cold), ff at 85 °C and 1.62 V, ss at 85 °C
+and 1.98 V, and ff and ss devices at 27 °C and 1.8 V with the other side's
+R and C. One block failed. With DN held at ss, 85 °C, 1.98 V the SRO's level
+restorers stopped toggling, and longer restorer loads mended it (33.3 MHz
+held DN there). On the second circuit the CCO pair runs at 58.5 to 64.7 MHz
+with its ring node at 0.93 to 1.05 V, the bias units give 2.16 to 2.28 µA,
+the SRO centre stays within 57.2 to 62.7 MHz, and the PFD, quantizer and
+control benches work at every crossing (quantizer CLK to D at most 1.47 ns).
+The quant_sro and input_range benches at the crossings were run on the
+first circuit's SRO, CCO pair and bias only.
+
 ## Set-up
 
 The project needs `signoff`, the sign-off command installed on the `chip`
