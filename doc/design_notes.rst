@@ -141,9 +141,10 @@ samples apart) found one sample, nine samples after EN restarted the loop
 at +3.6 ns (tt), in which the SRO advanced 30 states: UP2 was held for the
 whole sample and the SRO ran at its top frequency. The quantizer folds such a
 sample, so the loop's start-up transient can still overflow the SRO, which
-the first edges timeline (176 samples) happened not to show. The cause in the
-loop's state at release is not yet found; the row recovery stands in the
-pending list.
+the first edges timeline (176 samples) happened not to show. On the second
+circuit (SRO dump node, balanced pulsed gains, CCO pair on its own centre
+lines) the edges bench at tt recovers within 2 samples and shows no SRO
+overflow after the restart. Which change removed it was not isolated.
 
 CI above two hours
 ------------------

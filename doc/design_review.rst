@@ -35,8 +35,8 @@ review could show, with what was changed and the run that now covers it.
      - Blocks function
      - Both input-PFD flops cleared at every rising CLK edge.
      - Edges bench, row recovery (dropped STOP, stray STOP, EN between START
-       and STOP): each recovers at once at tt, but the EN restart is
-       followed by one SRO overflow and the row is pending.
+       and STOP): each recovers at once at tt, and the overload within
+       2 samples on the second circuit.
    * - A search on signs can end a whole 60 ps step from zero (+55 ps at
        code 21, -5 ps at code 22).
      - Blocks offset_trimmed
@@ -149,8 +149,10 @@ the schematic.
        the SRO 30 states.
      - Blocks recovery
      - The SRO holds its word and restarts within 2.3 ns of EN with no lost
-       cycle at every corner, so the first integrator's excursion after
-       release is the suspect.
+       cycle at every corner. On the second circuit the edges bench
+       recovers within 2 samples at tt (signoff sim), with no SRO overflow
+       after the restart; which of the SRO changes removed it was not
+       isolated.
      - Row recovery (edges bench); sro_restart bench.
    * - 15. CI ran 98 of its 120 minutes with 9 convert runs.
      - Blocks every later CI

@@ -52,7 +52,7 @@ which is not built yet.
 | half_tail_match (own) | ≤ 1.0 % | 1.57 % | ff_hot, 10 samples | pending |
 | offset_agreement (own) | ≤ 25 ps | 20.7 ps | tt | met at tt |
 | input_range (own) | ≤ 100 ps | 7.9 ps | every corner | met |
-| recovery (own) | ≤ 2 samples | 61 samples (first circuit) | tt | pending |
+| recovery (own) | ≤ 2 samples | 2 samples | tt (signoff sim) | met |
 | model_agreement, inl, sndr, loop_stability | | | | the model is not built |
 | logic_bench, logic_reset, flow_routing, slack_slow, slack_fast | | | | the logic is not built |
 
@@ -64,8 +64,10 @@ at ff_hot lost its operating point and ran into the bench's time limit, and
 the first remedy (longer DC iteration and spice3 gmin stepping) made run C
 lose it at tt and ss_cold instead. With a 0.1 nS gmin the startup deck
 converges at every corner, and its figures are from `signoff sim` of that
-deck at the three corners. No whole CI run of the final commit was made.
-The recovery figure is from the first circuit.
+deck at the three corners. The recovery figure is from `signoff sim` of the
+edges deck at tt with the same option (dropped STOP, stray STOP and EN
+between START and STOP recover at once, the overload in 2 samples). No
+whole CI run of the final commit was made.
 
 At tin = 0 the loop reads −40.0 ps at tt (mean code 4.4844, corrected by the
 first integrator's phase at both ends of the window) and the CCO-pair bench
