@@ -205,9 +205,7 @@ def frequency_difference(p_rises, n_rises, t_a, t_b):
     t_b = _scalar("t_b", t_b)
     if t_b <= t_a:
         raise MeasureError(f"t_b {t_b:.4g} s is not after t_a {t_a:.4g} s")
-    phase_p = cycle_phase(p_rises, [t_a, t_b])
-    phase_n = cycle_phase(n_rises, [t_a, t_b])
-    return (np.diff(phase_p)[0] - np.diff(phase_n)[0]) / (t_b - t_a)
+    return np.diff(theta1(p_rises, n_rises, [t_a, t_b]))[0] / (t_b - t_a)
 
 
 def theta1(ckp_rises, ckn_rises, times):
