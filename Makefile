@@ -3,11 +3,20 @@ SIGNOFF ?= signoff
 CONFIG := signoff/tdc.toml
 TIN ?= 3.6n
 
-.PHONY: all build convert pytest signoff test lock pending crossed clean
+.PHONY: all build layout convert pytest signoff test lock pending crossed clean
 
 all: build
 
-build: benches/common/edges_stimulus.spice
+build: benches/common/edges_stimulus.spice layout
+
+# the drawn CCO pair, written to build/layout/cco_pair.gds
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+layout: build/layout/cco_pair.gds
+
+build/layout/cco_pair.gds: layout/cco_pair.tcl
+	@mkdir -p build
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/cco_pair.tcl > build/layout.log 2>&1 || (tail -20 build/layout.log; exit 1)
+	@grep -q '^cco_pair:' build/layout.log || (tail -20 build/layout.log; exit 1)
 
 benches/common/edges_stimulus.spice: benches/edges_stimulus.py tdc/edges.py tdc/stimulus.py
 	$(PYTHON) benches/edges_stimulus.py
@@ -25,8 +34,9 @@ crossed: build
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# both configurations run even when the first fails
 signoff: build
-	$(SIGNOFF) run $(CONFIG)
+	$(SIGNOFF) run signoff/cco_pair.toml; block=$$?; $(SIGNOFF) run $(CONFIG) && exit $$block
 
 test: pytest signoff
 

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Offset shift of the supply-step deck, from the wave file it wrote."""
+"""Offset shift of the supply-step deck, from its runs with and without the step."""
 import os
 import sys
 from pathlib import Path
@@ -8,12 +8,11 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from tdc import ccobench, measure, waves  # noqa: E402
+from tdc import ccobench, measure, stimulus, waves  # noqa: E402
 
-BEFORE = (45e-9, 125e-9)
-GAIN = (125e-9, 205e-9)
-AFTER = (245e-9, 325e-9)
-LATE = (525e-9, 605e-9)
+GAIN = (45e-9, 125e-9)
+AFTER = (165e-9, 245e-9)
+LATE = (325e-9, 405e-9)
 BIAS_LINES = ["vbp", "vbpc", "vbn", "vbnc", "vbcs", "vbcc", "vtrim"]
 PMOS_GATES = {"vbp", "vbpc", "vbcs", "vbcc"}
 
@@ -40,39 +39,41 @@ def window_mean(data, column, window):
 def main():
     work = Path(os.environ["SIGNOFF_DIR"])
     vddd = float(os.environ["SIGNOFF_VDDD"])
-    data = waves.load(work / "waves.txt")
-    width = ccobench.input_width(data, vddd, GAIN)
-    df_gain = ccobench.frequency_difference(data, GAIN)
-    df_before = ccobench.frequency_difference(data, BEFORE)
-    offset_before = measure.input_referred_offset(df_before, df_gain, width)
-    print(f"offset_before_ps = {offset_before * 1e12:.6g}")
+    step = waves.load(work / "waves.txt")
+    flat = waves.load(work / "flat.txt")
 
-    # offset in the bench's window and after the bias lines have settled
+    # input gain from the pulses before the step, against the quiet window of the flat run
+    # Pulses sit in two samples of four, so their width counts at the duty they make.
+    width = ccobench.input_duty(step, vddd, GAIN) * stimulus.TS
+    df_flat = ccobench.frequency_difference(flat, AFTER)
+    gain = ccobench.input_gain(ccobench.frequency_difference(step, GAIN), df_flat, width)
+    print(f"input_gain_mhz_per_ns = {gain * 1e-15:.6g}")
+    print(f"offset_flat_ps = {df_flat / gain * 1e12:.6g}")
+
+    # shift in the bench's window and later, each against the same window without the step
     for label, window in (("", AFTER), ("_late", LATE)):
-        df = ccobench.frequency_difference(data, window)
-        shift = measure.input_referred_offset(df, df_gain, width) - offset_before
+        df_step = ccobench.frequency_difference(step, window)
+        shift = (df_step - ccobench.frequency_difference(flat, window)) / gain
         print(f"offset_shift{label}_ps = {abs(shift) * 1e12:.6g}")
         print(f"offset_shift{label}_signed_ps = {shift * 1e12:.6g}")
 
     # common-mode path: ring frequencies and bias lines, PMOS gates against VDDA
-    before = ring_frequencies(data, BEFORE)
-    vdda_before = window_mean(data, "vdda", BEFORE)
-    print(f"fp_mhz = {before[0] * 1e-6:.6g}")
-    print(f"fn_mhz = {before[1] * 1e-6:.6g}")
     for label, window in (("", AFTER), ("_late", LATE)):
-        after = ring_frequencies(data, window)
+        before = ring_frequencies(flat, window)
+        after = ring_frequencies(step, window)
+        if not label:
+            print(f"fp_mhz = {before[0] * 1e-6:.6g}")
+            print(f"fn_mhz = {before[1] * 1e-6:.6g}")
         common = (after[0] + after[1] - before[0] - before[1]) / 2
         print(f"cm_shift{label}_khz = {common * 1e-3:.6g}")
         print(f"fp_shift{label}_khz = {(after[0] - before[0]) * 1e-3:.6g}")
         print(f"fn_shift{label}_khz = {(after[1] - before[1]) * 1e-3:.6g}")
-        vdda_shift = window_mean(data, "vdda", window) - vdda_before
+        vdda_shift = window_mean(step, "vdda", window) - window_mean(flat, "vdda", window)
         for line in BIAS_LINES:
-            if line not in data:
-                continue
-            shift = window_mean(data, line, window) - window_mean(data, line, BEFORE)
+            moved = window_mean(step, line, window) - window_mean(flat, line, window)
             if line in PMOS_GATES:
-                shift -= vdda_shift
-            print(f"{line}_shift{label}_mv = {shift * 1e3:.6g}")
+                moved -= vdda_shift
+            print(f"{line}_shift{label}_mv = {moved * 1e3:.6g}")
 
 
 if __name__ == "__main__":

@@ -11,7 +11,7 @@ RESET_CODE = 16
 
 
 def main():
-    bench = ccobench.Bench(sim.signoff_env())
+    bench = ccobench.Bench(sim.signoff_env(), slopes=True)
 
     # bit weights, with the input gains read at the reset code (the MSB alone)
     offsets = bench.evaluate([RESET_CODE, 0, 1, 2, 4, 8])
@@ -31,8 +31,10 @@ def main():
     print(f"trim_code = {code}")
     print(f"prediction_error_ps = {predicted_error * 1e12:.6g}")
     print(f"input_gain_mhz_per_ns = {bench.gain * 1e-15:.6g}")
-    mismatch = (bench.gain - bench.gain_dn) / ((bench.gain + bench.gain_dn) / 2)
+    mismatch = (bench.slope_up - bench.slope_dn) / ((bench.slope_up + bench.slope_dn) / 2)
     print(f"half_tail_mismatch_pct = {abs(mismatch) * 100:.6g}")
+    through_zero = (bench.gain - bench.gain_dn) / ((bench.gain + bench.gain_dn) / 2)
+    print(f"half_tail_through_zero_pct = {through_zero * 100:.6g}")
 
 
 if __name__ == "__main__":

@@ -1,64 +1,96 @@
 * cco_pair: CCO_P and CCO_N with centre sources, input steering, trim DAC and level restorers
 
-.subckt cco_ring EN SUM CK VDDD VSS
-* enable stage
-* PMOS bodies sit on SUM, one well a ring. EN low holds N1 high and every node still.
-* The hold device and the series pair are kept small so that N1 loads and drives like
-* the other stages.
-XMEP N1 EN SUM SUM sky130_fd_pr__pfet_01v8_lvt w=2 l=0.8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMFP N1 N9 SUM SUM sky130_fd_pr__pfet_01v8_lvt w=14.4 l=0.8 ad=4.176 as=4.176 pd=29.38 ps=29.38
-* EN sits at VDDD, so XMEN is nearly a short and XMFN alone sets the fall
-XMFN N1 N9 E1 VSS sky130_fd_pr__nfet_01v8_lvt w=1.75 l=0.8 ad=0.5075 as=0.5075 pd=4.08 ps=4.08
-XMEN E1 EN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.8 l=0.8 ad=0.812 as=0.812 pd=6.18 ps=6.18
-
-* stages, lvt and 0.8 um long for 65 MHz at about 47 uA with SUM near 1 V
-* The NMOS is sized so that rise and fall delays match at SUM/2 to about 1%. The offset
-* is read from every stage transition taken as 1/18 cycle, and an 18% rise/fall skew
-* read as a 150 kHz wander of fP - fN from one 40 ns window to the next.
-XMP2 N2 N1 SUM SUM sky130_fd_pr__pfet_01v8_lvt w=14.4 l=0.8 ad=4.176 as=4.176 pd=29.38 ps=29.38
-XMN2 N2 N1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.4 l=0.8 ad=0.406 as=0.406 pd=3.38 ps=3.38
-XMP3 N3 N2 SUM SUM sky130_fd_pr__pfet_01v8_lvt w=14.4 l=0.8 ad=4.176 as=4.176 pd=29.38 ps=29.38
-XMN3 N3 N2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.4 l=0.8 ad=0.406 as=0.406 pd=3.38 ps=3.38
-XMP4 N4 N3 SUM SUM sky130_fd_pr__pfet_01v8_lvt w=14.4 l=0.8 ad=4.176 as=4.176 pd=29.38 ps=29.38
-XMN4 N4 N3 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.4 l=0.8 ad=0.406 as=0.406 pd=3.38 ps=3.38
-XMP5 N5 N4 SUM SUM sky130_fd_pr__pfet_01v8_lvt w=14.4 l=0.8 ad=4.176 as=4.176 pd=29.38 ps=29.38
-XMN5 N5 N4 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.4 l=0.8 ad=0.406 as=0.406 pd=3.38 ps=3.38
-XMP6 N6 N5 SUM SUM sky130_fd_pr__pfet_01v8_lvt w=14.4 l=0.8 ad=4.176 as=4.176 pd=29.38 ps=29.38
-XMN6 N6 N5 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.4 l=0.8 ad=0.406 as=0.406 pd=3.38 ps=3.38
-XMP7 N7 N6 SUM SUM sky130_fd_pr__pfet_01v8_lvt w=14.4 l=0.8 ad=4.176 as=4.176 pd=29.38 ps=29.38
-XMN7 N7 N6 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.4 l=0.8 ad=0.406 as=0.406 pd=3.38 ps=3.38
-XMP8 N8 N7 SUM SUM sky130_fd_pr__pfet_01v8_lvt w=14.4 l=0.8 ad=4.176 as=4.176 pd=29.38 ps=29.38
-XMN8 N8 N7 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.4 l=0.8 ad=0.406 as=0.406 pd=3.38 ps=3.38
-XMP9 N9 N8 SUM SUM sky130_fd_pr__pfet_01v8_lvt w=14.4 l=0.8 ad=4.176 as=4.176 pd=29.38 ps=29.38
-XMN9 N9 N8 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.4 l=0.8 ad=0.406 as=0.406 pd=3.38 ps=3.38
-
-* hold load
-* While EN is low one stage NMOS as a diode draws the centre current, at about 1.08 V at
-* every corner, just above the running SUM. A shorted-stage replica needed 1.46 V at ss_cold,
-* which pushed the centre source into triode and kicked its cascode gate by 200 mV at EN.
-XMHIN ENB EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMHIP ENB EN VDDD VDDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMHN SUM SUM H2 VSS sky130_fd_pr__nfet_01v8_lvt w=1.4 l=0.8 ad=0.406 as=0.406 pd=3.38 ps=3.38
-XMHS H2 ENB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
-* level restorer from the ring swing to VDDD
-* lvt inputs and weak cross-coupled loads, so a ring swing down to 0.7 V still flips them against full VDDD drive.
-XMRA RA N5 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMRB RB N6 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMLA RA RB VDDD VDDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMLB RB RA VDDD VDDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMON CK RA VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
-XMOP CK RA VDDD VDDD sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
-.ends cco_ring
-
 .subckt cco_pair EN UP_IN DN_IN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 SUMP SUMN CKP CKN VBP VBPC VBN VBNC VDDA VDDD VSS
 * VBP and VBPC are unused here and stay on the port list for the top level. Every current
 * of the pair is drawn from the NMOS unit of VBN, so its ratios to the DAC and the SRO hold
 * at every corner.
 
-* rings
-XRP EN SUMP CKP VDDD VSS cco_ring
-XRN EN SUMN CKN VDDD VSS cco_ring
+* CCO_P
+* Ring nodes are named xrp_* and xrn_*, as in the extracted layout, so that
+* benches probe the same names on both.
+* enable stage
+* PMOS bodies sit on SUM, one well a ring. EN low holds N1 high and every node still.
+* The hold device and the series pair are kept small so that N1 loads and drives like
+* the other stages.
+XMEP_P xrp_n1 EN SUMP SUMP sky130_fd_pr__pfet_01v8_lvt w=2 l=0.8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMFP_P xrp_n1 xrp_n9 SUMP SUMP sky130_fd_pr__pfet_01v8_lvt w=14.4 l=0.8 ad=4.176 as=4.176 pd=29.38 ps=29.38
+* EN sits at VDDD, so XMEN is nearly a short and XMFN alone sets the fall
+XMFN_P xrp_n1 xrp_n9 xrp_e1 VSS sky130_fd_pr__nfet_01v8_lvt w=1.75 l=0.8 ad=0.5075 as=0.5075 pd=4.08 ps=4.08
+XMEN_P xrp_e1 EN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.8 l=0.8 ad=0.812 as=0.812 pd=6.18 ps=6.18
+
+* stages, lvt and 0.8 um long for 65 MHz at about 47 uA with SUM near 1 V
+* The NMOS is sized so that rise and fall delays match at SUM/2 to about 1%. The offset
+* is read from every stage transition taken as 1/18 cycle, and an 18% rise/fall skew
+* read as a 150 kHz wander of fP - fN from one 40 ns window to the next.
+XMP2_P xrp_n2 xrp_n1 SUMP SUMP sky130_fd_pr__pfet_01v8_lvt w=14.4 l=0.8 ad=4.176 as=4.176 pd=29.38 ps=29.38
+XMN2_P xrp_n2 xrp_n1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.4 l=0.8 ad=0.406 as=0.406 pd=3.38 ps=3.38
+XMP3_P xrp_n3 xrp_n2 SUMP SUMP sky130_fd_pr__pfet_01v8_lvt w=14.4 l=0.8 ad=4.176 as=4.176 pd=29.38 ps=29.38
+XMN3_P xrp_n3 xrp_n2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.4 l=0.8 ad=0.406 as=0.406 pd=3.38 ps=3.38
+XMP4_P xrp_n4 xrp_n3 SUMP SUMP sky130_fd_pr__pfet_01v8_lvt w=14.4 l=0.8 ad=4.176 as=4.176 pd=29.38 ps=29.38
+XMN4_P xrp_n4 xrp_n3 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.4 l=0.8 ad=0.406 as=0.406 pd=3.38 ps=3.38
+XMP5_P xrp_n5 xrp_n4 SUMP SUMP sky130_fd_pr__pfet_01v8_lvt w=14.4 l=0.8 ad=4.176 as=4.176 pd=29.38 ps=29.38
+XMN5_P xrp_n5 xrp_n4 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.4 l=0.8 ad=0.406 as=0.406 pd=3.38 ps=3.38
+XMP6_P xrp_n6 xrp_n5 SUMP SUMP sky130_fd_pr__pfet_01v8_lvt w=14.4 l=0.8 ad=4.176 as=4.176 pd=29.38 ps=29.38
+XMN6_P xrp_n6 xrp_n5 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.4 l=0.8 ad=0.406 as=0.406 pd=3.38 ps=3.38
+XMP7_P xrp_n7 xrp_n6 SUMP SUMP sky130_fd_pr__pfet_01v8_lvt w=14.4 l=0.8 ad=4.176 as=4.176 pd=29.38 ps=29.38
+XMN7_P xrp_n7 xrp_n6 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.4 l=0.8 ad=0.406 as=0.406 pd=3.38 ps=3.38
+XMP8_P xrp_n8 xrp_n7 SUMP SUMP sky130_fd_pr__pfet_01v8_lvt w=14.4 l=0.8 ad=4.176 as=4.176 pd=29.38 ps=29.38
+XMN8_P xrp_n8 xrp_n7 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.4 l=0.8 ad=0.406 as=0.406 pd=3.38 ps=3.38
+XMP9_P xrp_n9 xrp_n8 SUMP SUMP sky130_fd_pr__pfet_01v8_lvt w=14.4 l=0.8 ad=4.176 as=4.176 pd=29.38 ps=29.38
+XMN9_P xrp_n9 xrp_n8 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.4 l=0.8 ad=0.406 as=0.406 pd=3.38 ps=3.38
+
+* hold load
+* While EN is low one stage NMOS as a diode draws the centre current, at about 1.08 V at
+* every corner, just above the running SUM. A shorted-stage replica needed 1.46 V at ss_cold,
+* which pushed the centre source into triode and kicked its cascode gate by 200 mV at EN.
+XMHIN_P xrp_enb EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMHIP_P xrp_enb EN VDDD VDDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMHN_P SUMP SUMP xrp_h2 VSS sky130_fd_pr__nfet_01v8_lvt w=1.4 l=0.8 ad=0.406 as=0.406 pd=3.38 ps=3.38
+XMHS_P xrp_h2 xrp_enb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* level restorer from the ring swing to VDDD
+* lvt inputs and weak cross-coupled loads, so a ring swing down to 0.7 V still flips them against full VDDD drive.
+XMRA_P xrp_ra xrp_n5 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMRB_P xrp_rb xrp_n6 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMLA_P xrp_ra xrp_rb VDDD VDDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMLB_P xrp_rb xrp_ra VDDD VDDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMON_P CKP xrp_ra VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+XMOP_P CKP xrp_ra VDDD VDDD sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
+
+* CCO_N, the same devices on SUMN
+XMEP_N xrn_n1 EN SUMN SUMN sky130_fd_pr__pfet_01v8_lvt w=2 l=0.8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMFP_N xrn_n1 xrn_n9 SUMN SUMN sky130_fd_pr__pfet_01v8_lvt w=14.4 l=0.8 ad=4.176 as=4.176 pd=29.38 ps=29.38
+XMFN_N xrn_n1 xrn_n9 xrn_e1 VSS sky130_fd_pr__nfet_01v8_lvt w=1.75 l=0.8 ad=0.5075 as=0.5075 pd=4.08 ps=4.08
+XMEN_N xrn_e1 EN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.8 l=0.8 ad=0.812 as=0.812 pd=6.18 ps=6.18
+
+XMP2_N xrn_n2 xrn_n1 SUMN SUMN sky130_fd_pr__pfet_01v8_lvt w=14.4 l=0.8 ad=4.176 as=4.176 pd=29.38 ps=29.38
+XMN2_N xrn_n2 xrn_n1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.4 l=0.8 ad=0.406 as=0.406 pd=3.38 ps=3.38
+XMP3_N xrn_n3 xrn_n2 SUMN SUMN sky130_fd_pr__pfet_01v8_lvt w=14.4 l=0.8 ad=4.176 as=4.176 pd=29.38 ps=29.38
+XMN3_N xrn_n3 xrn_n2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.4 l=0.8 ad=0.406 as=0.406 pd=3.38 ps=3.38
+XMP4_N xrn_n4 xrn_n3 SUMN SUMN sky130_fd_pr__pfet_01v8_lvt w=14.4 l=0.8 ad=4.176 as=4.176 pd=29.38 ps=29.38
+XMN4_N xrn_n4 xrn_n3 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.4 l=0.8 ad=0.406 as=0.406 pd=3.38 ps=3.38
+XMP5_N xrn_n5 xrn_n4 SUMN SUMN sky130_fd_pr__pfet_01v8_lvt w=14.4 l=0.8 ad=4.176 as=4.176 pd=29.38 ps=29.38
+XMN5_N xrn_n5 xrn_n4 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.4 l=0.8 ad=0.406 as=0.406 pd=3.38 ps=3.38
+XMP6_N xrn_n6 xrn_n5 SUMN SUMN sky130_fd_pr__pfet_01v8_lvt w=14.4 l=0.8 ad=4.176 as=4.176 pd=29.38 ps=29.38
+XMN6_N xrn_n6 xrn_n5 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.4 l=0.8 ad=0.406 as=0.406 pd=3.38 ps=3.38
+XMP7_N xrn_n7 xrn_n6 SUMN SUMN sky130_fd_pr__pfet_01v8_lvt w=14.4 l=0.8 ad=4.176 as=4.176 pd=29.38 ps=29.38
+XMN7_N xrn_n7 xrn_n6 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.4 l=0.8 ad=0.406 as=0.406 pd=3.38 ps=3.38
+XMP8_N xrn_n8 xrn_n7 SUMN SUMN sky130_fd_pr__pfet_01v8_lvt w=14.4 l=0.8 ad=4.176 as=4.176 pd=29.38 ps=29.38
+XMN8_N xrn_n8 xrn_n7 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.4 l=0.8 ad=0.406 as=0.406 pd=3.38 ps=3.38
+XMP9_N xrn_n9 xrn_n8 SUMN SUMN sky130_fd_pr__pfet_01v8_lvt w=14.4 l=0.8 ad=4.176 as=4.176 pd=29.38 ps=29.38
+XMN9_N xrn_n9 xrn_n8 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.4 l=0.8 ad=0.406 as=0.406 pd=3.38 ps=3.38
+
+XMHIN_N xrn_enb EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMHIP_N xrn_enb EN VDDD VDDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMHN_N SUMN SUMN xrn_h2 VSS sky130_fd_pr__nfet_01v8_lvt w=1.4 l=0.8 ad=0.406 as=0.406 pd=3.38 ps=3.38
+XMHS_N xrn_h2 xrn_enb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+XMRA_N xrn_ra xrn_n5 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMRB_N xrn_rb xrn_n6 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMLA_N xrn_ra xrn_rb VDDD VDDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMLB_N xrn_rb xrn_ra VDDD VDDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMON_N CKN xrn_ra VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+XMOP_N CKN xrn_ra VDDD VDDD sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
 
 * centre reference, four NMOS units into one centre unit as a low-voltage cascode diode
 * lvt because a regular-VT gate sits 0.26 V above ground at ss_cold, too low for a cascoded sink.
@@ -211,7 +243,4 @@ XMU4_15 TB4 VTRIM VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.
 XMB4P SUMP TRIM4 TB4 VSS sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 ad=1.949 as=1.949 pd=14.02 ps=14.02
 XMB4N SUMN TRIMB4 TB4 VSS sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 ad=1.949 as=1.949 pd=14.02 ps=14.02
 
-* wire estimates, summing nodes
-CWP SUMP VSS 5f
-CWN SUMN VSS 5f
 .ends cco_pair

@@ -289,3 +289,110 @@ ngspice to spice3 gmin stepping, which failed at tt and ss_cold in CI run C.
 all three corners (startup reads 56.9, 55.7 and 58.5 ns at tt, ss_cold and
 ff_hot), and adds 0.2 nA at most across a junction. The edges deck has the
 same option.
+
+Cross-quad rings ran a third slower than drawn
+----------------------------------------------
+The first drawing of the CCO pair split each ring into two halves on the
+diagonals of a cross quad (stages 1 to 5 of CCO_P top left, stages 6 to 9
+bottom right, CCO_N mirrored), with every ring node brought to a spine at
+the side of its rows. The extracted rings ran at 42 to 44 MHz against
+65 MHz on the schematic (cco_tune, tt). Magic gave every ring node 20 to
+34 fF of wiring, a third of it coupling to the neighbouring stages, which
+swing the other way and so count twice. The P and N nodes also differed by
+up to 6 fF, because the packing of the tracks gave the two rings different
+neighbours. The rings are now drawn whole, CCO_P on the left and CCO_N as
+its mirror image on the right, with the stages in columns and each ring
+node dropping through the PMOS row to the channel that it shares with the
+NMOS row. The nodes carry about 14.4 fF each, equal in the two rings within
+0.4 fF, and the pair alone runs at 52.4 MHz (cco_match, tt, extracted,
+68.2 MHz on the schematic without the DAC). The rings are mirrored, not
+common-centroid; a linear gradient across the 70 um between their centres
+adds to the offset that the trim removes.
+
+SRO restorers halved the quantizer's resolution
+-----------------------------------------------
+At tin = 0 the converter's codes spread with a sigma of 1.01 at tt, twice
+the 0.50 of an ideal second-order loop at the measured gain (convert, CI run
+C waves). The 18 PH transitions of an SRO cycle came in pairs, with gaps of
+1.71 and 0.24 states at tt and 1.86 and 0.07 at ss_cold, so the quantizer
+resolved 9 states a cycle instead of 18. In each level restorer PH rises as
+soon as the input pulls X down, but falls only after the w = 0.42, l = 1
+cross-coupled PMOS has charged X back up, 0.6 ns later at tt. That long
+load came from the fix for the ss, 85 °C, 1.98 V crossing. The cross-coupled
+PMOS is now l = 0.5 and the lvt inputs w = 2, which gives gaps of 1.31 and
+0.64 at tt, 1.56 and 0.38 at ss_cold and 1.19 and 0.76 at ff_hot
+(loop_sro_phases), and PH still toggles with DN held at the crossing
+(33.4 MHz). In one converter run at tt, tin = 0 (schematic CCO pair) the
+spread fell to 0.61.
+
+SRO centre 10% fast in the loop
+-------------------------------
+Fitted to its own edges in the loop, the SRO ran at 68.9 MHz at tt against
+62.85 MHz on sro_tune, because the 1 MΩ beside IREF puts 2.21 µA in every
+bias unit and the SRO had been sized with an ideal 2 µA. The first
+integrator then sat at −0.21 cycle (−0.44 at ss_cold, −7.2 ns), and the
+DN2 pulses put up to 1.6 states of ripple on the quantizer input. The
+stronger restorers above load each SRO node with more gate and bring the
+held centre to 62.16 MHz at tt, 64.72 MHz at ss_cold and 56.76 MHz at
+ff_hot (loop_sro_phases), 61.9 MHz in the loop at tt, so the base current
+stays as it was.
+
+Supply-step reading carried the rings' wander
+---------------------------------------------
+Under mismatch fP − fN moves by several kHz from one 40 ns window to the
+next in a quiet run, 2.5 to 2.9 kHz rms at tt with a deliberate offset, the
+same at a 50 ps and a 20 ps step ceiling, so it is the circuit and not the
+solver. A separate VBCC line for each ring left it unchanged. It most likely
+comes from each ring's phase drifting against the DAC pattern, since 18
+times the ring frequency sits close to a harmonic of 25 MHz at ss_cold and
+ff_hot. The old deck also read its first window up to the first gain pulse,
+12 ps of false shift at tt. The deck now runs twice on the same mismatch
+sample, with and without the step, and the shift is the difference of the
+two runs in the same window, every window at least one ring cycle away from
+any pulse. A 1 mV step reads 0.12 to 0.18 ps, so the floor is below 1 ps,
+and the 100 mV step reads 2.8 to 5.6 ps under mismatch at the three corners
+(schematic, 10 samples).
+
+CCO-pair bench step ceiling
+---------------------------
+The CCO-pair bench ran at a 100 ps step ceiling, where almost every step
+sat. At tt the zero-input fP − fN read −14.5 kHz against 0.0 kHz at 20 ps,
+which alone gave 0.52% of half-tail mismatch with no mismatch and about
+−19 ps of offset. The bench now runs at 70 ps over a 120 ns window (within
+7 kHz of 20 ps at tt). At ss_cold the 70 ps ceiling still reads 18 kHz
+(about 21 ps) away from 20 ps.
+
+Half-tail figure leaned on the zero-input reading
+-------------------------------------------------
+The half-tail figure compared (fUP − f0) with (f0 − fDN), so an error in the
+zero-input reading enters both gains with opposite signs, 0.35% for 12 kHz
+at ss_cold. Each half-tail's gain is now the slope between 8 ns and 4 ns
+pulses, which does not use f0, and the old figure is printed beside it.
+
+Input steering on the drawn pair
+--------------------------------
+On the extracted pair the transfer at ff_hot reads 1.875% FS at +7.2 ns
+and 2.85% FS at -7.2 ns (convert), against 0.57% and 0.17% with the
+schematic pair and the same SRO, and the trim bench reads 1.51% of
+half-tail mismatch at tt with no mismatch (slope figure, 0.14% on the
+schematic). Both ends move outwards, so each input pulse delivers a charge
+of its own beyond the tail current times its width. UPB and DNB carry about
+60 fF of drawn wiring on minimum inverters, and the tail nodes TCA and TCB
+about 58 fF, against a few fF on the schematic, so the tails' switches
+overlap or gap at every input edge and the tail node's charge goes to one
+summing node or the other. Inverters eight times the minimum made it worse
+(4.07% and 4.80% FS at ff_hot, input gain 0.561 to 0.602 MHz/ns at tt), and
+so did two complementary local inverters for each tail (input gain 0.633
+MHz/ns, 2.46% through zero at tt). Both were taken out again. The next
+attempt is to draw each tail's switches beside its cascode, so that TCA and
+TCB stay local instead of running to a spine at the block's edge. An input
+pulse on the track beside SUMP also kicked it through about 10 fF, so the
+summing nodes now keep the tracks beside their own clear.
+
+Ring probes and the extracted netlist
+-------------------------------------
+The extracted netlist is flat inside cco_pair, so a ring node that the
+schematic named xrp.n1 becomes xrp_n1, and the benches that read the ring
+stages inside the CCO-pair fixture failed on it. The rings are now written
+out inside cco_pair with the same names as the extracted nets, so one probe
+serves both.

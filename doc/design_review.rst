@@ -135,10 +135,13 @@ the schematic.
    * - 12. Codes at tin = 0 spread with sigma 0.90 (tt), twice what the
        budgeted loop gain gives.
      - Threatens loop_stability, sndr
-     - The SRO's gain with pulses of the loop's own width is 21 to 25 MHz
-       per unit of duty, 8% below its held gain, so the SRO does not raise
-       the loop gain. The cause is still open.
-     - sro_pulse bench at every corner; pending item loop_gain.
+     - Measured in the loop, from each ring's frequency fitted to its own
+       edges in the convert waves, the loop gain is 0.53 to 0.97 and the
+       pole radius 0.65 to 0.88 (schematic). The spread came from the SRO:
+       its restorers paired the PH transitions (9 states a cycle, not 18)
+       and it ran 10% fast, so theta1 sat off zero. Stronger restorers fix
+       both (sigma 0.61 at tt, tin = 0, in one run).
+     - loop_sro_phases bench; convert runs at tin = 0 and +-7.2 ns.
    * - 13. SRO UP side 22.9 MHz, DN side 30.7 MHz.
      - Degrades sndr margin
      - Dump node at the ring level and an 11 µA DN group balance the
@@ -166,8 +169,10 @@ the schematic.
      - Convert prints loop_reading_ps and theta1_change.
    * - 17. Finding 12 must be settled before the CCO pair is drawn.
      - Orders the work
-     - The layout waits for the loop gain.
-     - Pending items loop_gain and cco_pair_layout.
+     - The loop gain was measured before the pair was drawn. The drawn
+       rings run about 23% slower than the schematic, which lowers K1 and
+       the loop gain by about as much.
+     - cco_match on the extracted pair; convert runs on it.
    * - 18. A model fault that only slows the quantizer clock cannot lift
        the pole radius past 0.9.
      - Orders the work

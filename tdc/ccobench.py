@@ -13,13 +13,17 @@ import numpy as np
 from tdc import measure, sim, stimulus, waves
 
 EN_RISE = stimulus.CLK0
-WINDOW = (EN_RISE + 2 * stimulus.TS, EN_RISE + 10 * stimulus.TS)
-TSTOP = WINDOW[1] + 20e-9
+WINDOW = (EN_RISE + 2 * stimulus.TS, EN_RISE + 8 * stimulus.TS)
+# a ring below 40 MHz must still give an edge after the window
+TSTOP = WINDOW[1] + 30e-9
+# A 100 ps step ceiling read fP - fN 15 kHz off at zero input and 57 kHz off with DN_IN
+# pulses at tt, nominal (0.5% of half-tail mismatch). 70 ps comes within 7 kHz of a 20 ps run.
+TSTEP = 70e-12
 INPUT_WIDTH = 8e-9
 STAGES = 9
 PROBES = ["upin=v(xf.up_in)", "dnin=v(xf.dn_in)", "sump=v(xf.sump)", "sumn=v(xf.sumn)"]
-PROBES += [f"p{i}=v(xf.xcco.xrp.n{i})" for i in range(1, STAGES + 1)]
-PROBES += [f"n{i}=v(xf.xcco.xrn.n{i})" for i in range(1, STAGES + 1)]
+PROBES += [f"p{i}=v(xf.xcco.xrp_n{i})" for i in range(1, STAGES + 1)]
+PROBES += [f"n{i}=v(xf.xcco.xrn_n{i})" for i in range(1, STAGES + 1)]
 
 FIXTURE_CALL = ("xf vdda vddd vbench en_src up_src dn_src pa_src pb_src tb0 tb1 tb2 tb3 tb4 "
                 "cco_fixture")
@@ -32,9 +36,9 @@ def _sources():
     width = ts - edge
     return "\n".join([
         f"vup up_src 0 pulse({{vddd}} {{uplow}} {t0 + 10e-9:.6e} {edge:.1e} {edge:.1e} "
-        f"{INPUT_WIDTH - edge:.6e} {ts:.6e})",
+        f"{{flat}} {ts:.6e})",
         f"vdn dn_src 0 pulse({{vddd}} {{dnlow}} {t0 + 10e-9:.6e} {edge:.1e} {edge:.1e} "
-        f"{INPUT_WIDTH - edge:.6e} {ts:.6e})",
+        f"{{flat}} {ts:.6e})",
         f"vpa pa_src 0 pulse({{vddd}} 0 {t0:.6e} {edge:.1e} {edge:.1e} {width:.6e} {2 * ts:.6e})",
         f"vpb pb_src 0 pulse(0 {{vddd}} {t0:.6e} {edge:.1e} {edge:.1e} {width:.6e} {2 * ts:.6e})",
         f"ven en_src 0 pwl(0 {{vddd}} {EN_RISE:.6e} {{vddd}} {EN_RISE + edge:.6e} 0)",
@@ -45,30 +49,40 @@ def _trim_params(code, vddd):
     return {f"tv{b}": (0.0 if code >> b & 1 else vddd) for b in range(5)}
 
 
-def deck(env, cases):
-    """A deck that runs each (code, input) case in turn, one wave file each.
+def _case(case):
+    code, pulse = case[:2]
+    width = case[2] if len(case) > 2 else INPUT_WIDTH
+    if pulse not in (None, "up", "dn"):
+        raise ValueError(f"input {pulse!r} is not None, 'up' or 'dn'")
+    if not stimulus.EDGE < width < stimulus.TS - 2 * stimulus.EDGE:
+        raise ValueError(f"input width {width:.4g} s does not fit in a sample")
+    return code, pulse, width
 
-    input is None, "up" or "dn": a pulse of INPUT_WIDTH on that PFD output in
-    every sample.
+
+def deck(env, cases):
+    """A deck that runs each (code, input[, width]) case in turn, one wave file each.
+
+    input is None, "up" or "dn": a pulse of width (INPUT_WIDTH unless given)
+    on that PFD output in every sample.
     """
     vddd = float(env["SIGNOFF_VDDD"])
     root = Path(__file__).resolve().parents[1]
-    first = _trim_params(cases[0][0], vddd)
-    params = " ".join(f"{k}={v:g}" for k, v in first.items())
+    cases = [_case(case) for case in cases]
 
-    def lows(pulse):
-        return (0.0 if pulse == "up" else vddd, 0.0 if pulse == "dn" else vddd)
+    def settings(code, pulse, width):
+        values = _trim_params(code, vddd)
+        values["uplow"] = 0.0 if pulse == "up" else vddd
+        values["dnlow"] = 0.0 if pulse == "dn" else vddd
+        values["flat"] = width - stimulus.EDGE
+        return values
 
-    uplow, dnlow = lows(cases[0][1])
+    params = " ".join(f"{k}={v:.6g}" for k, v in settings(*cases[0]).items())
     saves, lets, names = stimulus.probe_lines(PROBES)
     control = ["set wr_singlescale", "set wr_vecnames"]
-    for index, (code, pulse) in enumerate(cases):
+    for index, case in enumerate(cases):
         if index:
-            for name, value in _trim_params(code, vddd).items():
-                control.append(f"alterparam {name} = {value:g}")
-            up, dn = lows(pulse)
-            control.append(f"alterparam uplow = {up:g}")
-            control.append(f"alterparam dnlow = {dn:g}")
+            for name, value in settings(*case).items():
+                control.append(f"alterparam {name} = {value:.6g}")
             control.append("reset")
         control += ["run", lets, f"wrdata case{index}.txt {names}"]
     return "\n".join([
@@ -76,12 +90,12 @@ def deck(env, cases):
         f".include {env['SIGNOFF_HEADER']}",
         f".include {env['SIGNOFF_NETLIST']}",
         f".include {root / 'benches' / 'common' / 'cco_fixture.spice'}",
-        f".param {params} uplow={uplow:g} dnlow={dnlow:g}",
+        f".param {params}",
         stimulus.supplies(),
         _sources(),
         FIXTURE_CALL,
         ".option klu",
-        f".tran 100p {TSTOP:.6e}",
+        f".tran {TSTEP:.3g} {TSTOP:.6e}",
         f".save {saves}",
         ".control", *control, ".endc", ".end"]) + "\n"
 
@@ -128,6 +142,21 @@ def frequency_difference(data, window=WINDOW):
     return ((p[1] - p[0]) - (n[1] - n[0])) / (window[1] - window[0])
 
 
+def input_gain(df_input, df_zero, width):
+    """Frequency difference per second of input pulse width in every sample (Hz/s)."""
+    df_input = float(df_input)
+    df_zero = float(df_zero)
+    width = float(width)
+    if not all(np.isfinite([df_input, df_zero, width])):
+        raise measure.MeasureError("input gain from a value that is not finite")
+    if width <= 0:
+        raise measure.MeasureError(f"input pulse width {width:.4g} s must be positive")
+    gain = (df_input - df_zero) / width
+    if gain <= 0:
+        raise measure.MeasureError(f"input gain {gain:.4g} Hz/s is not positive")
+    return gain
+
+
 def input_width(data, vddd, window=WINDOW, column="upin"):
     """Mean input pulse width over the window, as the CCO pair sees it."""
     rises = measure.crossings(data.time, data[column], vddd / 2, "rise")
@@ -144,16 +173,42 @@ def input_width(data, vddd, window=WINDOW, column="upin"):
     return sum(widths) / len(widths)
 
 
-class Bench:
-    """Runs batches of trim codes on one mismatch sample and caches the offsets."""
+def input_duty(data, vddd, window, column="upin"):
+    """Fraction of the window that the input pulse is high, from pulses wholly inside it."""
+    rises = measure.crossings(data.time, data[column], vddd / 2, "rise")
+    falls = measure.crossings(data.time, data[column], vddd / 2, "fall")
+    high = 0.0
+    count = 0
+    for t in rises[(rises >= window[0]) & (rises < window[1])]:
+        later = falls[falls > t]
+        if later.size == 0 or later[0] > window[1]:
+            raise measure.MeasureError(f"{column} pulse at {t:.4g} s does not end in the window")
+        high += later[0] - t
+        count += 1
+    if count == 0:
+        raise measure.MeasureError(f"no {column} pulse in the window")
+    return high / (window[1] - window[0])
 
-    def __init__(self, env):
+
+class Bench:
+    """Runs batches of trim codes on one mismatch sample and caches the offsets.
+
+    With slopes set, the first batch also runs both inputs at half width, so
+    that each half-tail's gain comes from two pulsed runs. A run at zero input
+    reads fP - fN with the rings' phases nearly still against the DAC pattern,
+    and that reading is off by up to about 12 kHz at ss_cold and ff_hot.
+    """
+
+    def __init__(self, env, slopes=False):
         self.env = env
         self.vddd = float(env["SIGNOFF_VDDD"])
         self.work = Path(env["SIGNOFF_DIR"])
+        self.slopes = slopes
         self.batches = 0
         self.gain = None
         self.gain_dn = None
+        self.slope_up = None
+        self.slope_dn = None
         self.offsets = {}
 
     def _run(self, cases):
@@ -165,6 +220,24 @@ class Bench:
         sim.run(path, folder)
         return [waves.load(folder / f"case{i}.txt") for i in range(len(cases))]
 
+    def _gains(self, code):
+        inputs = [(code, "up"), (code, "dn")]
+        if self.slopes:
+            inputs += [(code, "up", INPUT_WIDTH / 2), (code, "dn", INPUT_WIDTH / 2)]
+        return inputs
+
+    def _read_gains(self, pulsed, zero):
+        readings = [(frequency_difference(data), input_width(data, self.vddd, column=column))
+                    for data, column in zip(pulsed, ["upin", "dnin"] * 2)]
+        df_zero = frequency_difference(zero)
+        (df_up, width_up), (df_dn, width_dn) = readings[:2]
+        self.gain = input_gain(df_up, df_zero, width_up)
+        self.gain_dn = input_gain(df_zero, df_dn, width_dn)
+        if self.slopes:
+            (df_up_half, width_up_half), (df_dn_half, width_dn_half) = readings[2:]
+            self.slope_up = input_gain(df_up, df_up_half, width_up - width_up_half)
+            self.slope_dn = input_gain(df_dn_half, df_dn, width_dn - width_dn_half)
+
     def evaluate(self, codes):
         """Offsets (s) at each code; the first batch also measures the input gains.
 
@@ -174,19 +247,11 @@ class Bench:
         todo = [c for c in dict.fromkeys(codes) if c not in self.offsets]
         if todo:
             cases = [(c, None) for c in todo]
-            if self.gain is None:
-                cases = [(todo[0], "up"), (todo[0], "dn")] + cases
-            results = self._run(cases)
-            if self.gain is None:
-                up, dn, results = results[0], results[1], results[2:]
-                df_zero = frequency_difference(results[0])
-                self.gain = (frequency_difference(up) - df_zero) / \
-                    input_width(up, self.vddd, column="upin")
-                self.gain_dn = (df_zero - frequency_difference(dn)) / \
-                    input_width(dn, self.vddd, column="dnin")
-                for name, gain in (("UP_IN", self.gain), ("DN_IN", self.gain_dn)):
-                    if not gain > 0:
-                        raise measure.MeasureError(f"{name} gain {gain:.4g} Hz/s is not positive")
+            inputs = self._gains(todo[0]) if self.gain is None else []
+            results = self._run(inputs + cases)
+            if inputs:
+                self._read_gains(results[:len(inputs)], results[len(inputs)])
+                results = results[len(inputs):]
             for code, data in zip(todo, results):
                 self.offsets[code] = frequency_difference(data) / self.gain
         return {c: self.offsets[c] for c in codes}

@@ -58,3 +58,99 @@ def test_stopped_ring_fails():
     flat = [np.zeros_like(t) for _ in range(ccobench.STAGES)]
     with pytest.raises(measure.MeasureError):
         ccobench.ring_edge_trains(t, flat, np.full_like(t, 1.0))
+
+
+def test_input_gain_known_answer():
+    # 6 MHz more with 8 ns pulses on a -15 kHz zero reading
+    gain = ccobench.input_gain(5.985e6, -15e3, 8e-9)
+    assert gain == pytest.approx(7.5e14)
+
+
+@pytest.mark.parametrize("df_input, df_zero, width", [
+    (-5.985e6, -15e3, 8e-9),     # swapped input
+    (5.985e6, -15e3, 0.0),
+    (5.985e6, float("nan"), 8e-9),
+])
+def test_input_gain_bad_input_fails(df_input, df_zero, width):
+    with pytest.raises(measure.MeasureError):
+        ccobench.input_gain(df_input, df_zero, width)
+
+
+ENV = {"SIGNOFF_VDDD": "1.8", "SIGNOFF_CORNER": "tt", "SIGNOFF_HEADER": "header.spice",
+       "SIGNOFF_NETLIST": "cells.spice"}
+
+
+def test_deck_sets_each_case():
+    text = ccobench.deck(ENV, [(16, "up"), (16, "dn", 4e-9), (3, None)])
+    assert ".param tv0=1.8 tv1=1.8 tv2=1.8 tv3=1.8 tv4=0 uplow=0 dnlow=1.8 flat=7.8e-09" in text
+    second = text.split("wrdata case0.txt")[1].split("wrdata case1.txt")[0]
+    for line in ("alterparam uplow = 1.8", "alterparam dnlow = 0", "alterparam flat = 3.8e-09",
+                 "alterparam tv4 = 0", "reset"):
+        assert line in second
+    third = text.split("wrdata case1.txt")[1]
+    for line in ("alterparam tv0 = 0", "alterparam tv1 = 0", "alterparam tv2 = 1.8",
+                 "alterparam uplow = 1.8", "alterparam dnlow = 1.8"):
+        assert line in third
+    assert "wrdata case2.txt" in text
+
+
+@pytest.mark.parametrize("case", [(16, "up", 20e-9), (16, "up", 0.0), (16, "both")])
+def test_deck_bad_case_fails(case):
+    with pytest.raises(ValueError):
+        ccobench.deck(ENV, [case])
+
+
+def with_inputs(waves, width=None, column="upin", samples=None, vddd=1.8):
+    """Adds UP_IN and DN_IN columns, pulses of width on one of them from 15 ns every 20 ns."""
+    t = waves.time
+    high = np.zeros_like(t, dtype=bool)
+    if width is not None:
+        starts = 15e-9 + 20e-9 * np.arange(12) if samples is None else np.asarray(samples)
+        for start in starts:
+            high |= (t >= start) & (t < start + width)
+    columns = dict(waves._columns)
+    columns["upin"] = np.zeros_like(t)
+    columns["dnin"] = np.zeros_like(t)
+    columns[column] = np.where(high, vddd, 0.0)
+    return FakeWaves(t, columns)
+
+
+def test_input_duty_known_answer():
+    data = with_inputs(pair(67e6, 67e6), 8e-9, samples=[45e-9, 65e-9])
+    duty = ccobench.input_duty(data, 1.8, (25e-9, 105e-9))
+    assert duty == pytest.approx(16e-9 / 80e-9, rel=1e-3)
+
+
+@pytest.mark.parametrize("window", [(25e-9, 70e-9), (110e-9, 150e-9)])
+def test_input_duty_cut_or_missing_pulse_fails(window):
+    data = with_inputs(pair(67e6, 67e6), 8e-9, samples=[45e-9, 65e-9])
+    with pytest.raises(measure.MeasureError):
+        ccobench.input_duty(data, 1.8, window)
+
+
+def bench_gains(up_gain, dn_gain, df_zero=-10e3, charge=0.0):
+    """A bench's gains from fake runs: df = gain * width + charge per pulse in every sample."""
+    bench = ccobench.Bench({"SIGNOFF_VDDD": "1.8", "SIGNOFF_DIR": "."}, slopes=True)
+    f0 = 66e6
+    pulsed = []
+    for column, gain, sign, width in (("upin", up_gain, 1, 8e-9), ("dnin", dn_gain, -1, 8e-9),
+                                      ("upin", up_gain, 1, 4e-9), ("dnin", dn_gain, -1, 4e-9)):
+        df = df_zero + sign * (gain * width + charge)
+        pulsed.append(with_inputs(pair(f0 + df / 2, f0 - df / 2), width, column))
+    zero = with_inputs(pair(f0 + df_zero / 2, f0 - df_zero / 2))
+    bench._read_gains(pulsed, zero)
+    return bench
+
+
+def test_half_tail_slopes_known_answer():
+    # a fixed charge per pulse moves the gains through zero but not the slopes
+    bench = bench_gains(7.5e14, 7.2e14, charge=30e3)
+    assert bench.slope_up == pytest.approx(7.5e14, rel=0.01)
+    assert bench.slope_dn == pytest.approx(7.2e14, rel=0.01)
+    assert bench.gain == pytest.approx(7.5e14 + 30e3 / 8e-9, rel=0.01)
+    assert bench.gain_dn == pytest.approx(7.2e14 + 30e3 / 8e-9, rel=0.01)
+
+
+def test_half_tail_slopes_swapped_input_fails():
+    with pytest.raises(measure.MeasureError):
+        bench_gains(7.5e14, -7.2e14)

@@ -126,6 +126,37 @@ control benches work at every crossing (quantizer CLK to D at most 1.47 ns).
 The quant_sro and input_range benches at the crossings were run on the
 first circuit's SRO, CCO pair and bias only.
 
+## Layout
+
+The CCO pair is the one drawn block. `layout/cco_pair.tcl` places the kit's
+device generators (one subcell a size, each in its own tap ring) in rows
+about the block's vertical axis and routes them in a fixed pattern: every
+terminal leaves its device upwards on metal 1, a metal 2 stub drops to a
+metal 3 track in the channel above its row, and the tracks of a net meet on
+a metal 2 spine at the side. `make layout` writes `build/layout/cco_pair.gds`
+in a few seconds. The block measures 201 × 365 µm.
+
+![CCO pair layout](doc/plots/cco_pair_layout.png)
+
+| Group | Arrangement |
+|---|---|
+| Rings | CCO_P on the left, CCO_N its mirror image on the right, stages in columns, ring nodes through the PMOS row to the channel shared with the NMOS row |
+| Centre sources | one row of 17, D P N N P P N N R P P N N P P N D, common centroid about the reference, dummies at the ends; the cascodes in the same pattern |
+| Half-tails and VBN units | one row of 16, the tails ABBA ABBA between the centre units, dummies at the ends |
+| Trim units | a 9 × 5 array, point symmetric, bit 0 at the centre, six diode units and one dummy pair |
+| Taps | every device in a tap ring, rings of one body net merged along a row, one VSS |
+
+`signoff/cco_pair.toml` (kind analog) holds the pair's DRC, LVS and one row
+of its own on the block alone, pair_match (fP − fN at zero input and trim
+code 16, from bench bias diodes, within 200 kHz). The models configuration
+`signoff/tdc.toml` simulates the pair's extracted netlist (capacitance
+only) in every bench that uses it. The rings are mirrored, not common
+centroid: a cross-quad drawing ran the rings a third slower through its
+long node wiring (see the design notes). Drawn and extracted, the pair
+alone runs at 52.4 MHz against 68.2 MHz on its schematic (cco_match, tt),
+because Magic gives each ring node about 14 fF of wiring and device-level
+coupling.
+
 ## Set-up
 
 The project needs `signoff`, the sign-off command installed on the `chip`
@@ -135,14 +166,15 @@ OPEN` means every failure is on the pending list.
 
 ```
 make convert            # whole converter on transistors at typical, tin = 3.6 ns
-make test               # pytest, then signoff run signoff/tdc.toml
+make test               # pytest, then signoff run on signoff/cco_pair.toml and signoff/tdc.toml
 ```
 
 `make convert TIN=-7.2n` picks another input. `.ci/run` installs the Python
 packages in `requirements.txt` and calls `make test`. `make crossed` runs the
 block benches at the crossed corners (ss at −40 °C and 1.62 V, ff at 85 °C
 and 1.62 V, ss at 85 °C and 1.98 V, and ff and ss devices with the other
-side's R and C), outside CI.
+side's R and C), outside CI. `make layout` draws the CCO pair (it is part of
+`make build`), and `$PYTHON_EXE layout/plot_layout.py` redraws its plot.
 
 ### CI time
 
@@ -188,9 +220,10 @@ until the convert runs are cheaper.
 | Folder | Contents |
 |---|---|
 | cells/ | one SPICE subcircuit a block, and the top level `tdc.spice` |
+| layout/ | the Magic script that draws the CCO pair, and the script that plots it |
 | benches/ | the sign-off benches (convert, startup, trim, supply_step, edges) and their fixtures |
 | benches/blocks/ | block benches used while sizing, run with the configurations in dev/ |
 | tdc/ | measurement code of the benches (edges, slips, SRO advance, offset, trim search) |
 | tests/ | pytest tests of the measurement code, with inputs in tests/cases/ |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | design review, design notes |
+| signoff/ | the sign-off configurations (`tdc.toml`, and `cco_pair.toml` for the drawn pair), the locked limits and the pending list |
+| doc/ | design review, design notes, plots |
