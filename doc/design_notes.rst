@@ -396,3 +396,13 @@ schematic named xrp.n1 becomes xrp_n1, and the benches that read the ring
 stages inside the CCO-pair fixture failed on it. The rings are now written
 out inside cco_pair with the same names as the extracted nets, so one probe
 serves both.
+
+Input lines of the drawn pair load the input PFD
+------------------------------------------------
+With the drawn pair in the loop the input_range bench reads 221 ps at tt,
+205 ps at ff_hot and 20.0 ns at ss_cold (CI run E), against 7.9 ps with the
+schematic pair, where a whole sample's pulse is lost at ss_cold. UP_IN and
+DN_IN now carry 55 to 65 fF of the pair's drawn wiring, against the 8 fF
+that the top level estimated, on the input PFD's minimum flops. The overload
+recovery also went from 2 to 3 samples at tt. A buffer at each input port of
+the pair is the first thing to try; it is not built yet.

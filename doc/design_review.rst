@@ -111,13 +111,15 @@ the schematic.
        unit and gate lines; trim LSB 1/96 of the half-tail unit. CCO and
        SRO now shift +11.0/+7.6% (ss_cold) and -7.9/-9.2% (ff_hot).
      - Row trim_step (trim bench, 10 samples a corner); cco_tune and
-       sro_tune at every corner.
+       sro_tune at every corner. On the drawn pair trim_step reads 91.8 ps
+       at ss_cold (CI run E), pending.
    * - 9. A 100 mV step on VDDA shifted the offset by 63.8 ps at ss_cold
        through VBP and VBPC, whose sinks sit at the edge of triode there.
      - Blocks supply_step
      - Centre sources moved to VBCS and VBCC, which follow VDDA within
-       3 mV. A reading floor of 10 to 25 ps from the rings' wander remains
-       and keeps the row open.
+       3 mV. The deck now reads the shift against a run without the step on
+       the same sample, which removed a 10 to 25 ps reading floor; 8.5 ps at
+       worst on the drawn pair under mismatch (CI run E).
      - Row supply_step (supply_step deck, both windows printed).
    * - 10. At ss_cold the loop read -0.23 ns at tin = 0 where the CCO-pair
        bench read +0.12 ns at the same code.
@@ -155,7 +157,8 @@ the schematic.
        cycle at every corner. On the second circuit the edges bench
        recovers within 2 samples at tt (signoff sim), with no SRO overflow
        after the restart; which of the SRO changes removed it was not
-       isolated.
+       isolated. On the drawn pair the overload takes 3 samples (CI run E),
+       pending.
      - Row recovery (edges bench); sro_restart bench.
    * - 15. CI ran 98 of its 120 minutes with 9 convert runs.
      - Blocks every later CI
@@ -182,8 +185,10 @@ the schematic.
        and a ring that never starts voids the startup deck.
      - Blocks the fault check
      - The fault swaps the inputs of the RUN gate in control; the deck
-       reads a ring with fewer than two edges as 112.8 ns.
-     - Fault startup_run_gate against row startup.
+       reads a ring with fewer than two edges as 112.8 ns. The layout fault
+       leaves the VBN track of the unit row without its via to the spine.
+     - Fault startup_run_gate against row startup; fault
+       layout_missing_strap against the pair's LVS (signoff/cco_pair.toml).
    * - 20. The first levers for finding 15 give 20 to 25%, not 40%.
      - Degrades CI time
      - As finding 15.

@@ -30,52 +30,54 @@ t̂ = (n̄ − 4.5) / 1.6 × 8 ns. Full scale is the 16 ns span from −8 to +8 
 
 ## Results
 
-The whole converter converts on transistors at all three corners. The
-figures below are simulated on the schematics of every block, with the kit
-cells taken from the kit's extracted layout (parasitics "c"). No layout exists
-yet, so no figure is from an extracted layout, and none is from the model,
-which is not built yet.
+The whole converter converts on transistors at all three corners. The CCO
+pair is simulated from its drawn layout (Magic's extraction, capacitance
+only), every other block from its schematic, and the kit cells from the
+kit's extracted layout (parasitics "c"). No figure is from the model, which
+is not built yet. Every figure below comes from CI run E, `.ci/run` on a
+clean clone of the commit that drew the pair.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
-| function_tt | ≤ 2 % FS | 0.49 % FS | tt, 0 ns | met |
-| function | ≤ 2 % FS | 0.90 % FS | ss_cold, −7.2 ns | met |
-| function_budget (own) | ≤ 1.0 % FS | 0.90 % FS | ss_cold, −7.2 ns | met |
+| function_tt | ≤ 2 % FS | 1.39 % FS | tt, −7.2 ns | met |
+| function | ≤ 2 % FS | 3.98 % FS | ss_cold, +7.2 ns (3.10 % ff_hot, −7.2 ns) | pending |
+| function_budget (own) | ≤ 1.0 % FS | 3.98 % FS | ss_cold, +7.2 ns | pending |
 | overflow_pfd | 0 slips | 0 | every corner, ±7.2 ns | met |
 | overflow_sro | 0 samples | 0 | every corner, ±7.2 ns | met |
-| power | ≤ 1 mW | 0.60 mW | tt, +7.2 ns | met |
-| startup | ≤ 100 ns | 58.5 ns | ff_hot (signoff sim) | met |
-| offset_untrimmed | ±1 ns | −0.47 ns | ss_cold, 10 samples | met |
-| offset_trimmed | ±50 ps | −26.4 ps | ss_cold, 10 samples | met |
-| trim_step | ≤ 80 ps | 66.7 ps | ss_cold, 10 samples | met |
-| supply_step | ≤ 20 ps | 23.4 ps | ff_hot, 10 samples | pending |
-| half_tail_match (own) | ≤ 1.0 % | 1.57 % | ff_hot, 10 samples | pending |
-| offset_agreement (own) | ≤ 25 ps | 20.7 ps | tt | met at tt |
-| input_range (own) | ≤ 100 ps | 7.9 ps | every corner | met |
-| recovery (own) | ≤ 2 samples | 2 samples | tt (signoff sim) | met |
+| power | ≤ 1 mW | 0.64 mW | tt, +7.2 ns | met |
+| startup | ≤ 100 ns | 69.0 ns | ss_cold | met |
+| offset_untrimmed | ±1 ns | −0.54 ns | ss_cold, 10 samples | met |
+| offset_trimmed | ±50 ps | −30.0 ps | ss_cold, 10 samples | met |
+| trim_step | ≤ 80 ps | 91.8 ps | ss_cold, 10 samples | pending |
+| supply_step | ≤ 20 ps | 8.5 ps | ss_cold, 10 samples | met |
+| half_tail_match (own) | ≤ 1.0 % | 4.45 % | ss_cold, 10 samples | pending |
+| offset_agreement (own) | ≤ 25 ps | 32.6 ps | tt | pending |
+| input_range (own) | ≤ 100 ps | 20.0 ns | ss_cold (221 ps tt, 205 ps ff_hot) | pending |
+| recovery (own) | ≤ 2 samples | 3 samples | tt, after the overload | pending |
+| pair_match (cco_pair.toml) | ±200 kHz | 33.8 kHz | tt | met |
 | model_agreement, inl, sndr, loop_stability | | | | the model is not built |
 | logic_bench, logic_reset, flow_routing, slack_slow, slack_fast | | | | the logic is not built |
 
-Every figure except startup and recovery comes from CI run B, `.ci/run` on
-a clean clone of the commit that set the supply-step and half-tail pending
-rows to their earlier figures, and was repeated to the digit by the convert
-runs of CI run C. Both runs were stopped by hand. In run B the startup deck
-at ff_hot lost its operating point and ran into the bench's time limit, and
-the first remedy (longer DC iteration and spice3 gmin stepping) made run C
-lose it at tt and ss_cold instead. With a 0.1 nS gmin the startup deck
-converges at every corner, and its figures are from `signoff sim` of that
-deck at the three corners. The recovery figure is from `signoff sim` of the
-edges deck at tt with the same option (dropped STOP, stray STOP and EN
-between START and STOP recover at once, the overload in 2 samples). No
-whole CI run of the final commit was made.
+The drawn pair costs the transfer most. With the schematic pair (CI run C,
+the previous SRO) the worst transfer error was 0.90% FS and the input range
+7.9 ps. On the drawn pair each input pulse delivers a charge of its own
+through the tail nodes TCA and TCB (about 58 fF of wiring each) and the
+switch drive lines, which moves the ±7.2 ns points by up to 4% FS, and the
+input lines load the input PFD with about 60 fF, which costs the input
+range. With the earlier SRO restorers the drawn pair gave the same error at
+ss_cold, +7.2 ns (4.23% FS, `signoff sim`), and with the schematic pair the
+new SRO gave 0.17% FS at ff_hot, −7.2 ns, so the SRO change is not the
+cause. The supply step is read against a run without the step on the same
+mismatch sample, which removed the reading floor that failed the row before.
 
-At tin = 0 the loop reads −40.0 ps at tt (mean code 4.4844, corrected by the
+At tin = 0 the loop reads 49.6 ps at tt (mean code 4.5078, corrected by the
 first integrator's phase at both ends of the window) and the CCO-pair bench
-−19.3 ps at the same trim code. The first integrator's drift between the
-first and the last 32 counted samples is at most 0.005 cycle at any corner,
-so the loop has settled within the 24 discarded samples. The offset
-agreement is run at tt only, because its zero-input converter runs at
-ss_cold and ff_hot come with the model's agreement points.
+82.1 ps at the same trim code. The pair bench now runs at a 70 ps step
+ceiling and the converter at 200 ps; on the schematic the ceiling alone
+moved the pair's zero-input reading by about 54 ps, so part of the 32.6 ps
+is numerical. The offset agreement is run at tt only, because its
+zero-input converter runs at ss_cold and ff_hot come with the model's
+agreement points.
 
 Open rows and parts not yet built are listed, with their reasons, in
 `signoff/pending`, which CI prints at the end of every run. Until the model
@@ -101,15 +103,20 @@ in `dev/`), on the second circuit.
 | SRO centre | 62.5 MHz, within 15% | 62.85 (tt), 67.63 (ss_cold), 57.11 MHz (ff_hot) | sro_tune |
 | SRO gain with loop pulses | about 26 MHz | 22.1 MHz small-signal at tt; sides within 5.2% small-signal, 10.4% at 0.4 cycle | sro_pulse |
 | SRO gain held | about 26 MHz | UP 22.85, DN 27.59 MHz at tt (sides 19% apart) | sro_tune |
-| Loop gain 36·K1·ΔF2·Ts² | 0.75 | about 0.6 at tt from the two block benches | cco_tune, sro_pulse |
+| Loop gain 36·K1·ΔF2·Ts² | 0.75, at most 1.0 | 0.53 to 0.97 in the loop, pole radius 0.65 to 0.88 with the 5.8 to 7 ns the loop sees | ring frequencies fitted to their own edges in the convert waves (CI run C) |
 | Excess delay, CLK to D | at most 2 ns at ss_cold | 0.87 ns at tt, 1.47 ns at ss_cold | quant_pattern |
 | Trim LSB | 60 ps | 49.6 to 52.9 ps from the MSB weight | cco_tune |
 
-The CCOs now track the SRO within 3.4 points at both outer corners, against
-15 points on the first circuit. The SRO's UP and DN sides still differ by
-19 to 28% when held, although the pulsed gains that the loop sees are
-balanced. The loop gain that these block benches give does not explain the
-code spread that the converter shows at tin = 0, which stays open.
+The CCOs track the SRO within 3.4 points at both outer corners, against
+15 points on the first circuit. The loop gain holds at 1.0 or below at every
+corner as the loop sees it, but the loop sees 5.8 to 7 ns of delay, not the
+budgeted 2 ns, because both ring oscillators follow their currents through
+2 to 3 ns lags; the model must carry those lags. The code spread at tin = 0
+(sigma 1.01 at tt, twice an ideal loop's) came from the SRO's level
+restorers, which paired the PH transitions, and from an SRO running 10%
+fast; stronger restorers fix both (sigma 0.61 in one run at tt). These
+budgets are from the schematic pair; the drawn pair runs about 23% slower,
+which lowers K1 and the loop gain by about as much.
 
 ### Crossed corners
 
@@ -153,9 +160,11 @@ code 16, from bench bias diodes, within 200 kHz). The models configuration
 only) in every bench that uses it. The rings are mirrored, not common
 centroid: a cross-quad drawing ran the rings a third slower through its
 long node wiring (see the design notes). Drawn and extracted, the pair
-alone runs at 52.4 MHz against 68.2 MHz on its schematic (cco_match, tt),
-because Magic gives each ring node about 14 fF of wiring and device-level
-coupling.
+alone runs at 52.0 MHz (tt), 55.8 MHz (ss_cold) and 49.1 MHz (ff_hot),
+with fP − fN of 33.8, 32.4 and 22.7 kHz (cco_match, CI run E), against
+68.2 MHz on its schematic at tt (`signoff sim --schematic`), because Magic
+gives each ring node about 14 fF of wiring and device-level coupling. The
+extraction holds 3.59 pF of wiring in all.
 
 ## Set-up
 
@@ -179,28 +188,25 @@ side's R and C), outside CI. `make layout` draws the CCO pair (it is part of
 ### CI time
 
 CI is long, well above the 30-minute aim. `.ci/run` prints its wall time and
-the CPU time of every simulation and script that it ran. No whole run of the
-final commit has been made, so neither figure is recorded yet.
-
-In run B, on the same machine, a convert run took 31.0 to 36.2 minutes of
-one core, a trim sample 3.4 to 4.4 minutes, a supply-step sample 1.5 to
-3.3 minutes, and a startup or input-range run about 1.5 minutes. The nine
-convert runs are about 300 of the roughly 530 CPU-minutes, as they were on
-the first circuit (31 to 36 minutes each). The inverter output loads, the
-startup deck at the convert step (it ran over 8 minutes a corner at 20 ps),
-and the trim search on predicted offsets (ten cases a sample instead of
-about thirteen) brought the total down by an estimated sixth (about 530
-against about 630 CPU-minutes, the first circuit's total estimated from its
-per-run times), not the 40% aimed at. A looser reltol (3e-3) saved 16% of a convert run but moved the
-mean code at ±3.6 ns by 10 and 11 counts, so it was not taken, and the
-supply-step deck now runs 630 ns instead of 350 ns to read the offset again
-after settling.
+the CPU time of every simulation and script that it ran. CI run E, on a
+clean clone with an empty HOME on this 8-core machine, took 4,905 s of wall
+time (82 minutes) and 28,739 s of CPU (478 minutes), with the drawn pair's
+own configuration (DRC, LVS, extraction, three cco_match runs and the layout
+fault) taking under two minutes of it. The nine convert runs take 30 to 36
+minutes of one core each, about 300 of the 478 minutes. The CCO-pair bench
+now runs at a 70 ps step ceiling and the supply-step deck twice a sample,
+which the inverter output loads, the startup deck at the convert step and
+the trim search on predicted offsets more than paid for. Against the first
+circuit's total, estimated at about 630 CPU-minutes from its per-run times,
+this is 24% less, not the 40% aimed at. A looser reltol (3e-3) saved 16% of
+a convert run but moved the mean code at ±3.6 ns by 10 and 11 counts, so it
+was not taken.
 
 The model's additions (six more convert points, five model samples a
 corner, the logic and its flow, two more faults) would add about 265
-CPU-minutes, for about 100 minutes of wall time on 8 cores. That is above
-half of the two hours that CI allows, and the pending item ci_cost stands
-until the convert runs are cheaper.
+CPU-minutes, for about 740 CPU-minutes and some 110 minutes of wall time on
+this machine. That is above half of the two hours that CI allows, and the
+pending item ci_cost stands until the convert runs are cheaper.
 
 ## Ports
 
