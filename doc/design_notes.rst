@@ -290,8 +290,8 @@ all three corners (startup reads 56.9, 55.7 and 58.5 ns at tt, ss_cold and
 ff_hot), and adds 0.2 nA at most across a junction. The edges deck has the
 same option.
 
-Cross-quad rings ran a third slower than drawn
-----------------------------------------------
+Cross-quad rings ran a third slower than the schematic
+------------------------------------------------------
 The first drawing of the CCO pair split each ring into two halves on the
 diagonals of a cross quad (stages 1 to 5 of CCO_P top left, stages 6 to 9
 bottom right, CCO_N mirrored), with every ring node brought to a spine at
@@ -304,8 +304,8 @@ neighbours. The rings are now drawn whole, CCO_P on the left and CCO_N as
 its mirror image on the right, with the stages in columns and each ring
 node dropping through the PMOS row to the channel that it shares with the
 NMOS row. The nodes carry about 14.4 fF each, equal in the two rings within
-0.4 fF, and the pair alone runs at 52.4 MHz (cco_match, tt, extracted,
-68.2 MHz on the schematic without the DAC). The rings are mirrored, not
+0.4 fF, and the pair alone runs at 52.0 MHz (cco_match, tt, extracted, CI
+run E; 68.2 MHz on the schematic without the DAC). The rings are mirrored, not
 common-centroid; a linear gradient across the 70 um between their centres
 adds to the offset that the trim removes.
 
