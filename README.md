@@ -58,7 +58,7 @@ clean clone of the commit that drew the pair.
 | model_agreement, inl, sndr, loop_stability | | | | the model is not built |
 | logic_bench, logic_reset, flow_routing, slack_slow, slack_fast | | | | the logic is not built |
 
-The drawn pair costs the transfer most. With the schematic pair (CI run C,
+Most of the missed rows come from drawing the pair. With the schematic pair (CI run C,
 the previous SRO) the worst transfer error was 0.90% FS and the input range
 7.9 ps. On the drawn pair each input pulse delivers a charge of its own
 through the tail nodes TCA and TCB (about 58 fF of wiring each) and the
@@ -75,7 +75,7 @@ first integrator's phase at both ends of the window) and the CCO-pair bench
 82.1 ps at the same trim code. The pair bench now runs at a 70 ps step
 ceiling and the converter at 200 ps; on the schematic the ceiling alone
 moved the pair's zero-input reading by about 54 ps, so part of the 32.6 ps
-is numerical. The offset agreement is run at tt only, because its
+may be numerical; this was not checked in the loop. The offset agreement is run at tt only, because its
 zero-input converter runs at ss_cold and ff_hot come with the model's
 agreement points.
 
