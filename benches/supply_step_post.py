@@ -46,7 +46,7 @@ def main():
     # Pulses sit in two samples of four, so their width counts at the duty they make.
     width = ccobench.input_duty(step, vddd, GAIN) * stimulus.TS
     df_flat = ccobench.frequency_difference(flat, AFTER)
-    gain = ccobench.input_gain(ccobench.frequency_difference(step, GAIN), df_flat, width)
+    gain = measure.input_gain(ccobench.frequency_difference(step, GAIN), df_flat, width)
     print(f"input_gain_mhz_per_ns = {gain * 1e-15:.6g}")
     print(f"offset_flat_ps = {df_flat / gain * 1e12:.6g}")
 

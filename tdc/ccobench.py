@@ -142,21 +142,6 @@ def frequency_difference(data, window=WINDOW):
     return ((p[1] - p[0]) - (n[1] - n[0])) / (window[1] - window[0])
 
 
-def input_gain(df_input, df_zero, width):
-    """Frequency difference per second of input pulse width in every sample (Hz/s)."""
-    df_input = float(df_input)
-    df_zero = float(df_zero)
-    width = float(width)
-    if not all(np.isfinite([df_input, df_zero, width])):
-        raise measure.MeasureError("input gain from a value that is not finite")
-    if width <= 0:
-        raise measure.MeasureError(f"input pulse width {width:.4g} s must be positive")
-    gain = (df_input - df_zero) / width
-    if gain <= 0:
-        raise measure.MeasureError(f"input gain {gain:.4g} Hz/s is not positive")
-    return gain
-
-
 def input_width(data, vddd, window=WINDOW, column="upin"):
     """Mean input pulse width over the window, as the CCO pair sees it."""
     rises = measure.crossings(data.time, data[column], vddd / 2, "rise")
@@ -231,12 +216,12 @@ class Bench:
                     for data, column in zip(pulsed, ["upin", "dnin"] * 2)]
         df_zero = frequency_difference(zero)
         (df_up, width_up), (df_dn, width_dn) = readings[:2]
-        self.gain = input_gain(df_up, df_zero, width_up)
-        self.gain_dn = input_gain(df_zero, df_dn, width_dn)
+        self.gain = measure.input_gain(df_up, df_zero, width_up)
+        self.gain_dn = measure.input_gain(df_zero, df_dn, width_dn)
         if self.slopes:
             (df_up_half, width_up_half), (df_dn_half, width_dn_half) = readings[2:]
-            self.slope_up = input_gain(df_up, df_up_half, width_up - width_up_half)
-            self.slope_dn = input_gain(df_dn_half, df_dn, width_dn - width_dn_half)
+            self.slope_up = measure.input_gain(df_up, df_up_half, width_up - width_up_half)
+            self.slope_dn = measure.input_gain(df_dn_half, df_dn, width_dn - width_dn_half)
 
     def evaluate(self, codes):
         """Offsets (s) at each code; the first batch also measures the input gains.

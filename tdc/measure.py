@@ -231,18 +231,23 @@ def corrected_reading(mean_code, theta_change, gain, count, ts=20e-9):
     return time_from_code(mean_code) + theta_change / (gain * count * _scalar("ts", ts))
 
 
-def input_referred_offset(df_zero, df_input, t_input):
-    df_zero = _scalar("df_zero", df_zero)
+def input_gain(df_input, df_zero, width):
+    """Frequency difference per second of input pulse width in every sample (Hz/s)."""
     df_input = _scalar("df_input", df_input)
-    t_input = _scalar("t_input", t_input)
-    if t_input <= 0:
-        raise MeasureError(f"input pulse width {t_input:.4g} s must be positive")
+    df_zero = _scalar("df_zero", df_zero)
+    width = _scalar("input pulse width", width)
+    if width <= 0:
+        raise MeasureError(f"input pulse width {width:.4g} s must be positive")
 
     # UP_IN speeds CCO_P, so any other sign means a swapped or dead input
-    gain = (df_input - df_zero) / t_input
+    gain = (df_input - df_zero) / width
     if gain <= 0:
         raise MeasureError(f"input gain {gain:.4g} Hz/s is not positive")
-    return df_zero / gain
+    return gain
+
+
+def input_referred_offset(df_zero, df_input, t_input):
+    return _scalar("df_zero", df_zero) / input_gain(df_input, df_zero, t_input)
 
 
 # Convert testbench

@@ -62,7 +62,7 @@ def test_stopped_ring_fails():
 
 def test_input_gain_known_answer():
     # 6 MHz more with 8 ns pulses on a -15 kHz zero reading
-    gain = ccobench.input_gain(5.985e6, -15e3, 8e-9)
+    gain = measure.input_gain(5.985e6, -15e3, 8e-9)
     assert gain == pytest.approx(7.5e14)
 
 
@@ -73,7 +73,7 @@ def test_input_gain_known_answer():
 ])
 def test_input_gain_bad_input_fails(df_input, df_zero, width):
     with pytest.raises(measure.MeasureError):
-        ccobench.input_gain(df_input, df_zero, width)
+        measure.input_gain(df_input, df_zero, width)
 
 
 ENV = {"SIGNOFF_VDDD": "1.8", "SIGNOFF_CORNER": "tt", "SIGNOFF_HEADER": "header.spice",
