@@ -39,69 +39,41 @@ xf vdda vddd vbench en_src up_src dn_src pa_src pb_src tb0 tb1 tb2 tb3 tb4 cco_f
 .control
 set wr_singlescale
 set wr_vecnames
-run
-let vdda = v(vdda)
-let upin = v(xf.up_in)
-let sump = v(xf.sump)
-let sumn = v(xf.sumn)
-let vbp = v(xf.vbp)
-let vbpc = v(xf.vbpc)
-let vbn = v(xf.vbn)
-let vbnc = v(xf.vbnc)
-let vbcs = v(xf.xcco.vbcs)
-let vbcc = v(xf.xcco.vbcc)
-let vtrim = v(xf.xcco.vtrim)
-let p1 = v(xf.xcco.xrp_n1)
-let p2 = v(xf.xcco.xrp_n2)
-let p3 = v(xf.xcco.xrp_n3)
-let p4 = v(xf.xcco.xrp_n4)
-let p5 = v(xf.xcco.xrp_n5)
-let p6 = v(xf.xcco.xrp_n6)
-let p7 = v(xf.xcco.xrp_n7)
-let p8 = v(xf.xcco.xrp_n8)
-let p9 = v(xf.xcco.xrp_n9)
-let n1 = v(xf.xcco.xrn_n1)
-let n2 = v(xf.xcco.xrn_n2)
-let n3 = v(xf.xcco.xrn_n3)
-let n4 = v(xf.xcco.xrn_n4)
-let n5 = v(xf.xcco.xrn_n5)
-let n6 = v(xf.xcco.xrn_n6)
-let n7 = v(xf.xcco.xrn_n7)
-let n8 = v(xf.xcco.xrn_n8)
-let n9 = v(xf.xcco.xrn_n9)
-wrdata waves.txt vdda upin sump sumn vbp vbpc vbn vbnc vbcs vbcc vtrim p1 p2 p3 p4 p5 p6 p7 p8 p9 n1 n2 n3 n4 n5 n6 n7 n8 n9
-alterparam vstep = 0
-reset
-run
-let vdda = v(vdda)
-let upin = v(xf.up_in)
-let sump = v(xf.sump)
-let sumn = v(xf.sumn)
-let vbp = v(xf.vbp)
-let vbpc = v(xf.vbpc)
-let vbn = v(xf.vbn)
-let vbnc = v(xf.vbnc)
-let vbcs = v(xf.xcco.vbcs)
-let vbcc = v(xf.xcco.vbcc)
-let vtrim = v(xf.xcco.vtrim)
-let p1 = v(xf.xcco.xrp_n1)
-let p2 = v(xf.xcco.xrp_n2)
-let p3 = v(xf.xcco.xrp_n3)
-let p4 = v(xf.xcco.xrp_n4)
-let p5 = v(xf.xcco.xrp_n5)
-let p6 = v(xf.xcco.xrp_n6)
-let p7 = v(xf.xcco.xrp_n7)
-let p8 = v(xf.xcco.xrp_n8)
-let p9 = v(xf.xcco.xrp_n9)
-let n1 = v(xf.xcco.xrn_n1)
-let n2 = v(xf.xcco.xrn_n2)
-let n3 = v(xf.xcco.xrn_n3)
-let n4 = v(xf.xcco.xrn_n4)
-let n5 = v(xf.xcco.xrn_n5)
-let n6 = v(xf.xcco.xrn_n6)
-let n7 = v(xf.xcco.xrn_n7)
-let n8 = v(xf.xcco.xrn_n8)
-let n9 = v(xf.xcco.xrn_n9)
-wrdata flat.txt vdda upin sump sumn vbp vbpc vbn vbnc vbcs vbcc vtrim p1 p2 p3 p4 p5 p6 p7 p8 p9 n1 n2 n3 n4 n5 n6 n7 n8 n9
+* with the step, then again on the same sample without it
+foreach out waves.txt flat.txt
+  run
+  let vdda = v(vdda)
+  let upin = v(xf.up_in)
+  let sump = v(xf.sump)
+  let sumn = v(xf.sumn)
+  let vbp = v(xf.vbp)
+  let vbpc = v(xf.vbpc)
+  let vbn = v(xf.vbn)
+  let vbnc = v(xf.vbnc)
+  let vbcs = v(xf.xcco.vbcs)
+  let vbcc = v(xf.xcco.vbcc)
+  let vtrim = v(xf.xcco.vtrim)
+  let p1 = v(xf.xcco.xrp_n1)
+  let p2 = v(xf.xcco.xrp_n2)
+  let p3 = v(xf.xcco.xrp_n3)
+  let p4 = v(xf.xcco.xrp_n4)
+  let p5 = v(xf.xcco.xrp_n5)
+  let p6 = v(xf.xcco.xrp_n6)
+  let p7 = v(xf.xcco.xrp_n7)
+  let p8 = v(xf.xcco.xrp_n8)
+  let p9 = v(xf.xcco.xrp_n9)
+  let n1 = v(xf.xcco.xrn_n1)
+  let n2 = v(xf.xcco.xrn_n2)
+  let n3 = v(xf.xcco.xrn_n3)
+  let n4 = v(xf.xcco.xrn_n4)
+  let n5 = v(xf.xcco.xrn_n5)
+  let n6 = v(xf.xcco.xrn_n6)
+  let n7 = v(xf.xcco.xrn_n7)
+  let n8 = v(xf.xcco.xrn_n8)
+  let n9 = v(xf.xcco.xrn_n9)
+  wrdata $out vdda upin sump sumn vbp vbpc vbn vbnc vbcs vbcc vtrim p1 p2 p3 p4 p5 p6 p7 p8 p9 n1 n2 n3 n4 n5 n6 n7 n8 n9
+  alterparam vstep = 0
+  reset
+end
 .endc
 .end
