@@ -296,7 +296,8 @@ The first drawing of the CCO pair split each ring into two halves on the
 diagonals of a cross quad (stages 1 to 5 of CCO_P top left, stages 6 to 9
 bottom right, CCO_N mirrored), with every ring node brought to a spine at
 the side of its rows. The extracted rings ran at 42 to 44 MHz against
-65 MHz on the schematic (cco_tune, tt). Magic gave every ring node 20 to
+65 MHz on the schematic (cco_tune, tt, `signoff sim` of the extracted
+pair). Magic gave every ring node 20 to
 34 fF of wiring, a third of it coupling to the neighbouring stages, which
 swing the other way and so count twice. The P and N nodes also differed by
 up to 6 fF, because the packing of the tracks gave the two rings different
@@ -372,9 +373,10 @@ pulses, which does not use f0, and the old figure is printed beside it.
 Input steering on the drawn pair
 --------------------------------
 On the extracted pair the transfer at ff_hot reads 1.875% FS at +7.2 ns
-and 2.85% FS at -7.2 ns (convert), against 0.57% and 0.17% with the
-schematic pair and the same SRO, and the trim bench reads 1.51% of
-half-tail mismatch at tt with no mismatch (slope figure, 0.14% on the
+and 2.85% FS at -7.2 ns (convert, `signoff sim` of the extracted pair),
+against 0.57% and 0.17% with the schematic pair (CI run C, and a
+`signoff sim` with the new SRO), and the trim bench reads 1.51% of
+half-tail mismatch at tt with no mismatch (`signoff sim`, extracted) (slope figure, 0.14% on the
 schematic). Both ends move outwards, so each input pulse delivers a charge
 of its own beyond the tail current times its width. UPB and DNB carry about
 60 fF of drawn wiring on minimum inverters, and the tail nodes TCA and TCB
@@ -406,3 +408,27 @@ DN_IN now carry 55 to 65 fF of the pair's drawn wiring, against the 8 fF
 that the top level estimated, on the input PFD's minimum flops. The overload
 recovery also went from 2 to 3 samples at tt. A buffer at each input port of
 the pair is the first thing to try; it is not built yet.
+
+Earlier cells read back into the layout
+---------------------------------------
+`load cco_pair -force` reads a cell that an earlier run saved to disk, so
+every run of the layout script painted over the last one, and stale contacts
+left 29 isolated pieces of local interconnect that failed li.6. The script
+now deletes its earlier .mag and .gds files before it draws.
+
+First DRC runs of the drawn pair
+--------------------------------
+A gate via's metal 1 pad sat 0.12 um above the generator's gate contact,
+joined only by a narrower strip, which left notches under the 0.14 um
+spacing at every device (met1.2); the strip is now as wide as the pad. PMOS
+devices of different heights in one row left nwell notches under 1.27 um
+(nwell.2a); one nwell now covers each row group.
+
+Bench windows against the slower drawn rings
+--------------------------------------------
+The drawn rings run at about 50 MHz instead of 65 MHz, and their first edges
+after EN came 26 ns into the supply-step deck, after its gain window had
+opened, while the CCO-pair deck ended 20 ns after its window, less than one
+period of a slow ring. Both failed with "phase asked outside the edges". The
+supply-step deck now places its pulses, step and windows 20 ns later, and the
+CCO-pair deck runs 30 ns past its window.
