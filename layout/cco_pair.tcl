@@ -136,28 +136,40 @@ lappend rows [list ring_nmos [pair_row vss vss $ring_nmos $mirror_nmos]]
 lappend rows [list ring_aux_p [pair_row vddd vddd $rp(aux_p) $rn(aux_p)]]
 lappend rows [list ring_aux_n [pair_row vss vss $rp(aux_n) $rn(aux_n)]]
 
-# switch drivers
+# trim switch drivers
 set drv_p {}
 set drv_n {}
-foreach {in out} {up_in upb dn_in dnb trim0 trimb0 trim1 trimb1 trim2 trimb2 trim3 trimb3 trim4 trimb4} {
+foreach {in out} {trim0 trimb0 trim1 trimb1 trim2 trimb2 trim3 trimb3 trim4 trimb4} {
     lappend drv_p [list xmi${out}p pfet_01v8 0.84 0.15 $out $in vddd]
     lappend drv_n [list xmi${out}n nfet_01v8 0.42 0.15 $out $in vss]
 }
 lappend rows [list drivers_p [list [list vddd $drv_p]]]
 lappend rows [list drivers_n [list [list vss $drv_n]]]
 
-# steering and trim switches, the SUMP side the mirror of the SUMN side
+# steering and trim switches, the SUMP side the mirror of the SUMN side. Each half-tail's
+# cascode stands between its switches, and each input's two inverters at the row's end,
+# so that the tail nodes and the switch gates stay local and their edges sharp. Tail A's
+# switches and drivers are the mirror image of tail B's, so that both inputs see the same
+# wiring: at first the switch order left UPB with 30 fF against 14 fF on DNB, and the two
+# gains through zero 3.3% apart.
 set sw_p {}
 foreach b {4 3 2 1 0} w {6.72 3.36 1.68 0.84 0.42} {
     lappend sw_p [list xmb${b}p nfet_01v8 $w 0.15 sump trim$b tb$b]
 }
 lappend sw_p [list xmsap nfet_01v8 2 0.15 sump upb tca]
-lappend sw_p [list xmsbp nfet_01v8 2 0.15 sump dn_in tcb]
-set sw_n [list [list xmsbn nfet_01v8 2 0.15 tcb dnb sumn] [list xmsan nfet_01v8 2 0.15 tca up_in sumn]]
+lappend sw_p [list xmsbp nfet_01v8 2 0.15 sump dnl tcb]
+lappend sw_p [list xmtac nfet_01v8 8 1 tsa vbnc tca]
+set sw_n [list [list xmtbc nfet_01v8 8 1 tcb vbnc tsb] \
+              [list xmsan nfet_01v8 2 0.15 tca upl sumn] [list xmsbn nfet_01v8 2 0.15 tcb dnb sumn]]
 foreach b {0 1 2 3 4} w {0.42 0.84 1.68 3.36 6.72} {
     lappend sw_n [list xmb${b}n nfet_01v8 $w 0.15 tb$b trimb$b sumn]
 }
-lappend rows [list switches [list [list vss [concat $sw_p $sw_n]]]]
+set up_p [list [list xmiuplp pfet_01v8 1.68 0.15 upl upb vddd] [list xmiupbp pfet_01v8 1.68 0.15 upb up_in vddd]]
+set up_n [list [list xmiupln nfet_01v8 0.84 0.15 upl upb vss] [list xmiupbn nfet_01v8 0.84 0.15 upb up_in vss]]
+set dn_p [list [list xmidnbp pfet_01v8 1.68 0.15 vddd dn_in dnb] [list xmidnlp pfet_01v8 1.68 0.15 vddd dnb dnl]]
+set dn_n [list [list xmidnbn nfet_01v8 0.84 0.15 vss dn_in dnb] [list xmidnln nfet_01v8 0.84 0.15 vss dnb dnl]]
+lappend rows [list switches [list [list vddd $up_p] [list vss [concat $up_n $sw_p $sw_n $dn_n]] \
+                                 [list vddd $dn_p]]]
 
 # centre sources, common centroid about the reference, dummies at the ends
 proc dummy {model w l net} { return [list dummy $model $w $l $net $net $net] }
@@ -203,11 +215,9 @@ set u8 [list [dummy nfet_01v8 4 8 vss] [unit xmcs0 css0] [unit xmcs1 css1] \
 lappend rows [list vbn_units [list [list vss $u8]]]
 
 set c1 [list [dummy nfet_01v8 2 1 vss] \
-            [list xmtac nfet_01v8 8 1 tca vbnc tsa] \
             [list xmcsc0 nfet_01v8 2 1 vbcs vbnc css0] [list xmcsc1 nfet_01v8 2 1 vbcs vbnc css1] \
             [list xmgsc nfet_01v8 2 1 vbcc vbnc gs] [list xmtrc nfet_01v8 2 1 trd vbnc trs] \
             [list xmcsc2 nfet_01v8 2 1 vbcs vbnc css2] [list xmcsc3 nfet_01v8 2 1 vbcs vbnc css3] \
-            [list xmtbc nfet_01v8 8 1 tcb vbnc tsb] \
             [dummy nfet_01v8 2 1 vss]]
 lappend rows [list cascodes [list [list vss $c1]]]
 
@@ -385,8 +395,8 @@ foreach s $stubs {
 
 # ------------------------------------------------------------------------------
 # spines: ring nets beside the ring rows on the side of their devices, the rest at
-# the left edge, with SUMN and CSN mirrored to the right. A bank is filled in an
-# order that is the same for a net and its mirror image.
+# the left edge, with SUMN, CSN and TSB mirrored to the right, and the inputs at the ends of
+# their row. A bank is filled in an order that is the same for a net and its mirror image.
 
 proc partner {n} {
     foreach {a b} {xrp_ xrn_ xrn_ xrp_} {
@@ -396,6 +406,11 @@ proc partner {n} {
         sump { return sumn } sumn { return sump }
         ckp { return ckn } ckn { return ckp }
         csp { return csn } csn { return csp }
+        upb { return dnb } dnb { return upb }
+        upl { return dnl } dnl { return upl }
+        tca { return tcb } tcb { return tca }
+        tsa { return tsb } tsb { return tsa }
+        up_in { return dn_in } dn_in { return up_in }
     }
     return ""
 }
@@ -409,11 +424,13 @@ foreach m $members {
     lappend xat($n) $x
     if {![info exists chans($n)] || $c ni $chans($n)} { lappend chans($n) $c }
 }
+# the input pulses and the switch gates that follow them
+set pulsed {up_in dn_in upb dnb upl dnl}
 set spined {}
 foreach n $all_nets {
     if {[llength $chans($n)] > 1 || [string toupper $n] in $ports} { lappend spined $n }
 }
-foreach bank {ring_left ring_right left right} { set count($bank) 0 }
+foreach bank {ring_left ring_right left right row_left row_right} { set count($bank) 0 }
 # the summing nodes and the centre source drains take the first places of their banks,
 # so that SUMP and SUMN, and CSP and CSN, lie alike
 set first {sump sumn csp csn}
@@ -423,14 +440,24 @@ foreach n [concat [lmap n $first {expr {$n in $spined ? $n : [continue]}}] $rest
     set sum [tcl::mathop::+ {*}$xat($n)]
     if {[regexp {^(xrp|xrn)_|^ck[pn]$} $n]} {
         set bank [expr {$sum < 0 ? "ring_left" : "ring_right"}]
-    } elseif {$n in {sumn csn}} {
+    } elseif {$n in {up_in dn_in}} {
+        set bank [expr {$n eq "up_in" ? "row_left" : "row_right"}]
+    } elseif {$n in {sumn csn tsb}} {
         set bank right
     } else {
         set bank left
     }
     set i $count($bank)
     incr count($bank)
+    # the inputs' spines stand just beyond the ends of their row, so that no long input
+    # track runs beside the half-tail sources
+    set row_x {}
+    foreach m $members {
+        if {[lindex $m 0] in $chans($n)} { lappend row_x [lindex $m 2] }
+    }
     switch $bank {
+        row_left { set spine($n) [expr {[tcl::mathfunc::min {*}$row_x] - 1.5}] }
+        row_right { set spine($n) [expr {[tcl::mathfunc::max {*}$row_x] + 1.5}] }
         ring_left { set spine($n) [expr {$ring_left - $ring_spine_pitch * $i}] }
         ring_right { set spine($n) [expr {-$ring_left + $ring_spine_pitch * $i}] }
         left { set spine($n) [expr {$block_left - 2.0 - $spine_pitch * $i}] }
@@ -451,9 +478,11 @@ proc fits {occupied t x0 x1} {
 }
 
 # The summing nodes keep the tracks beside their own clear, because an input pulse on a
-# neighbouring track kicked SUMP by 80 mV through 10 fF.
-set guarded {sump sumn}
-proc guard {n} { return [expr {$n in $::guarded ? 1 : 0}] }
+# neighbouring track kicked SUMP by 80 mV through 10 fF. So do the input pulses: DN_IN
+# beside TSB for 7 fF cut each DN pulse's charge by that of 1.4 ns of half-tail current,
+# and 3.5 fF two tracks away still half that, so they keep two tracks clear on each side.
+# TSB has its spine on the right, the mirror image of TSA.
+proc guard {n} { return [expr {$n in $::pulsed ? 2 : ($n in {sump sumn} ? 1 : 0)}] }
 proc free {occupied t n x0 x1} {
     set g [guard $n]
     if {$t - $g < 0} { return 0 }
