@@ -385,11 +385,58 @@ overlap or gap at every input edge and the tail node's charge goes to one
 summing node or the other. Inverters eight times the minimum made it worse
 (4.07% and 4.80% FS at ff_hot, input gain 0.561 to 0.602 MHz/ns at tt), and
 so did two complementary local inverters for each tail (input gain 0.633
-MHz/ns, 2.46% through zero at tt). Both were taken out again. The next
-attempt is to draw each tail's switches beside its cascode, so that TCA and
-TCB stay local instead of running to a spine at the block's edge. An input
+MHz/ns, 2.46% through zero at tt). Both were taken out again. An input
 pulse on the track beside SUMP also kicked it through about 10 fF, so the
-summing nodes now keep the tracks beside their own clear.
+summing nodes now keep the tracks beside their own clear. The cause and
+the fix are in the next note.
+
+Input pulses cut short by slow switch gates and kicked into the tail sources
+----------------------------------------------------------------------------
+The development bench `dev/halftail.py` (`signoff sim dev/pair.toml
+halftail`, no mismatch, trim code 16) reads each half-tail's gain through
+zero and as the slope between 8 ns and 4 ns pulses. A gain through zero
+below the slope means that every pulse loses a fixed part of its width. On
+the drawn pair of CI run E the gains through zero were 0.558 and 0.559
+MHz/ns at tt against slopes of 0.611 and 0.603 (extracted), so each pulse
+lost about 0.7 ns, and at ss_cold 0.537 against 0.748 MHz/ns, about 2.3 ns;
+on the schematic the two agree within 0.5%. Runs on copies of the extracted
+netlist with chosen capacitors removed (tt) pointed at UP_IN and DN_IN:
+without their capacitance the loss was gone (0.623 against 0.612 MHz/ns),
+without that of UPB and DNB or of TCA and TCB it was halved.
+
+Cause: a steering switch conducts only with its gate above the tail node
+(about the summing node, 1 V) plus a threshold, near the top of the 1.8 V
+swing. UP_IN drove the SUMN switch straight from the input PFD's flop
+through 64 fF, and its inverted copy UPB came from a minimum inverter
+through 64 fF, so the slow edges left both switches off for a few hundred
+ps at each edge and shifted the end of each pulse by the UPB delay. At
+ss_cold a pulse shorter than the loss was lost altogether, which is also
+what failed the input range (20.0 ns at ss_cold, CI run E).
+
+Fix, in three steps, each run with the development bench at tt, ss_cold and
+ff_hot on a new extraction:
+
+1. Two local inverters an input (twice the minimum width), UPB and then UPL,
+   drawn at the end of the switch row, drive the two switches, and each
+   half-tail's cascode stands between its switches, so that TCA and TCB
+   carry 15 fF and UPB and UPL 24 to 33 fF of local wiring. The loss fell to
+   under 0.2 ns, but the gains through zero came apart (3.3% at tt): UPB had
+   30 fF and DNB 14 fF, because the switch order was not a mirror image.
+2. With tail A's switches and drivers the mirror image of tail B's, the DN
+   gain through zero fell by 16% (0.526 against a slope of 0.611 MHz/ns at
+   tt): DN_IN now ran beside TSB, the source of tail B's cascode, and 7 fF
+   between them injected at each edge a charge that the cascode passed on to
+   one summing node for a few ns; the charge of 2 x 12 fC is that of 1.4 ns
+   of half-tail current. Moving only the couplings of the input lines to TSA,
+   TSB, VBN and VBNC to ground in a copy of the netlist brought the two
+   gains back within 0.5% (ff_hot).
+3. The input lines now keep two empty tracks on each side, and UP_IN and
+   DN_IN have their spines just beyond the ends of the switch row, so that
+   their tracks are a few um long: UP_IN to TSA is 0.10 fF and DN_IN to TSB
+   0.11 fF, and UP_IN and DN_IN carry 13 and 12 fF in all. The gains through
+   zero now lie within 0.5% of each other at every corner and within 0.2 ns
+   a pulse of the slopes, and the slopes within 0.6% (0.05% tt, 0.57%
+   ss_cold, 0.005% ff_hot).
 
 Ring probes and the extracted netlist
 -------------------------------------
@@ -406,8 +453,10 @@ With the drawn pair in the loop the input_range bench reads 221 ps at tt,
 schematic pair, where a whole sample's pulse is lost at ss_cold. UP_IN and
 DN_IN now carry 55 to 65 fF of the pair's drawn wiring, against the 8 fF
 that the top level estimated, on the input PFD's minimum flops. The overload
-recovery also went from 2 to 3 samples at tt. A buffer at each input port of
-the pair is the first thing to try; it is not built yet.
+recovery also went from 2 to 3 samples at tt. The cause was the pulse loss of
+the previous note rather than the PFD's load; with its fix the input lines
+carry 12 to 13 fF, and the input_range bench reads 38.4 ps at tt, 49.1 ps at
+ss_cold and 34.0 ps at ff_hot (`signoff sim`, extracted pair).
 
 Earlier cells read back into the layout
 ---------------------------------------

@@ -1,0 +1,32 @@
+#!/usr/bin/env python3
+"""Development bench: the half-tail gains and the zero-input offset at code 16 alone.
+
+HT_TSTEP (s) sets another step ceiling for the CCO-pair deck, to check its convergence.
+"""
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from tdc import ccobench, sim  # noqa: E402
+
+
+def main():
+    if os.environ.get("HT_TSTEP"):
+        ccobench.TSTEP = float(os.environ["HT_TSTEP"])
+    bench = ccobench.Bench(sim.signoff_env(), slopes=True)
+    offsets = bench.evaluate([16])
+    print(f"offset_ps = {offsets[16] * 1e12:.6g}")
+    print(f"gain_up = {bench.gain * 1e-15:.6g}")
+    print(f"gain_dn = {bench.gain_dn * 1e-15:.6g}")
+    print(f"slope_up = {bench.slope_up * 1e-15:.6g}")
+    print(f"slope_dn = {bench.slope_dn * 1e-15:.6g}")
+    mismatch = (bench.slope_up - bench.slope_dn) / ((bench.slope_up + bench.slope_dn) / 2)
+    print(f"slope_mismatch_pct = {mismatch * 100:.6g}")
+    through = (bench.gain - bench.gain_dn) / ((bench.gain + bench.gain_dn) / 2)
+    print(f"through_zero_pct = {through * 100:.6g}")
+
+
+if __name__ == "__main__":
+    main()
