@@ -31,10 +31,9 @@ def main():
     print(f"trim_code = {code}")
     print(f"prediction_error_ps = {predicted_error * 1e12:.6g}")
     print(f"input_gain_mhz_per_ns = {bench.gain * 1e-15:.6g}")
-    mismatch = (bench.slope_up - bench.slope_dn) / ((bench.slope_up + bench.slope_dn) / 2)
-    print(f"half_tail_mismatch_pct = {abs(mismatch) * 100:.6g}")
-    through_zero = (bench.gain - bench.gain_dn) / ((bench.gain + bench.gain_dn) / 2)
-    print(f"half_tail_through_zero_pct = {through_zero * 100:.6g}")
+    slopes, through_zero = bench.half_tail_mismatch()
+    print(f"half_tail_mismatch_pct = {abs(slopes):.6g}")
+    print(f"half_tail_through_zero_pct = {through_zero:.6g}")
 
 
 if __name__ == "__main__":

@@ -22,10 +22,9 @@ def main():
     print(f"gain_dn = {bench.gain_dn * 1e-15:.6g}")
     print(f"slope_up = {bench.slope_up * 1e-15:.6g}")
     print(f"slope_dn = {bench.slope_dn * 1e-15:.6g}")
-    mismatch = (bench.slope_up - bench.slope_dn) / ((bench.slope_up + bench.slope_dn) / 2)
-    print(f"slope_mismatch_pct = {mismatch * 100:.6g}")
-    through = (bench.gain - bench.gain_dn) / ((bench.gain + bench.gain_dn) / 2)
-    print(f"through_zero_pct = {through * 100:.6g}")
+    slopes, through_zero = bench.half_tail_mismatch()
+    print(f"slope_mismatch_pct = {slopes:.6g}")
+    print(f"through_zero_pct = {through_zero:.6g}")
 
 
 if __name__ == "__main__":

@@ -223,6 +223,19 @@ class Bench:
             self.slope_up = measure.input_gain(df_up, df_up_half, width_up - width_up_half)
             self.slope_dn = measure.input_gain(df_dn_half, df_dn, width_dn - width_dn_half)
 
+    def half_tail_mismatch(self):
+        """(slope, through zero): UP_IN's gain less DN_IN's, over their mean, in percent.
+
+        The slope figure needs a bench built with slopes set.
+        """
+        if self.gain is None or self.slope_up is None:
+            raise measure.MeasureError("the half-tail gains were not read with slopes")
+
+        def relative(a, b):
+            return (a - b) / ((a + b) / 2) * 100
+
+        return relative(self.slope_up, self.slope_dn), relative(self.gain, self.gain_dn)
+
     def evaluate(self, codes):
         """Offsets (s) at each code; the first batch also measures the input gains.
 

@@ -151,6 +151,20 @@ def test_half_tail_slopes_known_answer():
     assert bench.gain_dn == pytest.approx(7.2e14 + 30e3 / 8e-9, rel=0.01)
 
 
+@pytest.mark.parametrize("up, dn, sign", [(7.5e14, 7.2e14, 1), (7.2e14, 7.5e14, -1)])
+def test_half_tail_mismatch_known_answer_both_orders(up, dn, sign):
+    slopes, through_zero = bench_gains(up, dn, charge=30e3).half_tail_mismatch()
+    assert slopes == pytest.approx(sign * 0.3 / 7.35 * 100, rel=0.02)
+    # the fixed charge adds the same gain to both sides, so through zero reads a little less
+    assert through_zero == pytest.approx(sign * 0.3 / (7.35 + 0.0375) * 100, rel=0.02)
+
+
+def test_half_tail_mismatch_without_slopes_fails():
+    bench = ccobench.Bench({"SIGNOFF_VDDD": "1.8", "SIGNOFF_DIR": "."})
+    with pytest.raises(measure.MeasureError):
+        bench.half_tail_mismatch()
+
+
 def test_half_tail_slopes_swapped_input_fails():
     with pytest.raises(measure.MeasureError):
         bench_gains(7.5e14, -7.2e14)
