@@ -323,6 +323,7 @@ foreach row [lreverse $rows] {
             set rx [dict get $g ring_x]
             set xc [expr {$x + $rx}]
             if {$first} { set tab_dy [expr {0.085 - [dict get $g ring_y]}]; set first 0 }
+            set last_dy [expr {0.085 - [dict get $g ring_y]}]
             lappend placed [list $row_index $xc $model $dw $dl]
             set sdx [dict get $g sdx]
             set jog [dict get $g jog]
@@ -334,8 +335,13 @@ foreach row [lreverse $rows] {
         }
         set x [expr {$x + 0.17}]
         set well [string match pfet* [lindex $devices 0 1]]
-        lappend placed [list $row_index $gx0 tab $tab_dy $x $ring_y $well]
-        lappend stubs [list $row_index $body [expr {$gx0 - 0.55}] body $tab_dy]
+        # a group right of the axis takes its body tab on its right, so that the mirror
+        # images of a pair row are mirror images in their taps too
+        set tab_side [expr {$gx0 + $x > 2.0 ? 1 : -1}]
+        if {$tab_side > 0} { set tab_dy $last_dy }
+        lappend placed [list $row_index $gx0 tab $tab_dy $x $ring_y $well $tab_side]
+        set tab_x [expr {$tab_side < 0 ? $gx0 - 0.55 : $x + 0.55}]
+        lappend stubs [list $row_index $body $tab_x body $tab_dy]
         set x [expr {$x + $group_gap}]
     }
     incr row_index
@@ -361,16 +367,20 @@ foreach s $stubs {
     }
     lappend routed [list $r $n $x $kind $dy $dir]
 }
+# The link is the node's outermost dropping stub, so that the two rings stay mirror images.
+foreach s $routed {
+    lassign $s r n x kind dy dir
+    if {$dir eq "down" && (![info exists outer($n)] || abs($x) > abs($outer($n)))} { set outer($n) $x }
+}
 set stubs {}
 foreach s $routed {
     lassign $s r n x kind dy dir
-    if {$dir eq "down" && ![info exists linked($n)]} {
+    if {$dir eq "down" && $x == $outer($n)} {
         set kept [lsearch -all -inline -index 5 [lsearch -all -inline -index 1 \
                       [lsearch -all -inline -index 0 $routed $upper] $n] up]
         if {[llength $kept] > 0} {
             set dir through
         }
-        set linked($n) 1
     }
     lappend stubs [list $r $n $x $kind $dy $dir]
 }
@@ -593,18 +603,25 @@ for {set r 0} {$r < $rows_placed} {incr r} {
         rect metal1 [expr {$xc - 0.18}] [expr {$gt - 0.2}] [expr {$xc + 0.18}] [expr {$gt + 0.25}]
         via1 $xc [expr {$gt + 0.25}]
     }
-    # body tabs from the bottom side of the merged rings, out to the left
+    # body tabs from the bottom side of the merged rings, out to the side
     foreach p [lsearch -all -inline -index 0 $placed $r] {
-        lassign $p - gx0 model tab_dy gx1 ry well
+        lassign $p - gx0 model tab_dy gx1 ry well tab_side
         if {$model ne "tab"} { continue }
         # one well over the whole group, so that devices of different heights leave no notch
         if {$well} {
             rect nwell [expr {$gx0 - 0.18}] [expr {$yc - $ry - 0.18}] [expr {$gx1 + 0.18}] [expr {$yc + $ry + 0.18}]
         }
         set ty [expr {$yc + $tab_dy}]
-        set tab [expr {$gx0 - 0.55}]
-        mcon [expr {$gx0 + 0.6}] $ty
-        rect metal1 [expr {$tab - 0.13}] [expr {$ty - 0.13}] [expr {$gx0 + 0.6}] [expr {$ty + 0.13}]
+        if {$tab_side < 0} {
+            set tab [expr {$gx0 - 0.55}]
+            set contact [expr {$gx0 + 0.6}]
+        } else {
+            set tab [expr {$gx1 + 0.55}]
+            set contact [expr {$gx1 - 0.6}]
+        }
+        mcon $contact $ty
+        rect metal1 [expr {min($tab, $contact) - 0.13}] [expr {$ty - 0.13}] \
+            [expr {max($tab, $contact) + 0.13}] [expr {$ty + 0.13}]
         via1 $tab $ty
     }
     # stubs to the tracks
