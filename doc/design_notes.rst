@@ -438,6 +438,25 @@ ff_hot on a new extraction:
    a pulse of the slopes, and the slopes within 0.6% (0.05% tt, 0.57%
    ss_cold, 0.005% ff_hot).
 
+Drawn rings that were not quite mirror images
+---------------------------------------------
+With the input steering mended, the drawn pair still read +74.8 ps at zero
+input and trim code 16 at tt (dev/pair.toml halftail, extracted), against
+7.2 ps on the schematic, and +47 and +84 ps at ss_cold and ff_hot; at tt the
+convert bench read 1.05% FS at -7.2 ns, against 0.08% with the schematic
+pair (`signoff sim`). The extraction gave CCO_N's first and last ring nodes
+0.25 and 0.32 fF more than CCO_P's (0.8 fF more from xrn_n9 to SUMN), about
+0.06% of the ring's node capacitance, which is the 46 kHz by which CCO_P ran
+fast. Cause: every group took its body tab on its left end, so the tab of
+CCO_N's rows stood at their inner end, beside its last stage, where CCO_P's
+stood at the outer end; and a ring node's link through the PMOS row was its
+first dropping stub from the left, the outermost for CCO_P and the innermost
+for CCO_N. Fix: a group right of the axis takes its tab on its right end
+(with the tab's height from the device at that end, as a small device there
+first put the contact off its ring), and each node is linked through its
+outermost stub. The ring nodes now match within 0.07 fF, and the zero-input
+offset at tt is 2.7 ps.
+
 Ring probes and the extracted netlist
 -------------------------------------
 The extracted netlist is flat inside cco_pair, so a ring node that the

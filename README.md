@@ -141,7 +141,7 @@ about the block's vertical axis and routes them in a fixed pattern: every
 terminal leaves its device upwards on metal 1, a metal 2 stub drops to a
 metal 3 track in the channel above its row, and the tracks of a net meet on
 a metal 2 spine at the side. `make layout` writes `build/layout/cco_pair.gds`
-in a few seconds. The block measures 201 × 365 µm.
+in a few seconds. The block measures 196 × 363 µm.
 
 ![CCO pair layout](doc/plots/cco_pair_layout.png)
 
@@ -151,7 +151,8 @@ in a few seconds. The block measures 201 × 365 µm.
 | Centre sources | one row of 17, D P N N P P N N R P P N N P P N D, common centroid about the reference, dummies at the ends; the cascodes in the same pattern |
 | Half-tails and VBN units | one row of 16, the tails ABBA ABBA between the centre units, dummies at the ends |
 | Trim units | a 9 × 5 array, point symmetric, bit 0 at the centre, six diode units and one dummy pair |
-| Taps | every device in a tap ring, rings of one body net merged along a row, one VSS |
+| Steering switches | one row, mirror image about the axis: each input's two local inverters at a row end, its two switches, and between the switch pairs the two half-tail cascodes, so that the tail nodes and switch gates stay local; UP_IN and DN_IN have their spines just beyond the row ends and keep two empty tracks on each side |
+| Taps | every device in a tap ring, rings of one body net merged along a row, one VSS; a group right of the axis has its body tab on its right end, so that mirrored rows are mirror images in their taps too |
 
 `signoff/cco_pair.toml` (kind analog) holds the pair's DRC, LVS and one row
 of its own on the block alone, pair_match (fP − fN at zero input and trim
