@@ -111,15 +111,16 @@ the schematic.
        unit and gate lines; trim LSB 1/96 of the half-tail unit. CCO and
        SRO now shift +11.0/+7.6% (ss_cold) and -7.9/-9.2% (ff_hot).
      - Row trim_step (trim bench, 10 samples a corner); cco_tune and
-       sro_tune at every corner. On the drawn pair trim_step reads 91.8 ps
-       at ss_cold (CI run E), pending.
+       sro_tune at every corner. On the drawn pair trim_step read 91.8 ps
+       at ss_cold (CI run E); with the steering mended it reads at most
+       68.9 ps (ff_hot, CI run F), met.
    * - 9. A 100 mV step on VDDA shifted the offset by 63.8 ps at ss_cold
        through VBP and VBPC, whose sinks sit at the edge of triode there.
      - Blocks supply_step
      - Centre sources moved to VBCS and VBCC, which follow VDDA within
        3 mV. The deck now reads the shift against a run without the step on
-       the same sample, which removed a 10 to 25 ps reading floor; 8.5 ps at
-       worst on the drawn pair under mismatch (CI run E).
+       the same sample, which removed a 10 to 25 ps reading floor; 5.1 ps at
+       worst on the drawn pair under mismatch (CI run F).
      - Row supply_step (supply_step deck, both windows printed).
    * - 10. At ss_cold the loop read -0.23 ns at tin = 0 where the CCO-pair
        bench read +0.12 ns at the same code.
@@ -129,10 +130,14 @@ the schematic.
        fixture now follows the quantizer. An order-insensitive DAC is
        still to come.
      - Row offset_agreement (convert at tin = 0 runs the CCO-pair deck),
-       at tt; the other corners wait for the model's points.
+       at tt: 6.4 ps on the drawn pair (CI run F); the other corners wait
+       for the model's points.
    * - 11. Function read 1.875% FS at -7.2 ns at ss_cold, against 2%.
      - Degrades margin
-     - Follows finding 10.
+     - Follows finding 10. On the drawn pair, with its steering and taps
+       mended, 1.05% FS at ss_cold, +7.2 ns (CI run F): function met,
+       function_budget missed by one count, and a 100 ps step ceiling reads
+       0.57% there (`signoff sim`).
      - Rows function and function_budget (1.0% FS).
    * - 12. Codes at tin = 0 spread with sigma 0.90 (tt), twice what the
        budgeted loop gain gives.
@@ -147,8 +152,10 @@ the schematic.
    * - 13. SRO UP side 22.9 MHz, DN side 30.7 MHz.
      - Degrades sndr margin
      - Dump node at the ring level and an 11 µA DN group balance the
-       pulsed gains within 5.2% (small signal) and 10.4% (0.4 cycle); the
-       held sides stay 19 to 28% apart.
+       pulsed gains. With the stronger restorers, through the inner PFD
+       (sro_pulse, schematic), the sides are 1.6% (tt), 3.3% (ss_cold) and
+       4.8% (ff_hot) apart small-signal, and 10.1%, 9.7% and 10.5% at 0.4
+       cycle; the held sides (sro_tune) stay 14 to 45% apart.
      - sro_pulse and sro_tune; pending item sro_gain_symmetry.
    * - 14. Nine samples after an EN restart at +3.6 ns one sample advanced
        the SRO 30 states.
@@ -157,8 +164,8 @@ the schematic.
        cycle at every corner. On the second circuit the edges bench
        recovers within 2 samples at tt (signoff sim), with no SRO overflow
        after the restart; which of the SRO changes removed it was not
-       isolated. On the drawn pair the overload takes 3 samples (CI run E),
-       pending.
+       isolated. On the drawn pair the overload took 3 samples (CI run E);
+       with the steering mended it takes 2 (CI run F), met.
      - Row recovery (edges bench); sro_restart bench.
    * - 15. CI ran 98 of its 120 minutes with 9 convert runs.
      - Blocks every later CI

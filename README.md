@@ -34,50 +34,52 @@ The whole converter converts on transistors at all three corners. The CCO
 pair is simulated from its drawn layout (Magic's extraction, capacitance
 only), every other block from its schematic, and the kit cells from the
 kit's extracted layout (parasitics "c"). No figure is from the model, which
-is not built yet. Every figure below comes from CI run E, `.ci/run` on a
-clean clone of the commit that drew the pair.
+is not built yet. Every figure below comes from CI run F, `.ci/run` on a
+clean clone of the commit that mirrored the rings' taps.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
-| function_tt | ≤ 2 % FS | 1.39 % FS | tt, −7.2 ns | met |
-| function | ≤ 2 % FS | 3.98 % FS | ss_cold, +7.2 ns (3.10 % ff_hot, −7.2 ns) | pending |
-| function_budget (own) | ≤ 1.0 % FS | 3.98 % FS | ss_cold, +7.2 ns | pending |
+| function_tt | ≤ 2 % FS | 0.57 % FS | tt, −7.2 ns | met |
+| function | ≤ 2 % FS | 1.05 % FS | ss_cold, +7.2 ns | met |
+| function_budget (own) | ≤ 1.0 % FS | 1.05 % FS | ss_cold, +7.2 ns | pending |
 | overflow_pfd | 0 slips | 0 | every corner, ±7.2 ns | met |
 | overflow_sro | 0 samples | 0 | every corner, ±7.2 ns | met |
 | power | ≤ 1 mW | 0.64 mW | tt, +7.2 ns | met |
-| startup | ≤ 100 ns | 69.0 ns | ss_cold | met |
-| offset_untrimmed | ±1 ns | −0.54 ns | ss_cold, 10 samples | met |
-| offset_trimmed | ±50 ps | −30.0 ps | ss_cold, 10 samples | met |
-| trim_step | ≤ 80 ps | 91.8 ps | ss_cold, 10 samples | pending |
-| supply_step | ≤ 20 ps | 8.5 ps | ss_cold, 10 samples | met |
-| half_tail_match (own) | ≤ 1.0 % | 4.45 % | ss_cold, 10 samples | pending |
-| offset_agreement (own) | ≤ 25 ps | 32.6 ps | tt | pending |
-| input_range (own) | ≤ 100 ps | 20.0 ns | ss_cold (221 ps tt, 205 ps ff_hot) | pending |
-| recovery (own) | ≤ 2 samples | 3 samples | tt, after the overload | pending |
-| pair_match (cco_pair.toml) | ±200 kHz | 33.8 kHz | tt | met |
+| startup | ≤ 100 ns | 68.9 ns | ss_cold | met |
+| offset_untrimmed | ±1 ns | −0.24 ns | ss_cold, 10 samples | met |
+| offset_trimmed | ±50 ps | −23.5 ps | ff_hot, 10 samples | met |
+| trim_step | ≤ 80 ps | 68.9 ps | ff_hot, 10 samples | met |
+| supply_step | ≤ 20 ps | 5.1 ps | ss_cold, 10 samples | met |
+| half_tail_match (own) | ≤ 1.0 % | 1.58 % | ss_cold, 10 samples (5 of 30 above 1%) | pending |
+| offset_agreement (own) | ≤ 25 ps | 6.4 ps | tt | met |
+| input_range (own) | ≤ 100 ps | 48.9 ps | ss_cold | met |
+| recovery (own) | ≤ 2 samples | 2 samples | tt, after the overload | met |
+| pair_match (cco_pair.toml) | ±200 kHz | −19.1 kHz | ss_cold | met |
 | model_agreement, inl, sndr, loop_stability | | | | the model is not built |
 | logic_bench, logic_reset, flow_routing, slack_slow, slack_fast | | | | the logic is not built |
 
-Most of the missed rows come from drawing the pair. With the schematic pair (CI run C,
-the previous SRO) the worst transfer error was 0.90% FS and the input range
-7.9 ps. On the drawn pair each input pulse delivers a charge of its own
-through the tail nodes TCA and TCB (about 58 fF of wiring each) and the
-switch drive lines, which moves the ±7.2 ns points by up to 4% FS, and the
-input lines load the input PFD with about 60 fF, which costs the input
-range. With the earlier SRO restorers the drawn pair gave the same error at
-ss_cold, +7.2 ns (4.23% FS, `signoff sim`), and with the schematic pair the
-new SRO gave 0.17% FS at ff_hot, −7.2 ns, so the SRO change is not the
-cause. The supply step is read against a run without the step on the same
-mismatch sample, which removed the reading floor that failed the row before.
+Drawing the pair first cost the transfer up to 4% FS (CI run E). Two
+layout faults caused it, both now mended (see the design notes). The input
+steering lost a fixed part of every pulse: its switches conduct only near
+the top of the gate swing, and the drawn input lines gave them slow edges
+(about 0.7 ns lost a pulse at tt, 2.3 ns at ss_cold, which also lost whole
+pulses at the input range's edge), and an input line ran beside a half-tail
+source. Each input now has two local inverters beside its switches, the
+tail cascodes stand between the switches, and the input lines are short
+and kept clear of other tracks. The two rings were also not quite mirror
+images, through their body taps, which ran CCO_P 0.06% fast and gave the
+pair +75 ps of offset at tt; with mirrored taps it reads 2.7 ps, against
+7.2 ps on the schematic (development bench `dev/pair.toml`, `signoff sim`).
 
-At tin = 0 the loop reads 49.6 ps at tt (mean code 4.5078, corrected by the
-first integrator's phase at both ends of the window) and the CCO-pair bench
-82.1 ps at the same trim code. The pair bench now runs at a 70 ps step
-ceiling and the converter at 200 ps; on the schematic the ceiling alone
-moved the pair's zero-input reading by about 54 ps, so part of the 32.6 ps
-may be numerical; this was not checked in the loop. The offset agreement is run at tt only, because its
-zero-input converter runs at ss_cold and ff_hot come with the model's
-agreement points.
+At tin = 0 the loop reads −3.7 ps at tt (corrected by the first
+integrator's phase at both ends of the window) and the CCO-pair bench
++2.7 ps at the same trim code. The offset agreement is run at tt only,
+because its zero-input converter runs at ss_cold and ff_hot come with the
+model's agreement points. At ss_cold both ends of the transfer read low,
+by about 75 ps more than the CCO-pair bench's offset there; at a 100 ps step
+ceiling in place of the convert bench's 200 ps, +7.2 ns at ss_cold reads
+0.57% FS instead of 1.05% (`signoff sim` of a copy of the bench), so most of
+the function_budget miss is numerical.
 
 Open rows and parts not yet built are listed, with their reasons, in
 `signoff/pending`, which CI prints at the end of every run. Until the model
@@ -100,9 +102,9 @@ in `dev/`), on the second circuit.
 | Ring node voltage | at most 1.17 V at ss_cold | 1.00 V tt, 1.06 V ss_cold, 0.94 V ff_hot | cco_tune |
 | CCO pair supply current | about 130 µA | 137.6 µA at tt | cco_tune |
 | Bias settling after EN | within the discarded samples | every line within 0.7 mV by 85 ns at ss_cold | bias_settle |
-| SRO centre | 62.5 MHz, within 15% | 62.85 (tt), 67.63 (ss_cold), 57.11 MHz (ff_hot) | sro_tune |
-| SRO gain with loop pulses | about 26 MHz | 22.1 MHz small-signal at tt; sides within 5.2% small-signal, 10.4% at 0.4 cycle | sro_pulse |
-| SRO gain held | about 26 MHz | UP 22.85, DN 27.59 MHz at tt (sides 19% apart) | sro_tune |
+| SRO centre | 62.5 MHz, within 15% | 57.95 (tt), 61.16 (ss_cold), 54.22 MHz (ff_hot), with the stronger restorers | sro_tune |
+| SRO gain with loop pulses | about 26 MHz | 20.6 (tt), 23.4 (ss_cold), 19.6 MHz (ff_hot) small-signal; sides within 1.6, 3.3 and 4.8% small-signal, 9.7 to 10.5% at 0.4 cycle | sro_pulse |
+| SRO gain held | about 26 MHz | UP 20.9, DN 26.2 MHz at tt (sides 22% apart; 14% ss_cold, 45% ff_hot) | sro_tune |
 | Loop gain 36·K1·ΔF2·Ts² | 0.75, at most 1.0 | 0.53 to 0.97 in the loop, pole radius 0.65 to 0.88 with the 5.8 to 7 ns the loop sees | ring frequencies fitted to their own edges in the convert waves (CI run C) |
 | Excess delay, CLK to D | at most 2 ns at ss_cold | 0.87 ns at tt, 1.47 ns at ss_cold | quant_pattern |
 | Trim LSB | 60 ps | 49.6 to 52.9 ps from the MSB weight | cco_tune |
@@ -162,10 +164,10 @@ only) in every bench that uses it. The rings are mirrored, not common
 centroid: a cross-quad drawing ran the rings a third slower through its
 long node wiring (see the design notes). Drawn and extracted, the pair
 alone runs at 52.0 MHz (tt), 55.8 MHz (ss_cold) and 49.1 MHz (ff_hot),
-with fP − fN of 33.8, 32.4 and 22.7 kHz (cco_match, CI run E), against
+with fP − fN between −12.6 and −19.1 kHz (cco_match, CI run F), against
 68.2 MHz on its schematic at tt (`signoff sim --schematic`), because Magic
 gives each ring node about 14 fF of wiring and device-level coupling. The
-extraction holds 3.59 pF of wiring in all.
+extraction holds 3.51 pF of wiring in all, and the block 71,168 µm².
 
 ## Set-up
 
@@ -189,17 +191,19 @@ side's R and C), outside CI. `make layout` draws the CCO pair (it is part of
 ### CI time
 
 CI is long, well above the 30-minute aim. `.ci/run` prints its wall time and
-the CPU time of every simulation and script that it ran. CI run E, on a
-clean clone with an empty HOME on this 8-core machine, took 4,905 s of wall
-time (82 minutes) and 28,739 s of CPU (478 minutes), with the drawn pair's
+the CPU time of every simulation and script that it ran. CI run F, on a
+clean clone with an empty HOME on this 8-core machine, took 5,686 s of wall
+time (95 minutes) and 32,255 s of CPU (537 minutes), with the drawn pair's
 own configuration (DRC, LVS, extraction, three cco_match runs and the layout
-fault) taking under two minutes of it. The nine convert runs take 30 to 36
-minutes of one core each, about 300 of the 478 minutes. The CCO-pair bench
+fault) taking under two minutes of it; one development convert run shared
+the machine for its first 36 minutes, and CI run E, the run before, took
+82 minutes and 478 CPU-minutes. The nine convert runs take 30 to 36
+minutes of one core each, about 300 of the CPU-minutes. The CCO-pair bench
 now runs at a 70 ps step ceiling and the supply-step deck twice a sample,
 which the inverter output loads, the startup deck at the convert step and
 the trim search on predicted offsets more than paid for. Against the first
 circuit's total, estimated at about 630 CPU-minutes from its per-run times,
-this is 24% less, not the 40% aimed at. A looser reltol (3e-3) saved 16% of
+this is 15% less (24% in CI run E), not the 40% aimed at. A looser reltol (3e-3) saved 16% of
 a convert run but moved the mean code at ±3.6 ns by 10 and 11 counts, so it
 was not taken.
 
