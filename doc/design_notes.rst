@@ -472,10 +472,12 @@ With the drawn pair in the loop the input_range bench reads 221 ps at tt,
 schematic pair, where a whole sample's pulse is lost at ss_cold. UP_IN and
 DN_IN now carry 55 to 65 fF of the pair's drawn wiring, against the 8 fF
 that the top level estimated, on the input PFD's minimum flops. The overload
-recovery also went from 2 to 3 samples at tt. The cause was the pulse loss of
-the previous note rather than the PFD's load; with its fix the input lines
-carry 12 to 13 fF, and the input_range bench reads 38.4 ps at tt, 49.1 ps at
-ss_cold and 34.0 ps at ff_hot (`signoff sim`, extracted pair).
+recovery also went from 2 to 3 samples at tt. The fix of the note on the
+pulse loss removed both the loss and most of the load (the input lines now
+carry 12 to 13 fF), so which of the two failed the range was not separated.
+With it the input_range bench reads 38.4 ps at tt, 49.1 ps at ss_cold and
+34.0 ps at ff_hot (`signoff sim`, extracted pair), and the overload recovers
+in 2 samples (edges, tt).
 
 Earlier cells read back into the layout
 ---------------------------------------
