@@ -461,9 +461,8 @@ foreach n [concat [lmap n $first {expr {$n in $spined ? $n : [continue]}}] $rest
     incr count($bank)
     # the inputs' spines stand just beyond the ends of their row, so that no long input
     # track runs beside the half-tail sources
-    set row_x {}
-    foreach m $members {
-        if {[lindex $m 0] in $chans($n)} { lappend row_x [lindex $m 2] }
+    if {[string match row_* $bank]} {
+        set row_x [lmap m $members {expr {[lindex $m 0] in $chans($n) ? [lindex $m 2] : [continue]}}]
     }
     switch $bank {
         row_left { set spine($n) [expr {[tcl::mathfunc::min {*}$row_x] - 1.5}] }
