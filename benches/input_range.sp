@@ -26,9 +26,12 @@ xden en_src 0 0 vbench vbench en sky130_fd_sc_hd__inv_1
 xdstart start_src 0 0 vbench vbench start sky130_fd_sc_hd__inv_1
 xdstop stop_src 0 0 vbench vbench stop sky130_fd_sc_hd__inv_1
 
-* reference and the CCO pair as the PFD's load, trim at 10000
+* reference current, exactly 10 uA at the pin's operating point
+* The 1 Mohm source impedance reaches VDDA through a capacitor that holds its DC
+* current at zero, so a VDDA step still moves the reference.
 iref vdda iref 10u
-riref vdda iref 1meg
+riref vdda irefr 1meg
+ciref irefr iref 1u
 xbias iref vbp vbpc vbn vbnc vdda 0 bias
 xctl clk en 0 0 0 0 run clr_in clr2 ovl vddd 0 control
 xpfd start stop clr_in up_in dn_in vddd 0 pfd

@@ -2,8 +2,12 @@ bias unit currents and start-up
 * VDDA ramps from zero, so the tree has to start from IREF alone
 
 VA VDDA 0 pwl(0 0 1u {vdd})
+* reference current, exactly 10 uA at the pin's operating point
+* The 1 Mohm source impedance reaches VDDA through a capacitor that holds its DC
+* current at zero, so a VDDA step still moves the reference.
 IREF VDDA IREF 10u
-RREF VDDA IREF 1meg
+RREF VDDA IREFR 1meg
+CREF IREFR IREF 1u
 XB IREF VBP VBPC VBN VBNC VDDA 0 bias
 
 * NMOS units at several drain voltages

@@ -10,9 +10,12 @@ VA VDDA 0 {vdd}
 VAP VDDAP 0 {vdd}
 VD VDDD 0 {vddd}
 
-* reference current
+* reference current, exactly 10 uA at the pin's operating point
+* The 1 Mohm source impedance reaches VDDA through a capacitor that holds its DC
+* current at zero, so a VDDA step still moves the reference.
 IREF VDDA IREF 10u
-RREF VDDA IREF 1meg
+RREF VDDA IREFR 1meg
+CREF IREFR IREF 1u
 
 XB IREF VBP VBPC VBN VBNC VDDA 0 bias
 XP EN UP_IN DN_IN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 SUMP SUMN CKP CKN VBP VBPC VBN VBNC VDDAP VDDD 0 cco_pair

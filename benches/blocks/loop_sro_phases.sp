@@ -4,9 +4,12 @@ SRO phase spacing: PH edge times on the macro's own bias and quantizer load
 VA VDDA 0 {vdd}
 VD VDDD 0 {vddd}
 
-* reference as in the converter fixture, 10 uA with 1 Mohm beside it
+* reference current, exactly 10 uA at the pin's operating point
+* The 1 Mohm source impedance reaches VDDA through a capacitor that holds its DC
+* current at zero, so a VDDA step still moves the reference.
 IREF VDDA IREF 10u
-RIREF VDDA IREF 1meg
+RIREF VDDA IREFR 1meg
+CIREF IREFR IREF 1u
 XBIAS IREF VBP VBPC VBN VBNC VDDA 0 bias
 
 * EN at 20 ns, CLK at 50 MHz, DN held from 300 ns

@@ -13,9 +13,12 @@ xdt2 TRIMB2 0 0 VBENCH VBENCH trim2 sky130_fd_sc_hd__inv_1
 xdt3 TRIMB3 0 0 VBENCH VBENCH trim3 sky130_fd_sc_hd__inv_1
 xdt4 TRIMB4 0 0 VBENCH VBENCH trim4 sky130_fd_sc_hd__inv_1
 
-* reference current, 1 Mohm source impedance
+* reference current, exactly 10 uA at the pin's operating point
+* The 1 Mohm source impedance reaches VDDA through a capacitor that holds its DC
+* current at zero, so a VDDA step still moves the reference.
 iref VDDA iref 10u
-riref VDDA iref 1meg
+riref VDDA irefr 1meg
+ciref irefr iref 1u
 xbias iref vbp vbpc vbn vbnc VDDA 0 bias
 
 xcco en up_in dn_in trim0 trim1 trim2 trim3 trim4 sump sumn ckp ckn

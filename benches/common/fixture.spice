@@ -20,9 +20,12 @@ xdt2 TRIMB2 0 0 VBENCH VBENCH trim2 sky130_fd_sc_hd__inv_1
 xdt3 TRIMB3 0 0 VBENCH VBENCH trim3 sky130_fd_sc_hd__inv_1
 xdt4 TRIMB4 0 0 VBENCH VBENCH trim4 sky130_fd_sc_hd__inv_1
 
-* reference current, 1 Mohm source impedance
+* reference current, exactly 10 uA at the pin's operating point
+* The 1 Mohm source impedance reaches VDDA through a capacitor that holds its DC
+* current at zero, so a VDDA step still moves the reference.
 iref VDDA iref 10u
-riref VDDA iref 1meg
+riref VDDA irefr 1meg
+ciref irefr iref 1u
 
 xtdc VDDA VDDD 0 iref en clk start stop trim0 trim1 trim2 trim3 trim4
 + D0 D1 D2 D3 D4 D5 D6 D7 D8 OVL tdc
