@@ -12,83 +12,84 @@
 * PMOS bodies sit on SUM, one well a ring. EN low holds N1 high and every node still.
 * The hold device and the series pair are kept small so that N1 loads and drives like
 * the other stages.
-XMEP_P xrp_n1 EN SUMP SUMP sky130_fd_pr__pfet_01v8_lvt w=2 l=0.8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMFP_P xrp_n1 xrp_n9 SUMP SUMP sky130_fd_pr__pfet_01v8_lvt w=14.4 l=0.8 ad=4.176 as=4.176 pd=29.38 ps=29.38
+XMEP_P xrp_n1 EN SUMP SUMP sky130_fd_pr__pfet_01v8_lvt w=2 l=0.54 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMFP_P xrp_n1 xrp_n9 SUMP SUMP sky130_fd_pr__pfet_01v8_lvt w=14.4 l=0.54 ad=4.176 as=4.176 pd=29.38 ps=29.38
 * EN sits at VDDD, so XMEN is nearly a short and XMFN alone sets the fall
-XMFN_P xrp_n1 xrp_n9 xrp_e1 VSS sky130_fd_pr__nfet_01v8_lvt w=1.75 l=0.8 ad=0.5075 as=0.5075 pd=4.08 ps=4.08
-XMEN_P xrp_e1 EN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.8 l=0.8 ad=0.812 as=0.812 pd=6.18 ps=6.18
+XMFN_P xrp_n1 xrp_n9 xrp_e1 VSS sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.54 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XMEN_P xrp_e1 EN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.54 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* stages, lvt and 0.8 um long for 65 MHz at about 47 uA with SUM near 1 V
-* The NMOS is sized so that rise and fall delays match at SUM/2 to about 1%. The offset
-* is read from every stage transition taken as 1/18 cycle, and an 18% rise/fall skew
-* read as a 150 kHz wander of fP - fN from one 40 ns window to the next.
-XMP2_P xrp_n2 xrp_n1 SUMP SUMP sky130_fd_pr__pfet_01v8_lvt w=14.4 l=0.8 ad=4.176 as=4.176 pd=29.38 ps=29.38
-XMN2_P xrp_n2 xrp_n1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.4 l=0.8 ad=0.406 as=0.406 pd=3.38 ps=3.38
-XMP3_P xrp_n3 xrp_n2 SUMP SUMP sky130_fd_pr__pfet_01v8_lvt w=14.4 l=0.8 ad=4.176 as=4.176 pd=29.38 ps=29.38
-XMN3_P xrp_n3 xrp_n2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.4 l=0.8 ad=0.406 as=0.406 pd=3.38 ps=3.38
-XMP4_P xrp_n4 xrp_n3 SUMP SUMP sky130_fd_pr__pfet_01v8_lvt w=14.4 l=0.8 ad=4.176 as=4.176 pd=29.38 ps=29.38
-XMN4_P xrp_n4 xrp_n3 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.4 l=0.8 ad=0.406 as=0.406 pd=3.38 ps=3.38
-XMP5_P xrp_n5 xrp_n4 SUMP SUMP sky130_fd_pr__pfet_01v8_lvt w=14.4 l=0.8 ad=4.176 as=4.176 pd=29.38 ps=29.38
-XMN5_P xrp_n5 xrp_n4 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.4 l=0.8 ad=0.406 as=0.406 pd=3.38 ps=3.38
-XMP6_P xrp_n6 xrp_n5 SUMP SUMP sky130_fd_pr__pfet_01v8_lvt w=14.4 l=0.8 ad=4.176 as=4.176 pd=29.38 ps=29.38
-XMN6_P xrp_n6 xrp_n5 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.4 l=0.8 ad=0.406 as=0.406 pd=3.38 ps=3.38
-XMP7_P xrp_n7 xrp_n6 SUMP SUMP sky130_fd_pr__pfet_01v8_lvt w=14.4 l=0.8 ad=4.176 as=4.176 pd=29.38 ps=29.38
-XMN7_P xrp_n7 xrp_n6 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.4 l=0.8 ad=0.406 as=0.406 pd=3.38 ps=3.38
-XMP8_P xrp_n8 xrp_n7 SUMP SUMP sky130_fd_pr__pfet_01v8_lvt w=14.4 l=0.8 ad=4.176 as=4.176 pd=29.38 ps=29.38
-XMN8_P xrp_n8 xrp_n7 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.4 l=0.8 ad=0.406 as=0.406 pd=3.38 ps=3.38
-XMP9_P xrp_n9 xrp_n8 SUMP SUMP sky130_fd_pr__pfet_01v8_lvt w=14.4 l=0.8 ad=4.176 as=4.176 pd=29.38 ps=29.38
-XMN9_P xrp_n9 xrp_n8 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.4 l=0.8 ad=0.406 as=0.406 pd=3.38 ps=3.38
+* stages, lvt and 0.54 um long for 65 MHz in the loop at tt on about 39 uA, SUM near 0.84 V
+* The 2 um NMOS keeps the fall delay within about 15% of the rise at SUM/2 (790 and 915 ps
+* at tt). The CCO-pair bench averages all 18 stage transitions, so the skew cancels there.
+XMP2_P xrp_n2 xrp_n1 SUMP SUMP sky130_fd_pr__pfet_01v8_lvt w=14.4 l=0.54 ad=4.176 as=4.176 pd=29.38 ps=29.38
+XMN2_P xrp_n2 xrp_n1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.54 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMP3_P xrp_n3 xrp_n2 SUMP SUMP sky130_fd_pr__pfet_01v8_lvt w=14.4 l=0.54 ad=4.176 as=4.176 pd=29.38 ps=29.38
+XMN3_P xrp_n3 xrp_n2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.54 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMP4_P xrp_n4 xrp_n3 SUMP SUMP sky130_fd_pr__pfet_01v8_lvt w=14.4 l=0.54 ad=4.176 as=4.176 pd=29.38 ps=29.38
+XMN4_P xrp_n4 xrp_n3 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.54 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMP5_P xrp_n5 xrp_n4 SUMP SUMP sky130_fd_pr__pfet_01v8_lvt w=14.4 l=0.54 ad=4.176 as=4.176 pd=29.38 ps=29.38
+XMN5_P xrp_n5 xrp_n4 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.54 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMP6_P xrp_n6 xrp_n5 SUMP SUMP sky130_fd_pr__pfet_01v8_lvt w=14.4 l=0.54 ad=4.176 as=4.176 pd=29.38 ps=29.38
+XMN6_P xrp_n6 xrp_n5 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.54 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMP7_P xrp_n7 xrp_n6 SUMP SUMP sky130_fd_pr__pfet_01v8_lvt w=14.4 l=0.54 ad=4.176 as=4.176 pd=29.38 ps=29.38
+XMN7_P xrp_n7 xrp_n6 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.54 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMP8_P xrp_n8 xrp_n7 SUMP SUMP sky130_fd_pr__pfet_01v8_lvt w=14.4 l=0.54 ad=4.176 as=4.176 pd=29.38 ps=29.38
+XMN8_P xrp_n8 xrp_n7 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.54 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMP9_P xrp_n9 xrp_n8 SUMP SUMP sky130_fd_pr__pfet_01v8_lvt w=14.4 l=0.54 ad=4.176 as=4.176 pd=29.38 ps=29.38
+XMN9_P xrp_n9 xrp_n8 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.54 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * hold load
-* While EN is low one stage NMOS as a diode draws the centre current, at about 1.08 V at
-* every corner, just above the running SUM. A shorted-stage replica needed 1.46 V at ss_cold,
+* While EN is low one stage NMOS as a diode draws the centre current, within 0.1 V of the
+* running SUM at every corner (0.81 V against 0.84 V at tt). A shorted-stage replica needed 1.46 V at ss_cold,
 * which pushed the centre source into triode and kicked its cascode gate by 200 mV at EN.
 XMHIN_P xrp_enb EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMHIP_P xrp_enb EN VDDD VDDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMHN_P SUMP SUMP xrp_h2 VSS sky130_fd_pr__nfet_01v8_lvt w=1.4 l=0.8 ad=0.406 as=0.406 pd=3.38 ps=3.38
+XMHN_P SUMP SUMP xrp_h2 VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.54 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMHS_P xrp_h2 xrp_enb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * level restorer from the ring swing to VDDD
 * lvt inputs and weak cross-coupled loads, so a ring swing down to 0.7 V still flips them against full VDDD drive.
-XMRA_P xrp_ra xrp_n5 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMRB_P xrp_rb xrp_n6 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMLA_P xrp_ra xrp_rb VDDD VDDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMLB_P xrp_rb xrp_ra VDDD VDDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* Loads at l = 0.5 with inputs twice as wide: with l = 1 loads a side took most of a half
+* period to rise at ss_cold with the ring at 75 MHz, and CKP stopped.
+XMRA_P xrp_ra xrp_n5 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMRB_P xrp_rb xrp_n6 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMLA_P xrp_ra xrp_rb VDDD VDDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMLB_P xrp_rb xrp_ra VDDD VDDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMON_P CKP xrp_ra VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
 XMOP_P CKP xrp_ra VDDD VDDD sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
 
 * CCO_N, the same devices on SUMN
-XMEP_N xrn_n1 EN SUMN SUMN sky130_fd_pr__pfet_01v8_lvt w=2 l=0.8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMFP_N xrn_n1 xrn_n9 SUMN SUMN sky130_fd_pr__pfet_01v8_lvt w=14.4 l=0.8 ad=4.176 as=4.176 pd=29.38 ps=29.38
-XMFN_N xrn_n1 xrn_n9 xrn_e1 VSS sky130_fd_pr__nfet_01v8_lvt w=1.75 l=0.8 ad=0.5075 as=0.5075 pd=4.08 ps=4.08
-XMEN_N xrn_e1 EN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.8 l=0.8 ad=0.812 as=0.812 pd=6.18 ps=6.18
+XMEP_N xrn_n1 EN SUMN SUMN sky130_fd_pr__pfet_01v8_lvt w=2 l=0.54 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMFP_N xrn_n1 xrn_n9 SUMN SUMN sky130_fd_pr__pfet_01v8_lvt w=14.4 l=0.54 ad=4.176 as=4.176 pd=29.38 ps=29.38
+XMFN_N xrn_n1 xrn_n9 xrn_e1 VSS sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.54 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XMEN_N xrn_e1 EN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.54 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-XMP2_N xrn_n2 xrn_n1 SUMN SUMN sky130_fd_pr__pfet_01v8_lvt w=14.4 l=0.8 ad=4.176 as=4.176 pd=29.38 ps=29.38
-XMN2_N xrn_n2 xrn_n1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.4 l=0.8 ad=0.406 as=0.406 pd=3.38 ps=3.38
-XMP3_N xrn_n3 xrn_n2 SUMN SUMN sky130_fd_pr__pfet_01v8_lvt w=14.4 l=0.8 ad=4.176 as=4.176 pd=29.38 ps=29.38
-XMN3_N xrn_n3 xrn_n2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.4 l=0.8 ad=0.406 as=0.406 pd=3.38 ps=3.38
-XMP4_N xrn_n4 xrn_n3 SUMN SUMN sky130_fd_pr__pfet_01v8_lvt w=14.4 l=0.8 ad=4.176 as=4.176 pd=29.38 ps=29.38
-XMN4_N xrn_n4 xrn_n3 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.4 l=0.8 ad=0.406 as=0.406 pd=3.38 ps=3.38
-XMP5_N xrn_n5 xrn_n4 SUMN SUMN sky130_fd_pr__pfet_01v8_lvt w=14.4 l=0.8 ad=4.176 as=4.176 pd=29.38 ps=29.38
-XMN5_N xrn_n5 xrn_n4 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.4 l=0.8 ad=0.406 as=0.406 pd=3.38 ps=3.38
-XMP6_N xrn_n6 xrn_n5 SUMN SUMN sky130_fd_pr__pfet_01v8_lvt w=14.4 l=0.8 ad=4.176 as=4.176 pd=29.38 ps=29.38
-XMN6_N xrn_n6 xrn_n5 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.4 l=0.8 ad=0.406 as=0.406 pd=3.38 ps=3.38
-XMP7_N xrn_n7 xrn_n6 SUMN SUMN sky130_fd_pr__pfet_01v8_lvt w=14.4 l=0.8 ad=4.176 as=4.176 pd=29.38 ps=29.38
-XMN7_N xrn_n7 xrn_n6 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.4 l=0.8 ad=0.406 as=0.406 pd=3.38 ps=3.38
-XMP8_N xrn_n8 xrn_n7 SUMN SUMN sky130_fd_pr__pfet_01v8_lvt w=14.4 l=0.8 ad=4.176 as=4.176 pd=29.38 ps=29.38
-XMN8_N xrn_n8 xrn_n7 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.4 l=0.8 ad=0.406 as=0.406 pd=3.38 ps=3.38
-XMP9_N xrn_n9 xrn_n8 SUMN SUMN sky130_fd_pr__pfet_01v8_lvt w=14.4 l=0.8 ad=4.176 as=4.176 pd=29.38 ps=29.38
-XMN9_N xrn_n9 xrn_n8 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.4 l=0.8 ad=0.406 as=0.406 pd=3.38 ps=3.38
+XMP2_N xrn_n2 xrn_n1 SUMN SUMN sky130_fd_pr__pfet_01v8_lvt w=14.4 l=0.54 ad=4.176 as=4.176 pd=29.38 ps=29.38
+XMN2_N xrn_n2 xrn_n1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.54 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMP3_N xrn_n3 xrn_n2 SUMN SUMN sky130_fd_pr__pfet_01v8_lvt w=14.4 l=0.54 ad=4.176 as=4.176 pd=29.38 ps=29.38
+XMN3_N xrn_n3 xrn_n2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.54 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMP4_N xrn_n4 xrn_n3 SUMN SUMN sky130_fd_pr__pfet_01v8_lvt w=14.4 l=0.54 ad=4.176 as=4.176 pd=29.38 ps=29.38
+XMN4_N xrn_n4 xrn_n3 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.54 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMP5_N xrn_n5 xrn_n4 SUMN SUMN sky130_fd_pr__pfet_01v8_lvt w=14.4 l=0.54 ad=4.176 as=4.176 pd=29.38 ps=29.38
+XMN5_N xrn_n5 xrn_n4 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.54 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMP6_N xrn_n6 xrn_n5 SUMN SUMN sky130_fd_pr__pfet_01v8_lvt w=14.4 l=0.54 ad=4.176 as=4.176 pd=29.38 ps=29.38
+XMN6_N xrn_n6 xrn_n5 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.54 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMP7_N xrn_n7 xrn_n6 SUMN SUMN sky130_fd_pr__pfet_01v8_lvt w=14.4 l=0.54 ad=4.176 as=4.176 pd=29.38 ps=29.38
+XMN7_N xrn_n7 xrn_n6 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.54 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMP8_N xrn_n8 xrn_n7 SUMN SUMN sky130_fd_pr__pfet_01v8_lvt w=14.4 l=0.54 ad=4.176 as=4.176 pd=29.38 ps=29.38
+XMN8_N xrn_n8 xrn_n7 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.54 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMP9_N xrn_n9 xrn_n8 SUMN SUMN sky130_fd_pr__pfet_01v8_lvt w=14.4 l=0.54 ad=4.176 as=4.176 pd=29.38 ps=29.38
+XMN9_N xrn_n9 xrn_n8 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.54 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 XMHIN_N xrn_enb EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMHIP_N xrn_enb EN VDDD VDDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMHN_N SUMN SUMN xrn_h2 VSS sky130_fd_pr__nfet_01v8_lvt w=1.4 l=0.8 ad=0.406 as=0.406 pd=3.38 ps=3.38
+XMHN_N SUMN SUMN xrn_h2 VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.54 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMHS_N xrn_h2 xrn_enb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-XMRA_N xrn_ra xrn_n5 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMRB_N xrn_rb xrn_n6 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMLA_N xrn_ra xrn_rb VDDD VDDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMLB_N xrn_rb xrn_ra VDDD VDDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMRA_N xrn_ra xrn_n5 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMRB_N xrn_rb xrn_n6 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMLA_N xrn_ra xrn_rb VDDD VDDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMLB_N xrn_rb xrn_ra VDDD VDDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMON_N CKN xrn_ra VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
 XMOP_N CKN xrn_ra VDDD VDDD sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
 

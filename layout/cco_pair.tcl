@@ -80,22 +80,22 @@ proc ring_devices {ring} {
     set n {}
     foreach i {1 2 3 4 5 6 7 8 9} { lappend n ${ring}_n$i }
     set d(enable_p) [list \
-        [list xmep pfet_01v8_lvt 2 0.8 ${ring}_n1 en $s] \
-        [list xmfp pfet_01v8_lvt 14.4 0.8 ${ring}_n1 ${ring}_n9 $s]]
+        [list xmep pfet_01v8_lvt 2 0.54 ${ring}_n1 en $s] \
+        [list xmfp pfet_01v8_lvt 14.4 0.54 ${ring}_n1 ${ring}_n9 $s]]
     set d(enable_n) [list \
-        [list xmen nfet_01v8_lvt 2.8 0.8 ${ring}_e1 en vss] \
-        [list xmfn nfet_01v8_lvt 1.75 0.8 ${ring}_n1 ${ring}_n9 ${ring}_e1]]
+        [list xmen nfet_01v8_lvt 4 0.54 ${ring}_e1 en vss] \
+        [list xmfn nfet_01v8_lvt 2.5 0.54 ${ring}_n1 ${ring}_n9 ${ring}_e1]]
     foreach i {2 3 4 5 6 7 8 9} {
-        set d(p$i) [list xmp$i pfet_01v8_lvt 14.4 0.8 ${ring}_n$i ${ring}_n[expr {$i - 1}] $s]
-        set d(n$i) [list xmn$i nfet_01v8_lvt 1.4 0.8 ${ring}_n$i ${ring}_n[expr {$i - 1}] vss]
+        set d(p$i) [list xmp$i pfet_01v8_lvt 14.4 0.54 ${ring}_n$i ${ring}_n[expr {$i - 1}] $s]
+        set d(n$i) [list xmn$i nfet_01v8_lvt 2 0.54 ${ring}_n$i ${ring}_n[expr {$i - 1}] vss]
     }
-    set d(hold_lvt) [list xmhn nfet_01v8_lvt 1.4 0.8 $s $s ${ring}_h2]
-    set d(ra) [list xmra nfet_01v8_lvt 1 0.15 ${ring}_ra ${ring}_n5 vss]
-    set d(rb) [list xmrb nfet_01v8_lvt 1 0.15 ${ring}_rb ${ring}_n6 vss]
+    set d(hold_lvt) [list xmhn nfet_01v8_lvt 2 0.54 $s $s ${ring}_h2]
+    set d(ra) [list xmra nfet_01v8_lvt 2 0.15 ${ring}_ra ${ring}_n5 vss]
+    set d(rb) [list xmrb nfet_01v8_lvt 2 0.15 ${ring}_rb ${ring}_n6 vss]
     set d(aux_p) [list \
         [list xmhip pfet_01v8 0.84 0.15 ${ring}_enb en vddd] \
-        [list xmla pfet_01v8 0.42 1 ${ring}_ra ${ring}_rb vddd] \
-        [list xmlb pfet_01v8 0.42 1 ${ring}_rb ${ring}_ra vddd] \
+        [list xmla pfet_01v8 0.42 0.5 ${ring}_ra ${ring}_rb vddd] \
+        [list xmlb pfet_01v8 0.42 0.5 ${ring}_rb ${ring}_ra vddd] \
         [list xmop pfet_01v8 1.3 0.15 $ck ${ring}_ra vddd]]
     set d(aux_n) [list \
         [list xmhin nfet_01v8 0.42 0.15 ${ring}_enb en vss] \

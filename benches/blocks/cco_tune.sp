@@ -86,17 +86,17 @@ XIDB8 SDB8 0 0 VDDD VDDD DB8 sky130_fd_sc_hd__inv_1
 
 .control
 * Runs: alternating mid code, static mid code (cells 0-4 on SUMP), cell 4 moved to SUMN,
-* UP_IN high, trim 17 and trim 0. Each measures 12 periods from 60 ns, 50 ns after EN.
+* UP_IN high, trim 17 and trim 0. Each measures 8 periods from 60 ns, 50 ns after EN, so that a ring at 40 MHz still ends in the run.
 save v(ckp) v(ckn) v(sump) v(sumn) i(vap)
 
 * run alt
 run
 meas tran p1 when v(ckp)=0.9 rise=1 td=60n
-meas tran p2 when v(ckp)=0.9 rise=13 td=60n
+meas tran p2 when v(ckp)=0.9 rise=9 td=60n
 meas tran n1 when v(ckn)=0.9 rise=1 td=60n
-meas tran n2 when v(ckn)=0.9 rise=13 td=60n
-let fp_alt = 12/(p2-p1)/1e6
-let fn_alt = 12/(n2-n1)/1e6
+meas tran n2 when v(ckn)=0.9 rise=9 td=60n
+let fp_alt = 8/(p2-p1)/1e6
+let fn_alt = 8/(n2-n1)/1e6
 set s_fp_alt = $&fp_alt
 set s_fn_alt = $&fn_alt
 meas tran vsp avg v(sump) from=60n to=330n
@@ -123,11 +123,11 @@ alterparam trim=16
 reset
 run
 meas tran p1 when v(ckp)=0.9 rise=1 td=60n
-meas tran p2 when v(ckp)=0.9 rise=13 td=60n
+meas tran p2 when v(ckp)=0.9 rise=9 td=60n
 meas tran n1 when v(ckn)=0.9 rise=1 td=60n
-meas tran n2 when v(ckn)=0.9 rise=13 td=60n
-let fp_mid = 12/(p2-p1)/1e6
-let fn_mid = 12/(n2-n1)/1e6
+meas tran n2 when v(ckn)=0.9 rise=9 td=60n
+let fp_mid = 8/(p2-p1)/1e6
+let fn_mid = 8/(n2-n1)/1e6
 set s_fp_mid = $&fp_mid
 set s_fn_mid = $&fn_mid
 
@@ -139,11 +139,11 @@ alterparam trim=16
 reset
 run
 meas tran p1 when v(ckp)=0.9 rise=1 td=60n
-meas tran p2 when v(ckp)=0.9 rise=13 td=60n
+meas tran p2 when v(ckp)=0.9 rise=9 td=60n
 meas tran n1 when v(ckn)=0.9 rise=1 td=60n
-meas tran n2 when v(ckn)=0.9 rise=13 td=60n
-let fp_move = 12/(p2-p1)/1e6
-let fn_move = 12/(n2-n1)/1e6
+meas tran n2 when v(ckn)=0.9 rise=9 td=60n
+let fp_move = 8/(p2-p1)/1e6
+let fn_move = 8/(n2-n1)/1e6
 set s_fp_move = $&fp_move
 set s_fn_move = $&fn_move
 
@@ -155,11 +155,11 @@ alterparam trim=16
 reset
 run
 meas tran p1 when v(ckp)=0.9 rise=1 td=60n
-meas tran p2 when v(ckp)=0.9 rise=13 td=60n
+meas tran p2 when v(ckp)=0.9 rise=9 td=60n
 meas tran n1 when v(ckn)=0.9 rise=1 td=60n
-meas tran n2 when v(ckn)=0.9 rise=13 td=60n
-let fp_up = 12/(p2-p1)/1e6
-let fn_up = 12/(n2-n1)/1e6
+meas tran n2 when v(ckn)=0.9 rise=9 td=60n
+let fp_up = 8/(p2-p1)/1e6
+let fn_up = 8/(n2-n1)/1e6
 set s_fp_up = $&fp_up
 set s_fn_up = $&fn_up
 
@@ -171,11 +171,11 @@ alterparam trim=17
 reset
 run
 meas tran p1 when v(ckp)=0.9 rise=1 td=60n
-meas tran p2 when v(ckp)=0.9 rise=13 td=60n
+meas tran p2 when v(ckp)=0.9 rise=9 td=60n
 meas tran n1 when v(ckn)=0.9 rise=1 td=60n
-meas tran n2 when v(ckn)=0.9 rise=13 td=60n
-let fp_lsb = 12/(p2-p1)/1e6
-let fn_lsb = 12/(n2-n1)/1e6
+meas tran n2 when v(ckn)=0.9 rise=9 td=60n
+let fp_lsb = 8/(p2-p1)/1e6
+let fn_lsb = 8/(n2-n1)/1e6
 set s_fp_lsb = $&fp_lsb
 set s_fn_lsb = $&fn_lsb
 
@@ -187,11 +187,11 @@ alterparam trim=0
 reset
 run
 meas tran p1 when v(ckp)=0.9 rise=1 td=60n
-meas tran p2 when v(ckp)=0.9 rise=13 td=60n
+meas tran p2 when v(ckp)=0.9 rise=9 td=60n
 meas tran n1 when v(ckn)=0.9 rise=1 td=60n
-meas tran n2 when v(ckn)=0.9 rise=13 td=60n
-let fp_msb = 12/(p2-p1)/1e6
-let fn_msb = 12/(n2-n1)/1e6
+meas tran n2 when v(ckn)=0.9 rise=9 td=60n
+let fp_msb = 8/(p2-p1)/1e6
+let fn_msb = 8/(n2-n1)/1e6
 set s_fp_msb = $&fp_msb
 set s_fn_msb = $&fn_msb
 
