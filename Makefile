@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/tdc.toml
 TIN ?= 3.6n
 
-.PHONY: all build layout convert pytest signoff test lock pending crossed clean
+.PHONY: all build layout convert converge pytest signoff test lock pending crossed clean
 
 all: build
 
@@ -30,6 +30,11 @@ CROSSED_BENCHES := bias_units cco_tune sro_tune pfd_edges quant_pattern quant_sr
 CROSSED_CORNERS := ss_cold_low,ff_hot_low,ss_hot_high,ff_rc_high,ss_rc_low
 crossed: build
 	$(SIGNOFF) sim dev/crossed.toml $(CROSSED_BENCHES) --corner $(CROSSED_CORNERS) --out build/crossed
+
+# convert at the CI's settings and at tighter references, outside CI; table in
+# build/converge/table.md
+converge: build
+	$(PYTHON) dev/converge.py run --signoff $(SIGNOFF)
 
 pytest:
 	$(PYTHON) -m pytest -q tests

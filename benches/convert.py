@@ -1,7 +1,9 @@
 #!/usr/bin/env python3
 """Convert bench: the whole converter on transistors at one DC input."""
+import argparse
 import importlib.util
 import os
+import resource
 import sys
 from pathlib import Path
 
@@ -23,6 +25,10 @@ SAMPLES = 3 + 1 + DISCARD + COUNT + 2
 ROW_EDGE = 7.2e-9
 TRIM_CODE = 16
 
+# CI settings, which the convergence references in dev/converge.toml tighten
+STEP = "200p"
+RELTOL = 1e-3
+
 
 def transistors_needed(corner, tin, model_built):
     """Whether a row other than the model's agreement reads this run."""
@@ -37,7 +43,7 @@ def parse_time(text):
     return float(text)
 
 
-def deck(env, tin):
+def deck(env, tin, step=STEP, reltol=RELTOL):
     tstop = stimulus.clk_edge(SAMPLES)
     lines = [
         f"* converter at tin = {tin:.4g} s, corner {env['SIGNOFF_CORNER']}",
@@ -54,14 +60,39 @@ def deck(env, tin):
         stimulus.FIXTURE_CALL,
         # KLU is about 1.7 times faster than the default solver on this circuit
         ".option klu",
-        f".tran 200p {tstop:.6e}",
+        f".option reltol={reltol:.3g}",
+        f".tran {parse_time(step):.4g} {tstop:.6e}",
         stimulus.probe_control("waves.txt"),
         ".end",
     ]
     return "\n".join(lines) + "\n"
 
 
+def options(argv=None):
+    parser = argparse.ArgumentParser(description="whole converter at one DC input")
+    parser.add_argument("--step", default=os.environ.get("CONVERT_STEP", STEP),
+                        help="transient step ceiling, for example 100p")
+    parser.add_argument("--reltol", type=float,
+                        default=float(os.environ.get("CONVERT_RELTOL", RELTOL)))
+    args = parser.parse_args(argv)
+    try:
+        parse_time(args.step)
+    except ValueError:
+        parser.error(f"step ceiling {args.step} is not a time")
+    if not 0 < parse_time(args.step) <= 1e-9:
+        parser.error(f"step ceiling {args.step} is outside 0 to 1 ns")
+    if not 0 < args.reltol <= 1e-2:
+        parser.error(f"reltol {args.reltol} is outside 0 to 1e-2")
+    return args
+
+
+def cpu_seconds():
+    spent = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    return sum(usage.ru_utime + usage.ru_stime for usage in spent)
+
+
 def main():
+    args = options()
     env = sim.signoff_env()
     tin = parse_time(os.environ.get("SIGNOFF_TIN", ""))
     model_built = importlib.util.find_spec("tdc.model") is not None
@@ -71,15 +102,22 @@ def main():
                  "only the model's agreement row reads this point, and the model is not built yet")
     work = Path(env["SIGNOFF_DIR"])
     path = work / "convert.sp"
-    path.write_text(deck(env, tin))
+    path.write_text(deck(env, tin, args.step, args.reltol))
     sim.run(path, work)
 
     data = waves.load(work / "waves.txt")
     figures = measure.convert_figures(data, tin, float(env["SIGNOFF_VDD"]),
                                       float(env["SIGNOFF_VDDD"]), discard=DISCARD, count=COUNT)
-    for name in ("code_error_pct_fs", "pfd_slips", "sro_slips", "power_mw", "mean_code",
-                 "theta1_change", "theta1_drift"):
-        print(f"{name} = {figures[name]:.6g}")
+    try:
+        figures.update(measure.corrected_figures(figures, tin))
+    except measure.MeasureError as error:
+        # the raw figures still stand, so print them without the correction
+        print(f"convert: no theta1 correction, {error}", file=sys.stderr)
+    for name in ("code_error_pct_fs", "code_error_corrected_pct_fs", "pfd_slips", "sro_slips",
+                 "power_mw", "mean_code", "code_sum", "theta1_change", "theta1_drift",
+                 "input_gain_mhz_per_ns", "ring_p_mhz", "ring_n_mhz", "ring_fs_distance_mhz"):
+        if name in figures:
+            print(f"{name} = {figures[name]:.6g}")
 
     if tin == 0:
         # The product's search trims the whole loop, while the trim bench reads the
@@ -90,7 +128,10 @@ def main():
                                             pair.gain, COUNT, stimulus.TS)
         print(f"loop_reading_ps = {reading * 1e12:.6g}")
         print(f"pair_offset_ps = {offset * 1e12:.6g}")
+        print(f"pair_gain_mhz_per_ns = {pair.gain / 1e15:.6g}")
         print(f"offset_agreement_ps = {abs(reading - offset) * 1e12:.6g}")
+
+    print(f"cpu_s = {cpu_seconds():.1f}")
 
 
 if __name__ == "__main__":

@@ -502,3 +502,36 @@ opened, while the CCO-pair deck ended 20 ns after its window, less than one
 period of a slow ring. Both failed with "phase asked outside the edges". The
 supply-step deck now places its pulses, step and windows 20 ns later, and the
 CCO-pair deck runs 30 ns past its window.
+
+Bench reference current 11% high
+---------------------------------
+Every fixture fed IREF from a 10 µA source with its 1 MΩ source impedance
+returned to VDDA, so the pin received 10 µA plus about 1.1 µA through the
+resistor, and every block had been centred on 11.1 µA. The resistor now
+reaches VDDA through a 1 µF capacitor, which carries no DC current, so the
+pin gets exactly 10 µA at its operating point at every corner while a VDDA
+step still moves the reference through 1 MΩ.
+
+Drawn rings at the sample rate
+------------------------------
+On 10 µA the drawn pair ran at 46.3 MHz at tt with the DAC at mid code (the
+cco_tune deck's first run, extracted), within 4 MHz of fs, where the SRO's
+sawtooth at the ring frequency aliases into the band. Magic's extraction puts
+about 14 fF of wiring on every ring node on top of the 14.4 × 0.8 µm PMOS
+gates of the next stage. Stage devices 0.54 µm long (PMOS 14.4 µm, NMOS
+2 µm) bring the ring to 65.4 MHz at tt, 63.0 MHz at ff_hot and about
+67 MHz at ss_cold on the same bench, with SUM at 0.84 V at tt, 0.1 V lower
+than before. At 0.52 µm with the old 1.4 µm NMOS the ring ran at 65.8 MHz,
+but its fall delay was 41% longer than its rise (989 against 700 ps at tt);
+the 2 µm NMOS brings that to 16% and the ring to 67.1 MHz at 0.52 µm, so the
+length went back up to 0.54 µm.
+
+Level restorer too slow for the faster ring
+-------------------------------------------
+With the shorter ring devices the pair alone (cco_match, extracted) ran at
+75 MHz at ss_cold, and CKP stopped: the restorer's cross-coupled PMOS loads
+(0.42 × 1 µm) pulled the low side up at about 0.25 V/ns at −40 °C, so it
+never reached the output inverter's threshold within a half period. Loads
+0.5 µm long with the lvt inputs doubled to 2 µm, which keeps their ratio for
+low ring swings, flip it within the half period; cco_match then reads
+76.6 MHz at ss_cold and 71.7 MHz at ff_hot.

@@ -7,6 +7,7 @@ MID_CODE = 4.5
 CODES_PER_8NS = 1.6
 PHASES = 9
 DRIFT_SAMPLES = 32
+CODE_STEP = 8e-9 / CODES_PER_8NS
 
 
 class MeasureError(ValueError):
@@ -250,6 +251,63 @@ def input_referred_offset(df_zero, df_input, t_input):
     return _scalar("df_zero", df_zero) / input_gain(df_input, df_zero, t_input)
 
 
+def ring_frequency(rises, t0, t1):
+    """Least-squares slope of edge count against time over t0 to t1 (Hz)."""
+    rises = _time("edges", rises, minimum=0, strict=True)
+    t0 = _scalar("t0", t0)
+    t1 = _scalar("t1", t1)
+    if t1 <= t0:
+        raise MeasureError(f"empty window {t0:.4g} to {t1:.4g} s")
+    inside = rises[(rises >= t0) & (rises <= t1)]
+    if len(inside) < 3:
+        raise MeasureError(f"{len(inside)} edges from {t0:.4g} to {t1:.4g} s, at least 3 needed")
+    return float(np.polyfit(inside, np.arange(len(inside), dtype=float), 1)[0])
+
+
+def sample_rate_distance(frequencies, fs):
+    """Smallest |f - k fs| over every k and every frequency given."""
+    frequencies = _vector("frequencies", np.atleast_1d(frequencies))
+    fs = _scalar("fs", fs)
+    if fs <= 0 or len(frequencies) == 0 or np.any(frequencies <= 0):
+        raise MeasureError("frequencies and fs must be positive")
+    return float(np.min(np.abs(frequencies - np.round(frequencies / fs) * fs)))
+
+
+def dac_weight(theta, codes):
+    """The DAC's pull on theta1 in cycles per code per sample, from theta1 at the
+    count + 1 edges of a window and the count codes latched at those edges.
+
+    A code acts mostly until the next edge, but the DAC switches after CLK, the
+    rings lag their currents and theta1 is interpolated between ring edges, so
+    we fit each step to the previous, own and next code and add the weights.
+    """
+    codes = _vector("codes", codes)
+    theta = _vector("theta1", theta, len(codes) + 1)
+    if len(codes) < 8:
+        raise MeasureError(f"{len(codes)} codes, at least 8 needed")
+
+    steps = np.diff(theta)[1:-1]
+    design = np.column_stack([np.ones(len(steps)), codes[:-2], codes[1:-1], codes[2:]])
+    if np.linalg.matrix_rank(design) < design.shape[1]:
+        raise MeasureError("the codes do not vary enough to separate the DAC from the input")
+    weights = np.linalg.lstsq(design, steps, rcond=None)[0]
+
+    # a higher code must slow CCO_P against CCO_N
+    weight = -float(np.sum(weights[1:]))
+    if weight <= 0:
+        raise MeasureError(f"theta1 rises {-weight:.4g} cycle a code, the DAC pulls the wrong way")
+    return weight
+
+
+def loop_input_gain(theta, codes, ts, code_step=CODE_STEP):
+    """Input gain of the CCO pair from the DAC's pull and its input weight (Hz/s)."""
+    ts = _scalar("ts", ts)
+    code_step = _scalar("code step", code_step)
+    if ts <= 0 or code_step <= 0:
+        raise MeasureError("ts and the code step must be positive")
+    return dac_weight(theta, codes) / (ts * code_step)
+
+
 # Convert testbench
 
 def convert_figures(waves, tin, vdda, vddd, iref=10e-6, discard=24, count=128):
@@ -271,6 +329,7 @@ def convert_figures(waves, tin, vdda, vddd, iref=10e-6, discard=24, count=128):
             f"and {count} counted samples")
     counted = clk_rises[first:last + 1]
     t0, t1 = counted[0], counted[-1]
+    ts = (t1 - t0) / count
 
     bits = [waves[f"d{number}"] for number in range(PHASES)]
     codes = bits_at(t, bits, counted[:-1] + 10e-9, threshold).sum(axis=1)
@@ -290,6 +349,8 @@ def convert_figures(waves, tin, vdda, vddd, iref=10e-6, discard=24, count=128):
     supplies = [(vdda, waves["ivdda"]), (vddd, waves["ivddd"])]
     power = mean_power_mw(t, supplies, t0, t1) + iref * vdda * 1e3
 
+    rings = [ring_frequency(ckp_rises, t0, t1), ring_frequency(ckn_rises, t0, t1)]
+
     return {
         "code_error_pct_fs": code_error_pct_fs(mean_code, tin),
         "pfd_slips": pfd_slips(ckp_rises, ckn_rises, run_rises, t0, t1),
@@ -298,4 +359,23 @@ def convert_figures(waves, tin, vdda, vddd, iref=10e-6, discard=24, count=128):
         "mean_code": mean_code,
         "theta1_change": float(theta[-1] - theta[0]),
         "theta1_drift": drift,
+        "code_sum": int(np.sum(codes)),
+        "ring_p_mhz": rings[0] / 1e6,
+        "ring_n_mhz": rings[1] / 1e6,
+        "ring_fs_distance_mhz": sample_rate_distance(rings, 1 / ts) / 1e6,
+        "ts": ts,
+        "codes": codes,
+        "theta1": theta,
+    }
+
+
+def corrected_figures(figures, tin):
+    """Input gain from the loop's own waves, and the transfer error once theta1 is added back."""
+    count = len(figures["codes"])
+    gain = loop_input_gain(figures["theta1"], figures["codes"], figures["ts"])
+    reading = corrected_reading(figures["mean_code"], figures["theta1_change"], gain, count,
+                                figures["ts"])
+    return {
+        "input_gain_mhz_per_ns": gain / 1e15,
+        "code_error_corrected_pct_fs": abs(reading - _scalar("tin", tin)) / FULL_SCALE * 100,
     }

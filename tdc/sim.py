@@ -17,17 +17,14 @@ class SimulationError(RuntimeError):
     pass
 
 
-def run(deck, workdir, timeout_s=3600):
+def run(deck, workdir):
     """Run ngspice in batch mode; raise SimulationError on any failure."""
     workdir = Path(workdir)
     (workdir / ".spiceinit").write_text(SPICEINIT)
     log = workdir / (Path(deck).stem + ".log")
-    try:
-        proc = subprocess.run(["ngspice", "-b", str(deck)], cwd=workdir,
-                              stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
-                              text=True, timeout=timeout_s)
-    except subprocess.TimeoutExpired as exc:
-        raise SimulationError(f"ngspice timed out after {timeout_s} s on {deck}") from exc
+    # no time-out here: signoff holds each bench to its own minutes
+    proc = subprocess.run(["ngspice", "-b", str(deck)], cwd=workdir,
+                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     log.write_text(proc.stdout)
     if proc.returncode != 0:
         raise SimulationError(f"ngspice exited {proc.returncode} on {deck}, see {log}")

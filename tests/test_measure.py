@@ -325,7 +325,8 @@ def digital(grid, toggles, high):
     return np.interp(grid, corners_t, corners_v)
 
 
-def convert_case(codes, advances, extra_ckp, discard=4, count=8):
+def convert_case(codes, advances, extra_ckp, discard=4, count=8, ckp_period=15e-9,
+                 ckn_period=15e-9):
     """Synthetic convert waves, with CLK rising at 10 ns + k * 20 ns and RUN at 52 ns."""
     samples = len(codes)
     clk_rises = 10e-9 + PERIOD * np.arange(samples + 4)
@@ -335,8 +336,8 @@ def convert_case(codes, advances, extra_ckp, discard=4, count=8):
     clk_toggles = np.sort(np.concatenate([clk_rises, clk_rises + PERIOD / 2]))
 
     # CCOs in lock at 15 ns with CKN 5 ns behind, plus the chosen extra CKP pulses
-    ckp_rises = 55e-9 + 15e-9 * np.arange(int((end - 60e-9) / 15e-9))
-    ckn_rises = ckp_rises + 5e-9
+    ckp_rises = 55e-9 + ckp_period * np.arange(int((end - 60e-9) / ckp_period))
+    ckn_rises = 60e-9 + ckn_period * np.arange(int((end - 65e-9) / ckn_period))
     ckp_rises = np.sort(np.concatenate([ckp_rises, extra_ckp]))
     ckp_toggles = np.sort(np.concatenate([ckp_rises, ckp_rises + 0.5e-9]))
     ckn_toggles = np.sort(np.concatenate([ckn_rises, ckn_rises + 0.5e-9]))
@@ -404,6 +405,28 @@ def test_convert_figures():
     assert figures["pfd_slips"] == 1
     assert figures["sro_slips"] == 2
     assert figures["power_mw"] == pytest.approx(0.18 + 0.036 + 0.018)
+
+
+def test_convert_figures_rings_and_code_sum():
+    waves = convert_case(CODES, ADVANCES, extra_ckp=[], ckp_period=15e-9, ckn_period=19.5e-9)
+
+    figures = measure.convert_figures(waves, 1e-9, VDD, VDD, discard=DISCARD, count=COUNT)
+
+    assert figures["code_sum"] == 38
+    assert figures["ts"] == pytest.approx(20e-9)
+    assert figures["ring_p_mhz"] == pytest.approx(1e3 / 15)
+    assert figures["ring_n_mhz"] == pytest.approx(1e3 / 19.5)
+    assert figures["ring_fs_distance_mhz"] == pytest.approx(1e3 / 19.5 - 50)
+    assert list(figures["codes"]) == CODES[DISCARD:DISCARD + COUNT]
+    assert len(figures["theta1"]) == COUNT + 1
+
+
+def test_convert_figures_ring_distance_either_ring():
+    waves = convert_case(CODES, ADVANCES, extra_ckp=[], ckp_period=19.8e-9, ckn_period=15e-9)
+
+    figures = measure.convert_figures(waves, 1e-9, VDD, VDD, discard=DISCARD, count=COUNT)
+
+    assert figures["ring_fs_distance_mhz"] == pytest.approx(1e3 / 19.8 - 50)
 
 
 def test_convert_figures_theta1():
@@ -513,3 +536,165 @@ def test_corrected_reading():
 def test_corrected_reading_bad_input(args):
     with pytest.raises(MeasureError):
         measure.corrected_reading(*args)
+
+
+def test_corrected_reading_uses_its_ts():
+    gain = 14.4e6 / 8e-9
+    assert measure.corrected_reading(4.5, 0.1, gain, 128, 40e-9) == pytest.approx(10.85e-12,
+                                                                                   rel=1e-3)
+
+
+# Ring frequency
+
+def test_ring_frequency_fits_the_window():
+    rises = np.concatenate([np.arange(0, 100e-9, 10e-9), 100e-9 + np.arange(60) / 49.2e6])
+    wobble = 0.2e-9 * np.sin(np.arange(len(rises)))
+
+    assert measure.ring_frequency(rises, 120e-9, 1.2e-6) == pytest.approx(49.2e6, abs=5e3)
+    assert measure.ring_frequency(rises + wobble, 120e-9, 1.2e-6) == pytest.approx(49.2e6,
+                                                                                 rel=2e-3)
+    assert measure.ring_frequency(rises, 0, 90e-9) == pytest.approx(100e6)
+
+
+@pytest.mark.parametrize("rises, t0, t1", [
+    (np.arange(10) * 20e-9, 0, 30e-9),
+    (np.arange(10) * 20e-9, 100e-9, 100e-9),
+    (np.arange(10)[::-1] * 20e-9, 0, 200e-9),
+    ([0, 20e-9, np.nan, 60e-9], 0, 200e-9),
+    (np.arange(10) * 20e-9, 0, np.nan),
+])
+def test_ring_frequency_bad_input(rises, t0, t1):
+    with pytest.raises(MeasureError):
+        measure.ring_frequency(rises, t0, t1)
+
+
+@pytest.mark.parametrize("frequencies, distance", [
+    ([49.2e6, 52e6], 0.8e6),
+    ([52e6, 49.2e6], 0.8e6),
+    ([65e6, 64.8e6], 14.8e6),
+    ([64.8e6, 65e6], 14.8e6),
+    ([101e6], 1e6),
+    ([74e6], 24e6),
+    ([76e6], 24e6),
+])
+def test_sample_rate_distance(frequencies, distance):
+    assert measure.sample_rate_distance(frequencies, 50e6) == pytest.approx(distance)
+
+
+@pytest.mark.parametrize("frequencies, fs", [
+    ([], 50e6), ([49e6], 0.0), ([49e6, np.nan], 50e6), ([-49e6], 50e6),
+])
+def test_sample_rate_distance_bad_input(frequencies, fs):
+    with pytest.raises(MeasureError):
+        measure.sample_rate_distance(frequencies, fs)
+
+
+# The loop's own input gain
+
+def loop_window(weight, lags=(1.0, 0.0), input_code=5.3, count=128, seed=3):
+    """theta1 at count + 1 edges and the codes, for a DAC of the given pull.
+
+    The step between edges k and k + 1 takes lags[0] of code k and lags[1] of code k - 1.
+    """
+    codes = np.random.default_rng(seed).integers(3, 8, count + 1).astype(float)
+    acting = lags[0] * codes[1:] + lags[1] * codes[:-1]
+    steps = weight * (input_code - acting)
+    return np.concatenate([[0.25], 0.25 + np.cumsum(steps)]), codes[1:]
+
+
+@pytest.mark.parametrize("weight", [0.02, 0.04, 0.18])
+@pytest.mark.parametrize("lags", [(1.0, 0.0), (0.8, 0.2), (0.6, 0.4)])
+def test_dac_weight(weight, lags):
+    theta, codes = loop_window(weight, lags)
+
+    assert measure.dac_weight(theta, codes) == pytest.approx(weight, rel=1e-9)
+
+
+def test_dac_weight_through_ring_interpolation():
+    # each edge reads a little of the next code, as theta1 is interpolated between ring edges
+    theta, codes = loop_window(0.05)
+    theta[1:-1] -= 0.004 * (codes[1:] - 5)
+
+    assert measure.dac_weight(theta, codes) == pytest.approx(0.05, rel=1e-9)
+
+
+def test_loop_input_gain():
+    theta, codes = loop_window(0.18)
+
+    # 0.18 cycle per 5 ns code in a 20 ns sample is 1.8e15 Hz/s
+    assert measure.loop_input_gain(theta, codes, 20e-9) == pytest.approx(1.8e15)
+    assert measure.loop_input_gain(theta, codes, 40e-9) == pytest.approx(0.9e15)
+
+
+def test_dac_weight_wrong_way():
+    theta, codes = loop_window(0.05)
+
+    with pytest.raises(MeasureError, match="wrong way"):
+        measure.dac_weight(-theta, codes)
+
+
+@pytest.mark.parametrize("codes", [
+    np.full(128, 5.0),
+    np.tile([4.0, 5.0], 64),
+])
+def test_dac_weight_codes_too_still(codes):
+    theta = np.linspace(0, 0.1, 129)
+
+    with pytest.raises(MeasureError, match="vary"):
+        measure.dac_weight(theta, codes)
+
+
+def test_dac_weight_bad_input():
+    theta, codes = loop_window(0.05)
+    garbled = theta.copy()
+    garbled[40] = np.nan
+
+    for args in [(theta[:-1], codes), (garbled, codes), (theta[:6], codes[:5]),
+                 (theta, codes[:, None])]:
+        with pytest.raises(MeasureError):
+            measure.dac_weight(*args)
+    with pytest.raises(MeasureError):
+        measure.loop_input_gain(theta, codes, 0.0)
+
+
+def window_figures(weight, input_code, seed=3):
+    theta, codes = loop_window(weight, (1.0, 0.0), input_code, seed=seed)
+    return {"theta1": theta, "codes": codes, "ts": 20e-9, "mean_code": float(np.mean(codes)),
+            "theta1_change": float(theta[-1] - theta[0])}
+
+
+def test_corrected_figures():
+    # theta1 holds exactly what the codes missed of a 5.3 code input, that is +4 ns
+    figures = window_figures(0.18, 5.3)
+    raw = measure.code_error_pct_fs(figures["mean_code"], 4e-9)
+
+    corrected = measure.corrected_figures(figures, 4e-9)
+
+    assert raw > 0.5
+    assert corrected["code_error_corrected_pct_fs"] == pytest.approx(0.0, abs=1e-9)
+    assert corrected["input_gain_mhz_per_ns"] == pytest.approx(1.8)
+    assert measure.corrected_figures(figures, 3.5e-9)["code_error_corrected_pct_fs"] == \
+        pytest.approx(3.125)
+    assert measure.corrected_figures(figures, 4.5e-9)["code_error_corrected_pct_fs"] == \
+        pytest.approx(3.125)
+
+
+def test_corrected_figures_negative_input():
+    figures = window_figures(0.05, 3.1)
+
+    corrected = measure.corrected_figures(figures, -7.0e-9)
+
+    assert corrected["code_error_corrected_pct_fs"] == pytest.approx(0.0, abs=1e-9)
+    assert corrected["input_gain_mhz_per_ns"] == pytest.approx(0.5)
+
+
+def test_corrected_figures_bad_input():
+    figures = window_figures(0.05, 5.3)
+    figures["theta1"] = -figures["theta1"]
+
+    with pytest.raises(MeasureError):
+        measure.corrected_figures(figures, 4e-9)
+    with pytest.raises(MeasureError):
+        measure.corrected_figures(window_figures(0.05, 5.3), np.nan)
+    with pytest.raises(KeyError):
+        measure.corrected_figures({"codes": [5] * 10}, 0.0)

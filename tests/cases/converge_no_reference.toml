@@ -1,0 +1,3 @@
+[[bench]]
+name = "convert"
+command = "python3 benches/convert.py"
