@@ -1,28 +1,31 @@
+import re
+from pathlib import Path
+
 import numpy as np
 import pytest
 from fakes import FakeWaves
 
-from tdc import edges, measure, stimulus
+from tdc import edges, measure, stimulus, waves
 
 DT = 0.25e-9
 VDD = 1.8
+CASES = Path(__file__).parent / "cases"
 
 
-def sample_codes():
-    codes = {}
-    for k in range(edges.LAST_EDGE):
-        tin = edges.tin_at(k)
-        if tin == edges.OVERLOAD_TIN:
-            codes[k] = 0
-        elif tin == edges.FINAL_TIN:
-            codes[k] = 6
-        else:
-            codes[k] = 6 if k % 4 == 0 else 5
+def base_codes():
+    # mean 5.25 at +3.6 ns, and 6 or 3 codes in the two stress segments
+    codes = {k: 6 if k % 4 == 0 else 5 for k in range(edges.LAST_EDGE)}
+    for k in range(*edges.NO_STOP):
+        codes[k] = 6
+    for k in range(*edges.EARLY_STOP):
+        codes[k] = 3
     return codes
 
 
-def build(codes, overload_tail=3, ovl_samples=(), run_low=(56, 60)):
-    """Synthetic wave file of the edges bench with a clean loop."""
+def build(codes=None, tails=None, ovl_samples=(), advances=None, run_low=((56, 60),),
+          up_duty=None, down_duty=None):
+    """Synthetic wave file of the edges bench; tails holds {event: samples of code 0}."""
+    codes = base_codes() if codes is None else codes
     t = np.arange(0, stimulus.clk_edge(edges.LAST_EDGE) + 5e-9, DT)
     clk_phase = ((t - stimulus.CLK0) % stimulus.TS) < stimulus.TS / 2
     clk = np.where((t >= stimulus.CLK0) & clk_phase, VDD, 0.0)
@@ -31,67 +34,188 @@ def build(codes, overload_tail=3, ovl_samples=(), run_low=(56, 60)):
         return (t >= stimulus.clk_edge(k0) + 0.5e-9) & (t < stimulus.clk_edge(k1) + 0.5e-9)
 
     run = np.where(t >= stimulus.clk_edge(3) + 0.5e-9, VDD, 0.0)
-    run[span(*run_low)] = 0.0
+    for low in run_low:
+        run[span(*low)] = 0.0
     ovl = np.zeros_like(t)
     for k in ovl_samples:
         ovl[span(k, k + 1)] = VDD
 
-    # the SRO advances 22.5 states a sample, one stage at a time
-    ph = np.zeros((9, t.size))
-    step = stimulus.TS / 22.5
-    for j, tj in enumerate(np.arange(stimulus.CLK0 + step / 3, t[-1], step)):
-        ph[j % 9, t >= tj] = VDD - ph[j % 9, t >= tj]
+    # UP2 high for a tenth of every sample unless told otherwise, DN2 low
+    pulses = {}
+    for name, duty, default in (("up2", up_duty, 0.1), ("dn2", down_duty, 0.0)):
+        wave = np.zeros_like(t)
+        for k in range(edges.LAST_EDGE):
+            width = (duty or {}).get(k, default) * stimulus.TS
+            start = stimulus.clk_edge(k)
+            wave[(t >= start) & (t < start + width)] = VDD
+        pulses[name] = wave
 
+    # the SRO steps one stage at a time, 22 or 23 states a sample unless told otherwise
+    advances = advances or {}
+    ph = np.zeros((9, t.size))
+    state = 0
+    for k in range(-1, edges.LAST_EDGE):
+        count = advances.get(k, 22 + k % 2)
+        for j in range(count):
+            tj = stimulus.clk_edge(k) + (j + 0.5) * stimulus.TS / count
+            ph[state % 9, t >= tj] = VDD - ph[state % 9, t >= tj]
+            state += 1
+
+    first = dict(edges.EVENTS)
+    zero = set()
+    for name, length in (tails or {}).items():
+        zero.update(range(first[name], first[name] + length))
     d = np.zeros((9, t.size))
     for k, code in codes.items():
-        if k >= edges.OVERLOAD[1] and k < edges.OVERLOAD[1] + overload_tail:
-            code = 0
-        mask = span(k, k + 1)
-        d[:code, mask] = VDD
+        d[:0 if k in zero else code, span(k, k + 1)] = VDD
 
-    columns = {"clk": clk, "run": run, "ovl": ovl}
+    columns = {"clk": clk, "run": run, "ovl": ovl, **pulses}
     columns.update({f"ph{i}": ph[i] for i in range(9)})
     columns.update({f"d{i}": d[i] for i in range(9)})
     return FakeWaves(t, columns)
 
 
-def test_clean_loop_recovers_at_once_after_edge_faults():
-    result = edges.recovery(build(sample_codes()), VDD)
-    assert result["dropped"] == 0
-    assert result["stray"] == 0
-    assert result["enable"] == 0
+def figures(**options):
+    record = edges.samples(build(**options), VDD)
+    return edges.recovery(record), edges.stress(record)
 
 
-def test_overload_tail_counts_its_samples():
-    result = edges.recovery(build(sample_codes(), overload_tail=3), VDD)
-    assert result["overload"] == 3
+def counts(stress):
+    return {name: {key: value for key, value in figure.items() if key != "duty"}
+            for name, figure in stress.items()}
 
 
-def test_overload_flag_delays_recovery():
-    late = edges.OVERLOAD[1] + 4
-    result = edges.recovery(build(sample_codes(), overload_tail=0, ovl_samples=[late]), VDD)
-    assert result["overload"] == 5
+def test_clean_loop_recovers_at_once():
+    recovery, stress = figures()
+    assert recovery == {name: 0 for name, _ in edges.EVENTS}
+    assert counts(stress) == {name: {"ovl": 0, "outside": 0} for name in edges.SEGMENTS}
+    for figure in stress.values():
+        assert figure["duty"] == pytest.approx(0.1, abs=0.02)
 
 
-def test_worst_event_whichever_comes_first():
-    first = edges.recovery(build(sample_codes(), overload_tail=1, ovl_samples=[edges.DROPPED + 3]), VDD)
-    assert first["dropped"] == 3 and first["overload"] == 1
-    second = edges.recovery(build(sample_codes(), overload_tail=4, ovl_samples=[edges.DROPPED + 1]), VDD)
-    assert second["dropped"] == 1 and second["overload"] == 4
+def test_tail_after_a_segment_counts_its_samples():
+    recovery, _ = figures(tails={"no_stop": 3})
+    assert recovery["no_stop"] == 3
+    assert recovery["early_stop"] == 0
+
+
+def test_late_overload_flag_delays_recovery():
+    recovery, stress = figures(ovl_samples=[edges.EARLY_STOP[1] + 4])
+    assert recovery["early_stop"] == 5
+    assert stress["early_stop"]["ovl"] == 0
+
+
+def test_worst_event_in_both_orders():
+    first, _ = figures(tails={"dropped": 3, "early_stop": 1})
+    assert first["dropped"] == 3 and first["early_stop"] == 1
+    second, _ = figures(tails={"dropped": 1, "early_stop": 4})
+    assert second["dropped"] == 1 and second["early_stop"] == 4
+
+
+def test_segment_counts_go_to_their_own_segment():
+    no_stop, early_stop = edges.NO_STOP, edges.EARLY_STOP
+    _, stress = figures(ovl_samples=[no_stop[0], no_stop[1] + 1, early_stop[0] + 5],
+                        advances={no_stop[0] + 3: 28, early_stop[1] - 1: 17,
+                                  early_stop[1] + edges.LAG: 29})
+    assert counts(stress)["no_stop"] == {"ovl": 2, "outside": 1}
+    assert counts(stress)["early_stop"] == {"ovl": 1, "outside": 1}
+    assert counts(stress)["supply"] == {"ovl": 0, "outside": 0}
+
+
+def test_peak_duty_of_either_side_in_both_orders():
+    no_stop, early_stop = edges.NO_STOP[0] + 2, edges.EARLY_STOP[0] + 2
+    _, stress = figures(up_duty={no_stop: 0.6, early_stop: 0.3},
+                        down_duty={no_stop: 0.4, early_stop: 0.8})
+    assert stress["no_stop"]["duty"] == pytest.approx(0.6, abs=0.02)
+    assert stress["early_stop"]["duty"] == pytest.approx(0.8, abs=0.02)
+    assert stress["supply"]["duty"] == pytest.approx(0.1, abs=0.02)
+
+
+def test_slip_restart_counted_apart_from_the_enable_cycle():
+    slip = edges.SUPPLY[0] + 4
+    record = edges.samples(build(ovl_samples=[slip], run_low=((56, 60), (slip + 1, slip + 2))), VDD)
+    assert edges.restarts(record) == {"ovl": 1, "restarts": 1}
+    assert edges.recovery(record)["supply"] == 0
+    assert edges.stress(record)["supply"]["ovl"] == 1
+
+
+def test_window_edges_are_inside():
+    segment = edges.NO_STOP
+    _, stress = figures(advances={segment[0]: 18, segment[0] + 1: 27})
+    assert stress["no_stop"]["outside"] == 0
 
 
 def test_short_file_fails():
-    data = build(sample_codes())
+    data = build()
     cut = data.time < stimulus.clk_edge(100)
     short = FakeWaves(data.time[cut], {name: data[name][cut] for name in data._columns})
     with pytest.raises(measure.MeasureError):
-        edges.recovery(short, VDD)
+        edges.samples(short, VDD)
+
+
+def test_missing_ovl_column_fails():
+    data = waves.load(CASES / "edges_no_ovl.txt")
+    with pytest.raises(waves.WaveError, match="ovl"):
+        edges.samples(data, VDD)
+
+
+def test_restart_without_run_fails():
+    with pytest.raises(measure.MeasureError, match="RUN"):
+        edges.recovery(edges.samples(build(run_low=((56, edges.LAST_EDGE + 1),)), VDD))
 
 
 def test_stop_timeline():
     stops = edges.stop_times()
-    # one STOP dropped and one stray, so the count matches the edges
-    assert len(stops) == edges.LAST_EDGE
+    # one STOP dropped, one stray, none while STOP is missing
+    missing = sum(end - first for first, end in (edges.NO_STOP, edges.SUPPLY, edges.BROWNOUT))
+    assert len(stops) == edges.LAST_EDGE - missing
     assert stimulus.clk_edge(edges.STRAY) + edges.STRAY_AT in stops
     dropped_at = stimulus.clk_edge(edges.DROPPED) + stimulus.START_DELAY + edges.BASE_TIN
     assert all(abs(s - dropped_at) > 1e-12 for s in stops)
+    k = edges.NO_STOP[0]
+    assert not any(stimulus.clk_edge(k) <= s < stimulus.clk_edge(edges.NO_STOP[1]) for s in stops)
+
+
+def test_early_stop_comes_nine_ns_before_start():
+    k = edges.EARLY_STOP[0]
+    stop = [s for s in edges.stop_times()
+            if stimulus.clk_edge(k) <= s < stimulus.clk_edge(k + 1)]
+    assert len(stop) == 1
+    assert edges.start_time(k) - stop[0] == pytest.approx(9e-9)
+    assert edges.start_time(k - 1) - stimulus.clk_edge(k - 1) == pytest.approx(10e-9)
+
+
+def test_supply_steps_inside_their_segment():
+    lines = {line.split()[0]: line for line in edges.sources().splitlines() if "pwl(0" in line}
+    for name, level, edge in (("vdda", "vdd", edges.VDDA_STEP_EDGE),
+                              ("vddd", "vddd", edges.VDDD_STEP_EDGE)):
+        points = re.findall(r"([0-9.e+-]+) (\{[^}]*\})", lines[name])
+        steady, stepped = f"{{{level}}}", f"{{{level} + vstep}}"
+        assert [value for _, value in points][:5] == [steady, steady, stepped, stepped, steady]
+        times = [float(time) for time, _ in points]
+        assert times[1] == pytest.approx(stimulus.clk_edge(edge) + edges.SUPPLY_STEP_AT)
+        assert stimulus.clk_edge(edges.SUPPLY[0]) < times[1]
+        assert times[4] < stimulus.clk_edge(edges.SUPPLY[1] + 1)
+
+
+def test_brownout_holds_vdda_low_inside_its_segment():
+    line = next(line for line in edges.sources().splitlines() if line.startswith("vdda "))
+    points = re.findall(r"([0-9.e+-]+) (\{[^}]*\})", line)
+    low = [float(time) for time, value in points if value == "{1.0}"]
+    assert len(low) == 2
+    assert low[0] == pytest.approx(stimulus.clk_edge(edges.BROWNOUT[0]) + edges.SUPPLY_STEP_AT
+                                   + edges.SUPPLY_RAMP)
+    assert low[1] == pytest.approx(stimulus.clk_edge(edges.BROWNOUT[1]) + edges.SUPPLY_STEP_AT)
+    assert points[-1][1] == "{vdd}"
+    vddd = next(line for line in edges.sources().splitlines() if line.startswith("vddd "))
+    assert "{1.0}" not in vddd
+
+
+def test_brownout_counted_apart_from_the_legal_events():
+    slip = edges.BROWNOUT[0] + 9
+    record = edges.samples(build(ovl_samples=[slip], run_low=((56, 60), (slip + 1, slip + 2)),
+                                 advances={slip - 1: 4, edges.BROWNOUT[1] + 1: 31}), VDD)
+    assert edges.restarts(record) == {"ovl": 1, "restarts": 1}
+    assert edges.stress(record)["brownout"] == {"ovl": 1, "outside": 2, "duty": pytest.approx(0.1, abs=0.02)}
+    assert "brownout" not in edges.recovery(record)
+    assert edges.recovery(record, edges.BROWNOUT_EVENT) == {"brownout": 2}
