@@ -1,9 +1,8 @@
 #!/usr/bin/env python3
 """Development bench: the half-tail gains and the zero-input offset at code 16 alone.
 
-HT_TSTEP (s) sets another step ceiling for the CCO-pair deck, to check its convergence.
+CCO_TSTEP (s) sets another step ceiling for the CCO-pair deck, to check its convergence.
 """
-import os
 import sys
 from pathlib import Path
 
@@ -13,8 +12,6 @@ from tdc import ccobench, sim  # noqa: E402
 
 
 def main():
-    if os.environ.get("HT_TSTEP"):
-        ccobench.TSTEP = float(os.environ["HT_TSTEP"])
     bench = ccobench.Bench(sim.signoff_env(), slopes=True)
     offsets = bench.evaluate([16])
     print(f"offset_ps = {offsets[16] * 1e12:.6g}")

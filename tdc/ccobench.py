@@ -4,8 +4,11 @@ The pair runs with the feedback DAC at mid code (cells 0-4 and cells 5-8
 taking turns on SUMP each sample), so the frequency difference is read over
 whole DAC patterns. The input gains come from runs with an 8 ns pulse on
 UP_IN or on DN_IN in every sample; the offset is what the loop would read at
-zero input.
+zero input. The trim bits are weighed by their currents, read in one deck of
+operating points with SUMP and SUMN held where the rings run.
 """
+import os
+import re
 from pathlib import Path
 
 import numpy as np
@@ -13,12 +16,46 @@ import numpy as np
 from tdc import measure, sim, stimulus, waves
 
 EN_RISE = stimulus.CLK0
+DAC_PERIOD = 2 * stimulus.TS
 WINDOW = (EN_RISE + 2 * stimulus.TS, EN_RISE + 8 * stimulus.TS)
 # a ring below 40 MHz must still give an edge after the window
-TSTOP = WINDOW[1] + 30e-9
-# A 100 ps step ceiling read fP - fN 15 kHz off at zero input and 57 kHz off with DN_IN
-# pulses at tt, nominal (0.5% of half-tail mismatch). 70 ps comes within 7 kHz of a 20 ps run.
+TAIL = 30e-9
+# Step ceilings. At zero input the rings start in phase from EN and stay within a few
+# hundredths of a cycle of each other over the window, and the reading moves with the
+# step: at 70, 40, 30 and 20 ps the reset code read 50.3, 54.8, 70.1 and 62.5 ps at tt
+# and -28.7, -24.2, -43.2 and -42.6 ps at ss_cold (trim bench convergence runs, nominal,
+# extracted pair). No ceiling down to 30 ps holds within 5 ps of 20 ps at both corners,
+# so the bench keeps 70 ps and adds the largest difference there to every uncertainty.
+# The pulsed runs' gains come within 0.2% of a 20 ps run at 70 ps.
 TSTEP = 70e-12
+GAIN_TSTEP = 70e-12
+CEILING_ERROR = 14e-12
+# Each reading is repeated over the window moved earlier by these, for its spread.
+SHIFTS = (-10e-9, -5e-9, 0.0)
+
+
+def step_ceiling(pulsed=False):
+    """The step ceiling (s) of a zero-input or a pulsed case; CCO_TSTEP sets both."""
+    text = os.environ.get("CCO_TSTEP", "").strip()
+    if not text:
+        return GAIN_TSTEP if pulsed else TSTEP
+    value = float(text)
+    if not 1e-12 <= value <= 1e-9:
+        raise ValueError(f"CCO_TSTEP {text} is outside 1 ps to 1 ns")
+    return value
+
+
+def reading_window():
+    """The reading window (s); CCO_PERIODS sets its length in DAC periods for development."""
+    text = os.environ.get("CCO_PERIODS", "").strip()
+    if not text:
+        return WINDOW
+    periods = int(text)
+    if not 1 <= periods <= 50:
+        raise ValueError(f"CCO_PERIODS {text} is outside 1 to 50")
+    return (WINDOW[0], WINDOW[0] + periods * DAC_PERIOD)
+
+
 INPUT_WIDTH = 8e-9
 STAGES = 9
 PROBES = ["upin=v(xf.up_in)", "dnin=v(xf.dn_in)", "sump=v(xf.sump)", "sumn=v(xf.sumn)"]
@@ -78,13 +115,15 @@ def deck(env, cases):
 
     params = " ".join(f"{k}={v:.6g}" for k, v in settings(*cases[0]).items())
     saves, lets, names = stimulus.probe_lines(PROBES)
+    stop = reading_window()[1] + TAIL
     control = ["set wr_singlescale", "set wr_vecnames"]
     for index, case in enumerate(cases):
         if index:
             for name, value in settings(*case).items():
                 control.append(f"alterparam {name} = {value:.6g}")
             control.append("reset")
-        control += ["run", lets, f"wrdata case{index}.txt {names}"]
+        step = step_ceiling(case[1] is not None)
+        control += [f"tran {step:.3g} {stop:.6e}", lets, f"wrdata case{index}.txt {names}"]
     return "\n".join([
         f"* CCO-pair bench, corner {env['SIGNOFF_CORNER']}",
         f".include {env['SIGNOFF_HEADER']}",
@@ -95,9 +134,114 @@ def deck(env, cases):
         _sources(),
         FIXTURE_CALL,
         ".option klu",
-        f".tran {TSTEP:.3g} {TSTOP:.6e}",
         f".save {saves}",
         ".control", *control, ".endc", ".end"]) + "\n"
+
+
+HOLD_PROBES = ("i(vholdp)", "i(vholdn)")
+
+
+def current_deck(env, settings, sums):
+    """A deck that holds SUMP and SUMN at sums (V) and reads the current each node takes.
+
+    settings are (code, input) pairs, input None, "up" or "dn" held static. EN stays
+    low, so the rings are still and every setting is one operating point.
+    """
+    vddd = float(env["SIGNOFF_VDDD"])
+    root = Path(__file__).resolve().parents[1]
+    settings = [_case(setting) for setting in settings]
+
+    def levels(code, pulse):
+        values = {f"vtrim{b}": v for b, v in enumerate(_trim_params(code, vddd).values())}
+        values["vup"] = 0.0 if pulse == "up" else vddd
+        values["vdn"] = 0.0 if pulse == "dn" else vddd
+        return values
+
+    first = levels(*settings[0][:2])
+    sources = [f"{name} {node} 0 {first[name]:.6g}" for name, node in
+               (("vup", "up_src"), ("vdn", "dn_src"))]
+    sources += ["vpa pa_src 0 {vddd}", "vpb pb_src 0 0", "ven en_src 0 {vddd}"]
+    sources += [f"vtrim{b} tb{b} 0 {first[f'vtrim{b}']:.6g}" for b in range(5)]
+    # The fixture goes in exactly as in the transient deck, because a mismatch sample
+    # draws its devices in netlist order and the currents must belong to the same die.
+    control = ["set numdgt=12"]
+    for index, (code, pulse, _) in enumerate(settings):
+        if index:
+            control += [f"alter {name} dc = {value:.6g}"
+                        for name, value in levels(code, pulse).items()]
+        control += ["op", f"echo hold_setting {index}", "print " + " ".join(HOLD_PROBES)]
+    return "\n".join([
+        f"* CCO-pair currents, corner {env['SIGNOFF_CORNER']}",
+        f".include {env['SIGNOFF_HEADER']}",
+        f".include {env['SIGNOFF_NETLIST']}",
+        f".include {root / 'benches' / 'common' / 'cco_fixture.spice'}",
+        stimulus.supplies(),
+        *sources,
+        FIXTURE_CALL,
+        f"vholdp xf.sump 0 {sums[0]:.6g}",
+        f"vholdn xf.sumn 0 {sums[1]:.6g}",
+        ".option klu",
+        ".control", *control, ".endc", ".end"]) + "\n"
+
+
+def hold_currents(log, count):
+    """The (SUMP, SUMN) currents of each setting, from the log of a current deck (A).
+
+    A positive current leaves the pair into the holding source.
+    """
+    # ngspice ends its progress lines without a newline, so a mark can follow one
+    currents = {}
+    setting = None
+    for line in log.splitlines():
+        mark = re.search(r"hold_setting (\d+)\s*$", line)
+        if mark:
+            setting = int(mark.group(1))
+            currents[setting] = {}
+            continue
+        value = re.search(r"(i\(vhold[pn]\)) = (\S+)\s*$", line, re.IGNORECASE)
+        if value and setting is not None:
+            currents[setting][value.group(1).lower()] = float(value.group(2))
+    result = []
+    for index in range(count):
+        values = currents.get(index, {})
+        if len(values) != len(HOLD_PROBES):
+            raise measure.MeasureError(f"no held currents for setting {index}")
+        pair = tuple(values[name] for name in HOLD_PROBES)
+        if not all(np.isfinite(pair)):
+            raise measure.MeasureError(f"held current of setting {index} is not finite")
+        result.append(pair)
+    return result
+
+
+def offsets_from_currents(currents, reference, anchor, scale=1.0, ts=stimulus.TS):
+    """Offsets (s) at each code from the currents of a current deck.
+
+    currents maps codes, and "up" for the reference code with UP_IN held high, to
+    (SUMP, SUMN) currents; other keys are left out. A trim bit moves its current
+    between SUMP and SUMN for the whole sample, where UP_IN moves the half-tail for
+    its pulse width only, so a bit is worth ts times its current over the tail's.
+    scale is the UP_IN slope over its through-zero gain, which carries the held
+    tail over to the pulsed one.
+    """
+    def finite(name, value):
+        value = float(value)
+        if not np.isfinite(value):
+            raise measure.MeasureError(f"{name} is {value}")
+        return value
+
+    def moved(key):
+        if key not in currents:
+            raise measure.MeasureError(f"no held currents for {key!r}")
+        p, n = (finite(f"held current of {key!r}", value) for value in currents[key])
+        return (p - n) / 2
+
+    tail = moved("up") - moved(reference)
+    if tail <= 0:
+        raise measure.MeasureError(f"UP_IN moves {tail:.4g} A towards SUMP, not a positive current")
+    anchor = finite("offset at the reference code", anchor)
+    scale = finite("gain scale", scale)
+    return {code: anchor + ts * scale * (moved(code) - moved(reference)) / tail
+            for code in currents if isinstance(code, int)}
 
 
 def ring_edge_trains(t, stages, supply):
@@ -142,6 +286,15 @@ def frequency_difference(data, window=WINDOW):
     return ((p[1] - p[0]) - (n[1] - n[0])) / (window[1] - window[0])
 
 
+def window_mean(data, column, window):
+    """Time average of a column over the window."""
+    inside = (data.time >= window[0]) & (data.time <= window[1])
+    if np.count_nonzero(inside) < 2:
+        raise measure.MeasureError(f"no {column} points in the window")
+    t = data.time[inside]
+    return float(np.trapezoid(data[column][inside], t) / (t[-1] - t[0]))
+
+
 def input_width(data, vddd, window=WINDOW, column="upin"):
     """Mean input pulse width over the window, as the CCO pair sees it."""
     rises = measure.crossings(data.time, data[column], vddd / 2, "rise")
@@ -179,9 +332,9 @@ class Bench:
     """Runs batches of trim codes on one mismatch sample and caches the offsets.
 
     With slopes set, the first batch also runs both inputs at half width, so
-    that each half-tail's gain comes from two pulsed runs. A run at zero input
-    reads fP - fN with the rings' phases nearly still against the DAC pattern,
-    and that reading is off by up to about 12 kHz at ss_cold and ff_hot.
+    that each half-tail's gain comes from two pulsed runs. Every reading is
+    repeated over the window moved earlier by SHIFTS, and half the range of
+    those readings is kept as its spread.
     """
 
     def __init__(self, env, slopes=False):
@@ -189,17 +342,26 @@ class Bench:
         self.vddd = float(env["SIGNOFF_VDDD"])
         self.work = Path(env["SIGNOFF_DIR"])
         self.slopes = slopes
+        self.window = reading_window()
         self.batches = 0
         self.gain = None
         self.gain_dn = None
         self.slope_up = None
         self.slope_dn = None
+        self.shifted_gains = {}
+        self.sums = None
+        self.currents = {}
         self.offsets = {}
+        self.spreads = {}
 
-    def _run(self, cases):
+    def _folder(self):
         self.batches += 1
         folder = self.work / f"batch{self.batches}"
         folder.mkdir(parents=True, exist_ok=True)
+        return folder
+
+    def _run(self, cases):
+        folder = self._folder()
         path = folder / "cco.sp"
         path.write_text(deck(self.env, cases))
         sim.run(path, folder)
@@ -211,17 +373,33 @@ class Bench:
             inputs += [(code, "up", INPUT_WIDTH / 2), (code, "dn", INPUT_WIDTH / 2)]
         return inputs
 
+    def _shifted(self, shift):
+        return (self.window[0] + shift, self.window[1] + shift)
+
     def _read_gains(self, pulsed, zero):
-        readings = [(frequency_difference(data), input_width(data, self.vddd, column=column))
-                    for data, column in zip(pulsed, ["upin", "dnin"] * 2)]
-        df_zero = frequency_difference(zero)
-        (df_up, width_up), (df_dn, width_dn) = readings[:2]
-        self.gain = measure.input_gain(df_up, df_zero, width_up)
-        self.gain_dn = measure.input_gain(df_zero, df_dn, width_dn)
-        if self.slopes:
-            (df_up_half, width_up_half), (df_dn_half, width_dn_half) = readings[2:]
-            self.slope_up = measure.input_gain(df_up, df_up_half, width_up - width_up_half)
-            self.slope_dn = measure.input_gain(df_dn_half, df_dn, width_dn - width_dn_half)
+        for shift in SHIFTS:
+            window = self._shifted(shift)
+            readings = [(frequency_difference(data, window),
+                         input_width(data, self.vddd, window, column))
+                        for data, column in zip(pulsed, ["upin", "dnin"] * 2)]
+            df_zero = frequency_difference(zero, window)
+            (df_up, width_up), (df_dn, width_dn) = readings[:2]
+            self.shifted_gains[shift] = measure.input_gain(df_up, df_zero, width_up)
+            if shift:
+                continue
+            self.gain = self.shifted_gains[shift]
+            self.gain_dn = measure.input_gain(df_zero, df_dn, width_dn)
+            if self.slopes:
+                (df_up_half, width_up_half), (df_dn_half, width_dn_half) = readings[2:]
+                self.slope_up = measure.input_gain(df_up, df_up_half, width_up - width_up_half)
+                self.slope_dn = measure.input_gain(df_dn_half, df_dn, width_dn - width_dn_half)
+        self.sums = tuple(window_mean(zero, column, self.window) for column in ("sump", "sumn"))
+
+    def _read_offset(self, code, data):
+        readings = [frequency_difference(data, self._shifted(shift)) / self.shifted_gains[shift]
+                    for shift in SHIFTS]
+        self.offsets[code] = readings[SHIFTS.index(0.0)]
+        self.spreads[code] = (max(readings) - min(readings)) / 2
 
     def half_tail_mismatch(self):
         """(slope, through zero): UP_IN's gain less DN_IN's, over their mean, in percent.
@@ -251,5 +429,46 @@ class Bench:
                 self._read_gains(results[:len(inputs)], results[len(inputs)])
                 results = results[len(inputs):]
             for code, data in zip(todo, results):
-                self.offsets[code] = frequency_difference(data) / self.gain
+                self._read_offset(code, data)
         return {c: self.offsets[c] for c in codes}
+
+    def uncertainty(self, code):
+        """Reading uncertainty (s) of the offset at code: the step ceiling's error plus the
+        spread over the shifted windows."""
+        if code not in self.spreads:
+            raise measure.MeasureError(f"no reading at trim code {code}")
+        return CEILING_ERROR + self.spreads[code]
+
+    def held_currents(self, settings):
+        """(SUMP, SUMN) currents at each (code, input) setting, the SUM nodes held where
+        the first zero-input run had them."""
+        if self.sums is None:
+            raise measure.MeasureError("the SUM voltages come from a gain run, none was read")
+        folder = self._folder()
+        path = folder / "currents.sp"
+        path.write_text(current_deck(self.env, settings, self.sums))
+        return hold_currents(sim.run(path, folder), len(settings))
+
+    def current_offsets(self, codes, reference):
+        """Offsets (s) at each code from the held trim currents, anchored on the
+        transient reading at reference."""
+        anchor = self.evaluate([reference])[reference]
+        codes = list(dict.fromkeys([reference, *codes]))
+        settings = [(code, None) for code in codes] + [(reference, "up"), (reference, "dn")]
+        currents = self.held_currents(settings)
+        self.currents = dict(zip(codes, currents))
+        self.currents["up"], self.currents["dn"] = currents[-2:]
+        scale = self.slope_up / self.gain if self.slope_up is not None else 1.0
+        return offsets_from_currents(self.currents, reference, anchor, scale)
+
+    def static_tail_mismatch(self, reference):
+        """The held UP_IN tail less the held DN_IN tail, over their mean, in percent."""
+        def moved(key):
+            p, n = self.currents[key]
+            return (p - n) / 2
+
+        if not {"up", "dn", reference} <= set(self.currents):
+            raise measure.MeasureError("the tails were not held")
+        up = moved("up") - moved(reference)
+        dn = moved(reference) - moved("dn")
+        return (up - dn) / ((up + dn) / 2) * 100

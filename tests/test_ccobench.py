@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 from fakes import FakeWaves
@@ -168,3 +170,175 @@ def test_half_tail_mismatch_without_slopes_fails():
 def test_half_tail_slopes_swapped_input_fails():
     with pytest.raises(measure.MeasureError):
         bench_gains(7.5e14, -7.2e14)
+
+
+# Held trim currents
+
+CASES = Path(__file__).parent / "cases"
+HELD = [(0, None), (1, None), (2, None), (4, None), (8, None), (16, None), (16, "up"), (16, "dn")]
+
+
+def test_current_deck_holds_both_sums_and_sets_each_case():
+    text = ccobench.current_deck(ENV, HELD[:2] + [(16, "up")], (0.97, 0.96))
+    assert "vholdp xf.sump 0 0.97" in text
+    assert "vholdn xf.sumn 0 0.96" in text
+    assert text.count("\nop\n") == 3
+    third = text.split("echo hold_setting 1")[1]
+    for line in ("alter vup dc = 0", "alter vdn dc = 1.8", "alter vtrim4 dc = 0",
+                 "alter vtrim0 dc = 1.8"):
+        assert line in third
+
+
+def test_current_deck_builds_the_transient_circuit():
+    # A mismatch sample draws its devices in the order of the netlist, so both decks
+    # must build the same circuit for the held currents to belong to the same die.
+    def circuit(text):
+        return [line for line in text.splitlines()
+                if line.startswith((".include", "x", "vdda", "vddd", "vbench"))]
+
+    assert circuit(ccobench.current_deck(ENV, HELD, (1.0, 1.0))) == \
+        circuit(ccobench.deck(ENV, [(16, None)]))
+
+
+def test_hold_currents_reads_every_setting():
+    currents = ccobench.hold_currents((CASES / "trim_hold_tt.log").read_text(), len(HELD))
+    assert currents[0] == (-7.65310173644e-06, -1.03299546678e-05)
+    assert currents[6] == (1.340974260832e-09, -1.79843973785e-05)
+
+
+@pytest.mark.parametrize("name, count", [("trim_hold_missing.log", 8), ("trim_hold_nan.log", 8),
+                                         ("trim_hold_tt.log", 9), ("empty.txt", 1)])
+def test_hold_currents_missing_or_garbled_fails(name, count):
+    with pytest.raises(measure.MeasureError):
+        ccobench.hold_currents((CASES / name).read_text(), count)
+
+
+def held_tt():
+    currents = ccobench.hold_currents((CASES / "trim_hold_tt.log").read_text(), len(HELD))
+    table = {code: value for (code, pulse), value in zip(HELD, currents) if pulse is None}
+    table["up"] = currents[HELD.index((16, "up"))]
+    return table
+
+
+def test_offsets_from_currents_known_answer():
+    # 21.8 nA a trim unit against an 8.0 uA half-tail: 20 ns * 21.8 / 8004 = 54.5 ps a step
+    offsets = ccobench.offsets_from_currents(held_tt(), 16, 13e-12)
+    assert offsets[16] == pytest.approx(13e-12)
+    assert offsets[0] - offsets[1] == pytest.approx(54.52e-12, rel=2e-3)
+    assert offsets[0] - offsets[16] == pytest.approx(16 * 54.52e-12, rel=2e-3)
+
+
+def test_offsets_from_currents_scale():
+    plain = ccobench.offsets_from_currents(held_tt(), 16, 0.0)
+    scaled = ccobench.offsets_from_currents(held_tt(), 16, 0.0, scale=0.97)
+    assert scaled[0] == pytest.approx(0.97 * plain[0])
+
+
+def test_offsets_from_currents_swapped_tail_fails():
+    table = held_tt()
+    table["up"] = table["up"][::-1]
+    with pytest.raises(measure.MeasureError):
+        ccobench.offsets_from_currents(table, 16, 0.0)
+
+
+def test_offsets_from_currents_nan_anchor_fails():
+    with pytest.raises(measure.MeasureError):
+        ccobench.offsets_from_currents(held_tt(), 16, float("nan"))
+
+
+def test_offsets_from_currents_missing_reference_fails():
+    table = held_tt()
+    del table[16]
+    with pytest.raises(measure.MeasureError):
+        ccobench.offsets_from_currents(table, 16, 0.0)
+
+
+def test_window_mean_known_answer():
+    t = np.linspace(0, 100e-9, 1001)
+    data = FakeWaves(t, {"sump": np.where(t < 60e-9, 1.0, 0.9)})
+    assert ccobench.window_mean(data, "sump", (20e-9, 100e-9)) == pytest.approx(0.95, abs=1e-3)
+    with pytest.raises(measure.MeasureError):
+        ccobench.window_mean(data, "sump", (120e-9, 140e-9))
+
+
+def test_step_ceiling_from_the_environment(monkeypatch):
+    monkeypatch.delenv("CCO_TSTEP", raising=False)
+    assert ccobench.step_ceiling() == ccobench.TSTEP
+    assert ccobench.step_ceiling(pulsed=True) == ccobench.GAIN_TSTEP
+    text = ccobench.deck(ENV, [(16, "up"), (16, None)])
+    assert f"\ntran {ccobench.GAIN_TSTEP:.3g} " in text.split("wrdata case0.txt")[0]
+    assert f"\ntran {ccobench.TSTEP:.3g} " in text.split("wrdata case0.txt")[1]
+    monkeypatch.setenv("CCO_TSTEP", "20e-12")
+    assert ccobench.step_ceiling() == 20e-12
+    text = ccobench.deck(ENV, [(16, "up"), (16, None)])
+    assert text.count("\ntran 2e-11 1.950000e-07\n") == 2
+
+
+@pytest.mark.parametrize("text", ["20", "0", "fast"])
+def test_step_ceiling_bad_value_fails(monkeypatch, text):
+    monkeypatch.setenv("CCO_TSTEP", text)
+    with pytest.raises(ValueError):
+        ccobench.step_ceiling()
+
+
+def ramping_pair(df, ramp, f0=66e6):
+    """A pair df apart, CCO_P's frequency rising by ramp (Hz/s) from time zero."""
+    t = np.arange(0, 230e-9, 5e-12)
+    columns = {"sump": np.full_like(t, 0.9), "sumn": np.full_like(t, 0.9)}
+    for ring, phase in (("p", (f0 + df / 2) * t + ramp / 2 * t ** 2), ("n", (f0 - df / 2) * t)):
+        for i in range(ccobench.STAGES):
+            angle = 2 * np.pi * phase - np.pi * i * 8 / 9
+            columns[f"{ring}{i + 1}"] = 0.45 * (1 + np.tanh(6 * np.sin(angle)))
+    return FakeWaves(t, columns)
+
+
+def test_offset_spread_over_shifted_windows():
+    # 1 MHz/us: the windows 10 ns apart read 10 kHz apart
+    bench = bench_gains(7.5e14, 7.5e14)
+    bench._read_offset(16, ramping_pair(30e3, 1e12))
+    middle = sum(ccobench.WINDOW) / 2
+    assert bench.offsets[16] == pytest.approx((30e3 + 1e12 * middle) / bench.gain, rel=0.01)
+    assert bench.spreads[16] == pytest.approx(5e3 / bench.gain, rel=0.05)
+    assert bench.uncertainty(16) == pytest.approx(ccobench.CEILING_ERROR + bench.spreads[16])
+
+
+def test_offset_spread_of_a_steady_pair_is_small():
+    bench = bench_gains(7.5e14, 7.5e14)
+    bench._read_offset(16, ramping_pair(-30e3, 0.0))
+    assert bench.offsets[16] == pytest.approx(-30e3 / bench.gain, rel=0.01)
+    assert bench.spreads[16] < 0.05e-12
+
+
+def test_uncertainty_without_a_reading_fails():
+    with pytest.raises(measure.MeasureError):
+        bench_gains(7.5e14, 7.5e14).uncertainty(16)
+
+
+def test_current_offsets_wiring(monkeypatch):
+    bench = bench_gains(7.5e14, 7.5e14)
+    bench.offsets[16] = 13e-12
+    held = ccobench.hold_currents((CASES / "trim_hold_tt.log").read_text(), len(HELD))
+    by_setting = dict(zip(HELD, held))
+    monkeypatch.setattr(bench, "held_currents",
+                        lambda settings: [by_setting[setting] for setting in settings])
+    offsets = bench.current_offsets([0, 1, 2, 4, 8], 16)
+    scale = bench.slope_up / bench.gain
+    assert offsets[16] == pytest.approx(13e-12)
+    assert offsets[0] - offsets[1] == pytest.approx(scale * 54.52e-12, rel=2e-3)
+    assert bench.static_tail_mismatch(16) == pytest.approx(0.0, abs=1e-6)
+
+
+def test_reading_window_in_whole_dac_periods(monkeypatch):
+    monkeypatch.delenv("CCO_PERIODS", raising=False)
+    assert ccobench.reading_window() == ccobench.WINDOW
+    monkeypatch.setenv("CCO_PERIODS", "8")
+    start, end = ccobench.reading_window()
+    assert (start, end) == (ccobench.WINDOW[0], pytest.approx(ccobench.WINDOW[0] + 320e-9))
+    assert f" {end + ccobench.TAIL:.6e}\n" in ccobench.deck(ENV, [(16, None)])
+
+
+@pytest.mark.parametrize("text", ["0", "2.5", "many"])
+def test_reading_window_bad_value_fails(monkeypatch, text):
+    monkeypatch.setenv("CCO_PERIODS", text)
+    with pytest.raises(ValueError):
+        ccobench.reading_window()
