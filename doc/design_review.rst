@@ -206,3 +206,73 @@ the schematic.
        bias line settles within 0.7 mV by 85 ns after EN at ss_cold.
      - bias_settle bench; convert prints theta1_drift (the first and the
        last 32 counted samples).
+
+Review of the drawn pair in the loop
+------------------------------------
+
+A third reading covered the circuit with the drawn pair, its benches and the
+measurement code, and the waves of a clean-clone CI.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 30 26
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 22. The edges bench's "overload" (STOP 12 ns after START for 40
+       samples) is not an overload: both input-PFD flops are cleared at
+       every rising CLK edge, so the loop saw a moderate DC input (it read
+       a mean code of 2.92, about -8 ns) and no slip, OVL or restart.
+     - Reported figure measures less than it claims
+     - The largest inputs that the timing window allows: 30 samples with
+       no STOP (read back as +10.6 ns), 20 samples of START at 11 ns with
+       STOP at 2 ns (-9.4 ns), and 180 mV steps on VDDA and VDDD. None of
+       them overloads the loop: the SRO stays within 20 to 26 states and
+       the inner PFD is high for at most 0.6 of a sample. A VDDA brown-out
+       to 1.0 V for 12 samples stops the SRO, slips the inner PFD and shows
+       OVL and the restart on the whole converter.
+     - Row recovery (edges bench at tt), which prints each segment's OVL
+       samples, samples outside the SRO window and peak inner-PFD duty,
+       and ovl_samples and slip_restarts over the run.
+   * - 23. The converter's figures move with the step ceiling and reltol by
+       as much as their limits (668, 666 and 665 counts at tt, +3.6 ns).
+     - Threatens function, function_budget, offset_agreement and
+       model_agreement
+     - `make converge` runs convert at the CI's settings and at references
+       (100 ps and reltol 1e-4, then 50 ps and 1e-5, then 25 ps and 1e-6
+       until two agree within one count) at tt, -3.6 and +3.6 ns, and
+       ss_cold, -7.2 and +7.2 ns. Convert prints the code sum, the
+       theta1-corrected error beside the raw one, and its own CPU.
+     - The convergence table, not run yet (pending item convergence).
+   * - 24. The CCO-pair bench's reading error is about half the
+       trimmed-offset limit at ss_cold.
+     - Threatens offset_trimmed, trim_step and offset_agreement
+     - See the trim bench entry in the README.
+     - Rows offset_trimmed and trim_step; the trim bench prints its
+       reading uncertainty.
+   * - 25. Every fixture fed IREF 10 µA plus 1.1 µA through the 1 MΩ source
+       impedance returned to VDDA.
+     - Every figure centred on the wrong reference
+     - The 1 MΩ reaches VDDA through a capacitor, so the pin gets exactly
+       10 µA at its operating point at every corner and still sees a VDDA
+       step. Rings and SRO re-centred on it.
+     - Every converter row. The IREF ±10% target is not built yet (pending
+       item iref_range).
+   * - 26. The drawn rings ran at 49.2 MHz in the loop at tt, 0.8 MHz from
+       fs, so the SRO's sawtooth at the ring frequency aliased to the edge
+       of the band.
+     - Threatens sndr
+     - Ring devices 0.54 µm long with a 2 µm NMOS, and faster level
+       restorers; SRO base of five units. In the loop the rings run at
+       65.4 MHz at tt, 66.7 MHz at ss_cold and 63.0 MHz at ff_hot.
+     - Row ring_frequency (at least 5 MHz from every multiple of fs, every
+       convert run at ±7.2 ns at every corner).
+   * - 27. The finished specification does not fit in CI: with the model's
+       six convert runs it would take about 900 CPU-minutes.
+     - Blocks the model's landing
+     - The model's agreement runs at tt and ss_cold only (three more
+       convert runs, not six). .ci/run prints each bench's core-minutes;
+       the README gives the estimate.
+     - The CPU table that .ci/run prints; pending item ci_cost.

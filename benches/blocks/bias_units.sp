@@ -2,12 +2,11 @@ bias unit currents and start-up
 * VDDA ramps from zero, so the tree has to start from IREF alone
 
 VA VDDA 0 pwl(0 0 1u {vdd})
-* reference current, exactly 10 uA at the pin's operating point
-* The 1 Mohm source impedance reaches VDDA through a capacitor that holds its DC
-* current at zero, so a VDDA step still moves the reference.
-IREF VDDA IREF 10u
-RREF VDDA IREFR 1meg
-CREF IREFR IREF 1u
+* reference current, 10 uA, ramped with VDDA
+* The other benches hold their 1 Mohm source impedance at zero DC current with a
+* capacitor charged at the operating point. Here that point has VDDA at zero, so
+* the reference is an ideal source that ramps with the supply instead.
+IREF VDDA IREF pwl(0 0 1u 10u)
 XB IREF VBP VBPC VBN VBNC VDDA 0 bias
 
 * NMOS units at several drain voltages

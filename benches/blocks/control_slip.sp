@@ -2,6 +2,9 @@ Control bench: EN between CLK edges, CLR_IN width, forced UP2 and DN2 slips
 
 * supplies
 VD VDDD 0 {vddd}
+* The kit-cell blocks here draw on VDDD alone. VDDA is tied to the corner supply
+* so that the crossed corners, which set both, run this deck.
+VA VDDA 0 {vdd}
 
 * stimulus through kit inverters, 200 ps edges
 * CLK rises at 10 ns + k 20 ns. EN rises at 45 ns, between edges.

@@ -2,6 +2,9 @@ PFD bench: A leads B by 3 ns, B leads A by 3 ns, then CLR
 
 * supplies
 VD VDDD 0 {vddd}
+* The kit-cell blocks here draw on VDDD alone. VDDA is tied to the corner supply
+* so that the crossed corners, which set both, run this deck.
+VA VDDA 0 {vdd}
 
 * stimulus through kit inverters, 200 ps edges
 * A rises at 5 ns and 35 ns; B rises at 8 ns and 32 ns; both again at 62 ns and 65 ns under CLR

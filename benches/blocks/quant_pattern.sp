@@ -2,6 +2,9 @@ Quantizer bench: ring pattern on PH, ones against advance, preset while EN is lo
 
 * supplies
 VD VDDD 0 {vddd}
+* The kit-cell blocks here draw on VDDD alone. VDDA is tied to the corner supply
+* so that the crossed corners, which set both, run this deck.
+VA VDDA 0 {vdd}
 
 * clock, rising edges at 10 ns + k 20 ns, and EN (as RUN) rising 0.7 ns after the 50 ns edge
 VCKS CKS 0 pulse({vddd} 0 10n 200p 200p 9.8n 20n)
