@@ -1,10 +1,8 @@
-edges: dropped and stray STOP, EN between START and STOP, largest inputs, supply steps
+edges: dropped and stray STOP, EN between START and STOP, largest inputs
 .include cells/tdc.spice
 .include benches/common/fixture.spice
 .include benches/common/edges_stimulus.spice
 
-* both supplies step to the far end of the range while STOP is missing
-.param vstep = {vdd > 1.7 ? -0.18 : 0.18}
 vbench vbench 0 {vddd}
 vtrim0 tb0 0 {vddd}
 vtrim1 tb1 0 {vddd}
@@ -18,7 +16,7 @@ xfix vdda vddd vbench clk_src en_src start_src stop_src tb0 tb1 tb2 tb3 tb4
 .option klu
 * operating point as in the startup deck
 .option gmin=1e-10
-.tran 200p 5.125u
+.tran 200p 3.165u
 .save v(xfix.clk) v(xfix.xtdc.run) v(ovl) v(xfix.xtdc.up2) v(xfix.xtdc.dn2) v(xfix.xtdc.ph0) v(xfix.xtdc.ph1) v(xfix.xtdc.ph2)
 + v(xfix.xtdc.ph3) v(xfix.xtdc.ph4) v(xfix.xtdc.ph5) v(xfix.xtdc.ph6) v(xfix.xtdc.ph7)
 + v(xfix.xtdc.ph8) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8)

@@ -12,21 +12,26 @@ VDD = 1.8
 CASES = Path(__file__).parent / "cases"
 
 
-def base_codes():
-    # mean 5.25 at +3.6 ns, and 6 or 3 codes in the two stress segments
-    codes = {k: 6 if k % 4 == 0 else 5 for k in range(edges.LAST_EDGE)}
-    for k in range(*edges.NO_STOP):
-        codes[k] = 6
-    for k in range(*edges.EARLY_STOP):
-        codes[k] = 3
+EDGES = edges.EDGES
+OVERLOAD = edges.OVERLOAD
+
+
+def base_codes(timeline):
+    # mean 5.25 at +3.6 ns, and 6 or 3 codes in the two input segments
+    codes = {k: 6 if k % 4 == 0 else 5 for k in range(timeline.last_edge)}
+    for segment, code in ((timeline.no_stop, 6), (timeline.early_stop, 3)):
+        for k in range(*(segment or (0, 0))):
+            codes[k] = code
     return codes
 
 
-def build(codes=None, tails=None, ovl_samples=(), advances=None, run_low=((56, 60),),
+def build(timeline=EDGES, codes=None, tails=None, ovl_samples=(), advances=None, run_low=None,
           up_duty=None, down_duty=None):
-    """Synthetic wave file of the edges bench; tails holds {event: samples of code 0}."""
-    codes = base_codes() if codes is None else codes
-    t = np.arange(0, stimulus.clk_edge(edges.LAST_EDGE) + 5e-9, DT)
+    """Synthetic wave file of a timeline; tails holds {event: samples of code 0}."""
+    codes = base_codes(timeline) if codes is None else codes
+    if run_low is None:
+        run_low = ((56, 60),) if timeline.en_low else ()
+    t = np.arange(0, stimulus.clk_edge(timeline.last_edge) + 5e-9, DT)
     clk_phase = ((t - stimulus.CLK0) % stimulus.TS) < stimulus.TS / 2
     clk = np.where((t >= stimulus.CLK0) & clk_phase, VDD, 0.0)
 
@@ -44,7 +49,7 @@ def build(codes=None, tails=None, ovl_samples=(), advances=None, run_low=((56, 6
     pulses = {}
     for name, duty, default in (("up2", up_duty, 0.1), ("dn2", down_duty, 0.0)):
         wave = np.zeros_like(t)
-        for k in range(edges.LAST_EDGE):
+        for k in range(timeline.last_edge):
             width = (duty or {}).get(k, default) * stimulus.TS
             start = stimulus.clk_edge(k)
             wave[(t >= start) & (t < start + width)] = VDD
@@ -54,14 +59,14 @@ def build(codes=None, tails=None, ovl_samples=(), advances=None, run_low=((56, 6
     advances = advances or {}
     ph = np.zeros((9, t.size))
     state = 0
-    for k in range(-1, edges.LAST_EDGE):
+    for k in range(-1, timeline.last_edge):
         count = advances.get(k, 22 + k % 2)
         for j in range(count):
             tj = stimulus.clk_edge(k) + (j + 0.5) * stimulus.TS / count
             ph[state % 9, t >= tj] = VDD - ph[state % 9, t >= tj]
             state += 1
 
-    first = dict(edges.EVENTS)
+    first = dict(timeline.events() + timeline.brownout_event())
     zero = set()
     for name, length in (tails or {}).items():
         zero.update(range(first[name], first[name] + length))
@@ -75,9 +80,9 @@ def build(codes=None, tails=None, ovl_samples=(), advances=None, run_low=((56, 6
     return FakeWaves(t, columns)
 
 
-def figures(**options):
-    record = edges.samples(build(**options), VDD)
-    return edges.recovery(record), edges.stress(record)
+def figures(timeline=EDGES, **options):
+    record = edges.samples(build(timeline, **options), VDD, timeline)
+    return edges.recovery(record, timeline), edges.stress(record, timeline)
 
 
 def counts(stress):
@@ -85,12 +90,21 @@ def counts(stress):
             for name, figure in stress.items()}
 
 
-def test_clean_loop_recovers_at_once():
-    recovery, stress = figures()
-    assert recovery == {name: 0 for name, _ in edges.EVENTS}
-    assert counts(stress) == {name: {"ovl": 0, "outside": 0} for name in edges.SEGMENTS}
+@pytest.mark.parametrize("timeline", [EDGES, OVERLOAD])
+def test_clean_loop_recovers_at_once(timeline):
+    recovery, stress = figures(timeline)
+    assert recovery == {name: 0 for name, _ in timeline.events()}
+    assert counts(stress) == {name: {"ovl": 0, "outside": 0} for name in timeline.segments()}
     for figure in stress.values():
         assert figure["duty"] == pytest.approx(0.1, abs=0.02)
+
+
+def test_timelines_split_the_events():
+    assert [name for name, _ in EDGES.events()] == [
+        "dropped", "stray", "enable", "no_stop", "early_stop"]
+    assert [name for name, _ in OVERLOAD.events()] == ["supply"]
+    assert EDGES.brownout_event() == []
+    assert list(OVERLOAD.segments()) == ["supply", "brownout"]
 
 
 def test_tail_after_a_segment_counts_its_samples():
@@ -100,7 +114,7 @@ def test_tail_after_a_segment_counts_its_samples():
 
 
 def test_late_overload_flag_delays_recovery():
-    recovery, stress = figures(ovl_samples=[edges.EARLY_STOP[1] + 4])
+    recovery, stress = figures(ovl_samples=[EDGES.early_stop[1] + 4])
     assert recovery["early_stop"] == 5
     assert stress["early_stop"]["ovl"] == 0
 
@@ -113,34 +127,32 @@ def test_worst_event_in_both_orders():
 
 
 def test_segment_counts_go_to_their_own_segment():
-    no_stop, early_stop = edges.NO_STOP, edges.EARLY_STOP
+    no_stop, early_stop = EDGES.no_stop, EDGES.early_stop
     _, stress = figures(ovl_samples=[no_stop[0], no_stop[1] + 1, early_stop[0] + 5],
                         advances={no_stop[0] + 3: 28, early_stop[1] - 1: 17,
                                   early_stop[1] + edges.LAG: 29})
     assert counts(stress)["no_stop"] == {"ovl": 2, "outside": 1}
     assert counts(stress)["early_stop"] == {"ovl": 1, "outside": 1}
-    assert counts(stress)["supply"] == {"ovl": 0, "outside": 0}
 
 
 def test_peak_duty_of_either_side_in_both_orders():
-    no_stop, early_stop = edges.NO_STOP[0] + 2, edges.EARLY_STOP[0] + 2
+    no_stop, early_stop = EDGES.no_stop[0] + 2, EDGES.early_stop[0] + 2
     _, stress = figures(up_duty={no_stop: 0.6, early_stop: 0.3},
                         down_duty={no_stop: 0.4, early_stop: 0.8})
     assert stress["no_stop"]["duty"] == pytest.approx(0.6, abs=0.02)
     assert stress["early_stop"]["duty"] == pytest.approx(0.8, abs=0.02)
-    assert stress["supply"]["duty"] == pytest.approx(0.1, abs=0.02)
 
 
 def test_slip_restart_counted_apart_from_the_enable_cycle():
-    slip = edges.SUPPLY[0] + 4
+    slip = EDGES.early_stop[0] + 4
     record = edges.samples(build(ovl_samples=[slip], run_low=((56, 60), (slip + 1, slip + 2))), VDD)
     assert edges.restarts(record) == {"ovl": 1, "restarts": 1}
-    assert edges.recovery(record)["supply"] == 0
-    assert edges.stress(record)["supply"]["ovl"] == 1
+    assert edges.recovery(record)["early_stop"] == 0
+    assert edges.stress(record)["early_stop"]["ovl"] == 1
 
 
 def test_window_edges_are_inside():
-    segment = edges.NO_STOP
+    segment = EDGES.no_stop
     _, stress = figures(advances={segment[0]: 18, segment[0] + 1: 27})
     assert stress["no_stop"]["outside"] == 0
 
@@ -161,23 +173,26 @@ def test_missing_ovl_column_fails():
 
 def test_restart_without_run_fails():
     with pytest.raises(measure.MeasureError, match="RUN"):
-        edges.recovery(edges.samples(build(run_low=((56, edges.LAST_EDGE + 1),)), VDD))
+        edges.recovery(edges.samples(build(run_low=((56, EDGES.last_edge + 1),)), VDD))
 
 
 def test_stop_timeline():
     stops = edges.stop_times()
     # one STOP dropped, one stray, none while STOP is missing
-    missing = sum(end - first for first, end in (edges.NO_STOP, edges.SUPPLY, edges.BROWNOUT))
-    assert len(stops) == edges.LAST_EDGE - missing
-    assert stimulus.clk_edge(edges.STRAY) + edges.STRAY_AT in stops
-    dropped_at = stimulus.clk_edge(edges.DROPPED) + stimulus.START_DELAY + edges.BASE_TIN
+    missing = EDGES.no_stop[1] - EDGES.no_stop[0]
+    assert len(stops) == EDGES.last_edge - missing
+    assert stimulus.clk_edge(EDGES.stray) + edges.STRAY_AT in stops
+    dropped_at = stimulus.clk_edge(EDGES.dropped) + stimulus.START_DELAY + edges.BASE_TIN
     assert all(abs(s - dropped_at) > 1e-12 for s in stops)
-    k = edges.NO_STOP[0]
-    assert not any(stimulus.clk_edge(k) <= s < stimulus.clk_edge(edges.NO_STOP[1]) for s in stops)
+    k = EDGES.no_stop[0]
+    assert not any(stimulus.clk_edge(k) <= s < stimulus.clk_edge(EDGES.no_stop[1]) for s in stops)
+    overload = edges.stop_times(OVERLOAD)
+    gaps = sum(end - first for first, end in (OVERLOAD.supply, OVERLOAD.brownout))
+    assert len(overload) == OVERLOAD.last_edge - gaps
 
 
 def test_early_stop_comes_nine_ns_before_start():
-    k = edges.EARLY_STOP[0]
+    k = EDGES.early_stop[0]
     stop = [s for s in edges.stop_times()
             if stimulus.clk_edge(k) <= s < stimulus.clk_edge(k + 1)]
     assert len(stop) == 1
@@ -186,36 +201,46 @@ def test_early_stop_comes_nine_ns_before_start():
 
 
 def test_supply_steps_inside_their_segment():
-    lines = {line.split()[0]: line for line in edges.sources().splitlines() if "pwl(0" in line}
-    for name, level, edge in (("vdda", "vdd", edges.VDDA_STEP_EDGE),
-                              ("vddd", "vddd", edges.VDDD_STEP_EDGE)):
+    lines = {line.split()[0]: line for line in edges.sources(OVERLOAD).splitlines()
+             if "pwl(0" in line}
+    first, end = OVERLOAD.supply
+    for name, level, edge in (("vdda", "vdd", first), ("vddd", "vddd", (first + end) // 2)):
         points = re.findall(r"([0-9.e+-]+) (\{[^}]*\})", lines[name])
         steady, stepped = f"{{{level}}}", f"{{{level} + vstep}}"
         assert [value for _, value in points][:5] == [steady, steady, stepped, stepped, steady]
         times = [float(time) for time, _ in points]
         assert times[1] == pytest.approx(stimulus.clk_edge(edge) + edges.SUPPLY_STEP_AT)
-        assert stimulus.clk_edge(edges.SUPPLY[0]) < times[1]
-        assert times[4] < stimulus.clk_edge(edges.SUPPLY[1] + 1)
+        assert stimulus.clk_edge(first) < times[1]
+        assert times[4] < stimulus.clk_edge(end + 1)
+
+
+def test_edges_bench_keeps_its_supplies_steady():
+    lines = {line.split()[0]: line for line in edges.sources(EDGES).splitlines()}
+    assert lines["vdda"] == "vdda vdda 0 {vdd}"
+    assert lines["vddd"] == "vddd vddd 0 {vddd}"
 
 
 def test_brownout_holds_vdda_low_inside_its_segment():
-    line = next(line for line in edges.sources().splitlines() if line.startswith("vdda "))
+    line = next(line for line in edges.sources(OVERLOAD).splitlines() if line.startswith("vdda "))
     points = re.findall(r"([0-9.e+-]+) (\{[^}]*\})", line)
     low = [float(time) for time, value in points if value == "{1.0}"]
     assert len(low) == 2
-    assert low[0] == pytest.approx(stimulus.clk_edge(edges.BROWNOUT[0]) + edges.SUPPLY_STEP_AT
+    assert low[0] == pytest.approx(stimulus.clk_edge(OVERLOAD.brownout[0]) + edges.SUPPLY_STEP_AT
                                    + edges.SUPPLY_RAMP)
-    assert low[1] == pytest.approx(stimulus.clk_edge(edges.BROWNOUT[1]) + edges.SUPPLY_STEP_AT)
+    assert low[1] == pytest.approx(stimulus.clk_edge(OVERLOAD.brownout[1]) + edges.SUPPLY_STEP_AT)
     assert points[-1][1] == "{vdd}"
-    vddd = next(line for line in edges.sources().splitlines() if line.startswith("vddd "))
+    vddd = next(line for line in edges.sources(OVERLOAD).splitlines()
+                if line.startswith("vddd "))
     assert "{1.0}" not in vddd
 
 
 def test_brownout_counted_apart_from_the_legal_events():
-    slip = edges.BROWNOUT[0] + 9
-    record = edges.samples(build(ovl_samples=[slip], run_low=((56, 60), (slip + 1, slip + 2)),
-                                 advances={slip - 1: 4, edges.BROWNOUT[1] + 1: 31}), VDD)
-    assert edges.restarts(record) == {"ovl": 1, "restarts": 1}
-    assert edges.stress(record)["brownout"] == {"ovl": 1, "outside": 2, "duty": pytest.approx(0.1, abs=0.02)}
-    assert "brownout" not in edges.recovery(record)
-    assert edges.recovery(record, edges.BROWNOUT_EVENT) == {"brownout": 2}
+    slip = OVERLOAD.brownout[0] + 9
+    record = edges.samples(build(OVERLOAD, ovl_samples=[slip], run_low=((slip + 1, slip + 2),),
+                                 advances={slip - 1: 4, OVERLOAD.brownout[1] + 1: 31}),
+                           VDD, OVERLOAD)
+    assert edges.restarts(record, OVERLOAD) == {"ovl": 1, "restarts": 1}
+    assert edges.stress(record, OVERLOAD)["brownout"] == {
+        "ovl": 1, "outside": 2, "duty": pytest.approx(0.1, abs=0.02)}
+    assert edges.recovery(record, OVERLOAD) == {"supply": 0}
+    assert edges.recovery(record, OVERLOAD, OVERLOAD.brownout_event()) == {"brownout": 2}
