@@ -7,7 +7,7 @@ TIN ?= 3.6n
 
 all: build
 
-build: benches/common/edges_stimulus.spice benches/common/overload_stimulus.spice layout
+build: benches/common/edges_stimulus.spice benches/common/inputs_stimulus.spice benches/common/overload_stimulus.spice layout
 
 # the drawn CCO pair, written to build/layout/cco_pair.gds
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -18,7 +18,7 @@ build/layout/cco_pair.gds: layout/cco_pair.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/cco_pair.tcl > build/layout.log 2>&1 || (tail -20 build/layout.log; exit 1)
 	@grep -q '^cco_pair:' build/layout.log || (tail -20 build/layout.log; exit 1)
 
-benches/common/edges_stimulus.spice benches/common/overload_stimulus.spice &: benches/edges_stimulus.py tdc/edges.py tdc/stimulus.py
+benches/common/edges_stimulus.spice benches/common/inputs_stimulus.spice benches/common/overload_stimulus.spice &: benches/edges_stimulus.py tdc/edges.py tdc/stimulus.py
 	$(PYTHON) benches/edges_stimulus.py
 
 # whole converter at typical on one DC input

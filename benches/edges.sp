@@ -1,4 +1,4 @@
-edges: dropped and stray STOP, EN between START and STOP, largest inputs
+edges: dropped and stray STOP, EN between START and STOP
 .include cells/tdc.spice
 .include benches/common/fixture.spice
 .include benches/common/edges_stimulus.spice
@@ -16,7 +16,7 @@ xfix vdda vddd vbench clk_src en_src start_src stop_src tb0 tb1 tb2 tb3 tb4
 .option klu
 * operating point as in the startup deck
 .option gmin=1e-10
-.tran 200p 3.165u
+.tran 200p 1.605u
 .save v(xfix.clk) v(xfix.xtdc.run) v(ovl) v(xfix.xtdc.up2) v(xfix.xtdc.dn2) v(xfix.xtdc.ph0) v(xfix.xtdc.ph1) v(xfix.xtdc.ph2)
 + v(xfix.xtdc.ph3) v(xfix.xtdc.ph4) v(xfix.xtdc.ph5) v(xfix.xtdc.ph6) v(xfix.xtdc.ph7)
 + v(xfix.xtdc.ph8) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8)

@@ -1,4 +1,4 @@
-"""Event timelines, recovery and stress counts of the edges and overload benches."""
+"""Event timelines, recovery and stress counts of the edges, inputs and overload benches."""
 from dataclasses import dataclass
 
 import numpy as np
@@ -66,22 +66,24 @@ class Timeline:
         return [("brownout", self.brownout[1])] if self.brownout is not None else []
 
 
+# events at the pins: a dropped STOP, a stray STOP and EN low between START and STOP
+EDGES = Timeline(last_edge=80, dropped=20, stray=38, en_low=(55, 58))
+
 # Both input-PFD flops are cleared at every rising CLK edge, so the largest inputs
 # are a missing STOP (UP_IN from START to the next clear, about +10 ns) and START
 # at 11 ns with STOP at 2 ns (DN_IN from STOP to START, about -9 ns). The loop
 # settles to either within four samples, so 20 samples each are enough.
-EDGES = Timeline(last_edge=158, dropped=20, stray=38, en_low=(55, 58),
-                 no_stop=(78, 98), early_stop=(118, 138))
+INPUTS = Timeline(last_edge=106, no_stop=(23, 43), early_stop=(63, 83))
 
 # Supply steps from the corner's level while STOP is missing (VDDA first, VDDD
 # halfway through), then VDDA held far below its range: the SRO stops, the inner
 # PFD slips and OVL restarts the loop. No input or supply step inside the
 # specification does that, so the brown-out is the one event that shows OVL and the
-# restart on the whole converter. It runs as a bench of its own beside the edges
-# bench, so that CI's last stretch holds two shorter runs instead of one long one.
+# restart on the whole converter.
 OVERLOAD = Timeline(last_edge=110, supply=(23, 43), brownout=(63, 75))
 
-TIMELINES = {"edges": EDGES, "overload": OVERLOAD}
+# Three benches instead of one long run, because CI reaches them last.
+TIMELINES = {"edges": EDGES, "inputs": INPUTS, "overload": OVERLOAD}
 
 
 def _inside(k, segment):

@@ -13,6 +13,7 @@ CASES = Path(__file__).parent / "cases"
 
 
 EDGES = edges.EDGES
+INPUTS = edges.INPUTS
 OVERLOAD = edges.OVERLOAD
 
 
@@ -90,7 +91,7 @@ def counts(stress):
             for name, figure in stress.items()}
 
 
-@pytest.mark.parametrize("timeline", [EDGES, OVERLOAD])
+@pytest.mark.parametrize("timeline", [EDGES, INPUTS, OVERLOAD])
 def test_clean_loop_recovers_at_once(timeline):
     recovery, stress = figures(timeline)
     assert recovery == {name: 0 for name, _ in timeline.events()}
@@ -100,35 +101,38 @@ def test_clean_loop_recovers_at_once(timeline):
 
 
 def test_timelines_split_the_events():
-    assert [name for name, _ in EDGES.events()] == [
-        "dropped", "stray", "enable", "no_stop", "early_stop"]
+    assert [name for name, _ in EDGES.events()] == ["dropped", "stray", "enable"]
+    assert [name for name, _ in INPUTS.events()] == ["no_stop", "early_stop"]
     assert [name for name, _ in OVERLOAD.events()] == ["supply"]
+    assert EDGES.segments() == {}
     assert EDGES.brownout_event() == []
     assert list(OVERLOAD.segments()) == ["supply", "brownout"]
 
 
 def test_tail_after_a_segment_counts_its_samples():
-    recovery, _ = figures(tails={"no_stop": 3})
+    recovery, _ = figures(INPUTS, tails={"no_stop": 3})
     assert recovery["no_stop"] == 3
     assert recovery["early_stop"] == 0
 
 
 def test_late_overload_flag_delays_recovery():
-    recovery, stress = figures(ovl_samples=[EDGES.early_stop[1] + 4])
+    recovery, stress = figures(INPUTS, ovl_samples=[INPUTS.early_stop[1] + 4])
     assert recovery["early_stop"] == 5
     assert stress["early_stop"]["ovl"] == 0
 
 
 def test_worst_event_in_both_orders():
-    first, _ = figures(tails={"dropped": 3, "early_stop": 1})
-    assert first["dropped"] == 3 and first["early_stop"] == 1
-    second, _ = figures(tails={"dropped": 1, "early_stop": 4})
-    assert second["dropped"] == 1 and second["early_stop"] == 4
+    first, _ = figures(INPUTS, tails={"no_stop": 3, "early_stop": 1})
+    assert first == {"no_stop": 3, "early_stop": 1}
+    second, _ = figures(INPUTS, tails={"no_stop": 1, "early_stop": 4})
+    assert second == {"no_stop": 1, "early_stop": 4}
+    third, _ = figures(tails={"dropped": 3})
+    assert third == {"dropped": 3, "stray": 0, "enable": 0}
 
 
 def test_segment_counts_go_to_their_own_segment():
-    no_stop, early_stop = EDGES.no_stop, EDGES.early_stop
-    _, stress = figures(ovl_samples=[no_stop[0], no_stop[1] + 1, early_stop[0] + 5],
+    no_stop, early_stop = INPUTS.no_stop, INPUTS.early_stop
+    _, stress = figures(INPUTS, ovl_samples=[no_stop[0], no_stop[1] + 1, early_stop[0] + 5],
                         advances={no_stop[0] + 3: 28, early_stop[1] - 1: 17,
                                   early_stop[1] + edges.LAG: 29})
     assert counts(stress)["no_stop"] == {"ovl": 2, "outside": 1}
@@ -136,30 +140,32 @@ def test_segment_counts_go_to_their_own_segment():
 
 
 def test_peak_duty_of_either_side_in_both_orders():
-    no_stop, early_stop = EDGES.no_stop[0] + 2, EDGES.early_stop[0] + 2
-    _, stress = figures(up_duty={no_stop: 0.6, early_stop: 0.3},
+    no_stop, early_stop = INPUTS.no_stop[0] + 2, INPUTS.early_stop[0] + 2
+    _, stress = figures(INPUTS, up_duty={no_stop: 0.6, early_stop: 0.3},
                         down_duty={no_stop: 0.4, early_stop: 0.8})
     assert stress["no_stop"]["duty"] == pytest.approx(0.6, abs=0.02)
     assert stress["early_stop"]["duty"] == pytest.approx(0.8, abs=0.02)
 
 
 def test_slip_restart_counted_apart_from_the_enable_cycle():
-    slip = EDGES.early_stop[0] + 4
-    record = edges.samples(build(ovl_samples=[slip], run_low=((56, 60), (slip + 1, slip + 2))), VDD)
-    assert edges.restarts(record) == {"ovl": 1, "restarts": 1}
-    assert edges.recovery(record)["early_stop"] == 0
-    assert edges.stress(record)["early_stop"]["ovl"] == 1
+    assert edges.restarts(edges.samples(build(), VDD)) == {"ovl": 0, "restarts": 0}
+    slip = INPUTS.early_stop[0] + 4
+    record = edges.samples(build(INPUTS, ovl_samples=[slip], run_low=((slip + 1, slip + 2),)),
+                           VDD, INPUTS)
+    assert edges.restarts(record, INPUTS) == {"ovl": 1, "restarts": 1}
+    assert edges.recovery(record, INPUTS)["early_stop"] == 0
+    assert edges.stress(record, INPUTS)["early_stop"]["ovl"] == 1
 
 
 def test_window_edges_are_inside():
-    segment = EDGES.no_stop
-    _, stress = figures(advances={segment[0]: 18, segment[0] + 1: 27})
+    segment = INPUTS.no_stop
+    _, stress = figures(INPUTS, advances={segment[0]: 18, segment[0] + 1: 27})
     assert stress["no_stop"]["outside"] == 0
 
 
 def test_short_file_fails():
     data = build()
-    cut = data.time < stimulus.clk_edge(100)
+    cut = data.time < stimulus.clk_edge(EDGES.last_edge - 20)
     short = FakeWaves(data.time[cut], {name: data[name][cut] for name in data._columns})
     with pytest.raises(measure.MeasureError):
         edges.samples(short, VDD)
@@ -178,26 +184,27 @@ def test_restart_without_run_fails():
 
 def test_stop_timeline():
     stops = edges.stop_times()
-    # one STOP dropped, one stray, none while STOP is missing
-    missing = EDGES.no_stop[1] - EDGES.no_stop[0]
-    assert len(stops) == EDGES.last_edge - missing
+    # one STOP dropped and one stray
+    assert len(stops) == EDGES.last_edge
     assert stimulus.clk_edge(EDGES.stray) + edges.STRAY_AT in stops
     dropped_at = stimulus.clk_edge(EDGES.dropped) + stimulus.START_DELAY + edges.BASE_TIN
     assert all(abs(s - dropped_at) > 1e-12 for s in stops)
-    k = EDGES.no_stop[0]
-    assert not any(stimulus.clk_edge(k) <= s < stimulus.clk_edge(EDGES.no_stop[1]) for s in stops)
+    inputs = edges.stop_times(INPUTS)
+    first, end = INPUTS.no_stop
+    assert len(inputs) == INPUTS.last_edge - (end - first)
+    assert not any(stimulus.clk_edge(first) <= s < stimulus.clk_edge(end) for s in inputs)
     overload = edges.stop_times(OVERLOAD)
     gaps = sum(end - first for first, end in (OVERLOAD.supply, OVERLOAD.brownout))
     assert len(overload) == OVERLOAD.last_edge - gaps
 
 
 def test_early_stop_comes_nine_ns_before_start():
-    k = EDGES.early_stop[0]
-    stop = [s for s in edges.stop_times()
+    k = INPUTS.early_stop[0]
+    stop = [s for s in edges.stop_times(INPUTS)
             if stimulus.clk_edge(k) <= s < stimulus.clk_edge(k + 1)]
     assert len(stop) == 1
-    assert edges.start_time(k) - stop[0] == pytest.approx(9e-9)
-    assert edges.start_time(k - 1) - stimulus.clk_edge(k - 1) == pytest.approx(10e-9)
+    assert edges.start_time(k, INPUTS) - stop[0] == pytest.approx(9e-9)
+    assert edges.start_time(k - 1, INPUTS) - stimulus.clk_edge(k - 1) == pytest.approx(10e-9)
 
 
 def test_supply_steps_inside_their_segment():
