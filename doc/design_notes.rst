@@ -535,3 +535,13 @@ never reached the output inverter's threshold within a half period. Loads
 0.5 µm long with the lvt inputs doubled to 2 µm, which keeps their ratio for
 low ring swings, flip it within the half period; cco_match then reads
 76.6 MHz at ss_cold and 71.7 MHz at ff_hot.
+
+Held reference in a power-up bench
+----------------------------------
+The bias bench ramps VDDA from zero, so the capacitor that holds the 1 MΩ
+source impedance at zero DC current was charged at an operating point with
+no supply. With the pin's isolation device off there, the 10 µA source drove
+IREF to several volts, and the bench read 4.3 V on IREF and 16.5 µA units,
+or stopped with "timestep too small", at the crossed corners. That bench now
+feeds IREF from an ideal source that ramps with VDDA, and the units read
+1.98 to 2.03 µA at every crossing.

@@ -226,16 +226,18 @@ measurement code, and the waves of a clean-clone CI.
        every rising CLK edge, so the loop saw a moderate DC input (it read
        a mean code of 2.92, about -8 ns) and no slip, OVL or restart.
      - Reported figure measures less than it claims
-     - The largest inputs that the timing window allows: 30 samples with
-       no STOP (read back as +10.6 ns), 20 samples of START at 11 ns with
-       STOP at 2 ns (-9.4 ns), and 180 mV steps on VDDA and VDDD. None of
-       them overloads the loop: the SRO stays within 20 to 26 states and
-       the inner PFD is high for at most 0.6 of a sample. A VDDA brown-out
-       to 1.0 V for 12 samples stops the SRO, slips the inner PFD and shows
+     - The largest inputs that the timing window allows: 20 samples with
+       no STOP (about +10 ns) and 20 samples of START at 11 ns with STOP at
+       2 ns (about -9 ns) in a bench of their own, inputs, and 180 mV steps
+       on VDDA and VDDD in another, overload. None of them overloads the loop:
+       the SRO stays within 20 to 26 states and the inner PFD is high for
+       at most 0.6 of a sample. The overload bench then holds VDDA at 1.0 V
+       for 12 samples, which stops the SRO, slips the inner PFD and shows
        OVL and the restart on the whole converter.
-     - Row recovery (edges bench at tt), which prints each segment's OVL
-       samples, samples outside the SRO window and peak inner-PFD duty,
-       and ovl_samples and slip_restarts over the run.
+     - Rows recovery_input (inputs bench) and recovery_supply (overload
+       bench) at tt. Both print each segment's OVL samples, its samples outside the
+       SRO window and its peak inner-PFD duty, and ovl_samples and
+       slip_restarts over the run.
    * - 23. The converter's figures move with the step ceiling and reltol by
        as much as their limits (668, 666 and 665 counts at tt, +3.6 ns).
      - Threatens function, function_budget, offset_agreement and
