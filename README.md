@@ -34,64 +34,94 @@ The whole converter converts on transistors at all three corners. The CCO
 pair is simulated from its drawn layout (Magic's extraction, capacitance
 only), every other block from its schematic, and the kit cells from the
 kit's extracted layout (parasitics "c"). No figure is from the model, which
-is not built yet. Every figure below comes from CI run F, `.ci/run` on a
-clean clone of the commit that mirrored the rings' taps.
+is not built yet. Every figure below comes from CI run G, `.ci/run` on a
+clean clone of the commit that re-centred the rings on a 10 µA reference,
+except the three recovery rows. Those come from `signoff sim` runs at tt of
+the edges, inputs and overload benches, which replaced CI run G's single
+edges run on the same circuit.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
-| function_tt | ≤ 2 % FS | 0.57 % FS | tt, −7.2 ns | met |
-| function | ≤ 2 % FS | 1.05 % FS | ss_cold, +7.2 ns | met |
-| function_budget (own) | ≤ 1.0 % FS | 1.05 % FS | ss_cold, +7.2 ns | pending |
+| function_tt | ≤ 2 % FS | 1.05 % FS | tt, −7.2 and +7.2 ns | met |
+| function | ≤ 2 % FS | 1.30 % FS | ff_hot, −7.2 ns | met |
+| function_budget (own) | ≤ 1.0 % FS | 1.30 % FS | ff_hot, −7.2 ns (tt ±7.2 ns 1.05 %) | pending |
 | overflow_pfd | 0 slips | 0 | every corner, ±7.2 ns | met |
 | overflow_sro | 0 samples | 0 | every corner, ±7.2 ns | met |
-| power | ≤ 1 mW | 0.64 mW | tt, +7.2 ns | met |
-| startup | ≤ 100 ns | 68.9 ns | ss_cold | met |
-| offset_untrimmed | ±1 ns | −0.24 ns | ss_cold, 10 samples | met |
-| offset_trimmed | ±50 ps | −23.5 ps | ff_hot, 10 samples | met |
-| trim_step | ≤ 80 ps | 68.9 ps | ff_hot, 10 samples | met |
-| supply_step | ≤ 20 ps | 5.1 ps | ss_cold, 10 samples | met |
-| half_tail_match (own) | ≤ 1.0 % | 1.58 % | ss_cold, 10 samples (5 of 30 above 1%) | pending |
-| offset_agreement (own) | ≤ 25 ps | 6.4 ps | tt | met |
-| input_range (own) | ≤ 100 ps | 48.9 ps | ss_cold | met |
-| recovery (own) | ≤ 2 samples | 2 samples | tt, after the overload | met |
-| pair_match (cco_pair.toml) | ±200 kHz | −19.1 kHz | ss_cold | met |
+| power | ≤ 1 mW | 0.63 mW | tt, +7.2 ns | met |
+| startup | ≤ 100 ns | 60.4 ns | ss_cold | met |
+| offset_untrimmed | ±1 ns | 0.54 ns | ff_hot, 10 samples | met |
+| offset_trimmed | ±50 ps | 30.1 ps | ss_cold, 10 samples | met |
+| trim_step | ≤ 80 ps | 58.8 ps | ff_hot, 10 samples | met |
+| supply_step | ≤ 20 ps | 5.3 ps | ss_cold, 10 samples | met |
+| half_tail_match (own) | ≤ 1.0 % | 0.99 % | ff_hot, 10 samples | met |
+| offset_agreement (own) | ≤ 25 ps | 54.6 ps | tt | pending |
+| ring_frequency (own) | ≥ 5 MHz from k·fs | 13.0 MHz (63.0 MHz) | ff_hot | met |
+| input_range (own) | ≤ 100 ps | 48.8 ps | ss_cold | met |
+| recovery (own) | ≤ 2 samples | 0 samples | tt, edges bench | met |
+| recovery_input (own) | ≤ 2 samples | 1 sample | tt, inputs bench | met |
+| recovery_supply (own) | ≤ 2 samples | 0 samples | tt, overload bench | met |
+| pair_match (cco_pair.toml) | ±200 kHz | −30.0 kHz | ss_cold | met |
 | model_agreement, inl, sndr, loop_stability | | | | the model is not built |
 | logic_bench, logic_reset, flow_routing, slack_slow, slack_fast | | | | the logic is not built |
 
-Drawing the pair first cost the transfer up to 4% FS (CI run E). Two
-layout faults caused it, both now mended (see the design notes). The input
-steering lost a fixed part of every pulse: its switches conduct only near
-the top of the gate swing, and the drawn input lines gave them slow edges
-(about 0.7 ns lost a pulse at tt, 2.3 ns at ss_cold, which also lost whole
-pulses at the input range's edge), and an input line ran beside a half-tail
-source. Each input now has two local inverters beside its switches, the
-tail cascodes stand between the switches, and the input lines are short
-and kept clear of other tracks. The two rings were also not quite mirror
-images, through their body taps, which ran CCO_P 0.06% fast and gave the
-pair +75 ps of offset at tt; with mirrored taps it reads 2.7 ps, against
-7.2 ps on the schematic (development bench `dev/pair.toml`, `signoff sim`).
+The rings now run at 65.4 MHz in the loop at tt, 66.7 MHz at ss_cold and
+63.0 MHz at ff_hot (fitted to CKP and CKN over the counted samples), at
+least 13 MHz from fs. Before, every fixture fed IREF about 11.1 µA, because
+the 1 MΩ source impedance returned to VDDA, and on that current the drawn
+rings ran at 49.2 MHz, 0.8 MHz from fs. The fixtures now give exactly 10 µA
+at the pin, the ring devices are 0.54 µm long instead of 0.8 µm, and the
+SRO has a fifth base unit, which puts its centre at 61.4 MHz at tt
+(sro_tune, 2 µA bench units).
 
-At tin = 0 the loop reads −3.7 ps at tt (corrected by the first
+Both ends of the transfer now read about 4 counts of the 128-sample sum
+towards mid-scale at tt (396 and 756 counts against 391.7 and 760.3), and
+5 counts at ff_hot, −7.2 ns. That is what a fixed loss of about 0.17 ns on
+every input pulse gives, but the convert bench's 200 ps step ceiling moved
+the tt transfer by 2 to 3 counts on the last circuit, so the convergence
+table has to come first. At ss_cold the transfer reads 0.90 and 0.57 % FS,
+inside the function_budget row, where the last circuit missed it.
+
+At tin = 0 the loop reads −4.2 ps at tt (corrected by the first
 integrator's phase at both ends of the window) and the CCO-pair bench
-+2.7 ps at the same trim code. The offset agreement is run at tt only,
-because its zero-input converter runs at ss_cold and ff_hot come with the
-model's agreement points. At ss_cold both ends of the transfer read low,
-by about 75 ps more than the CCO-pair bench's offset there; at a 100 ps step
-ceiling in place of the convert bench's 200 ps, +7.2 ns at ss_cold reads
-0.57% FS instead of 1.05% (`signoff sim` of a copy of the bench), so most of
-the function_budget miss is numerical.
++50.4 ps at the same trim code, so offset_agreement is open again. The
+CCO-pair bench's zero-input reading is itself uncertain by about 15 ps: it
+moves by up to 20 ps with the step ceiling (50.3, 54.8, 70.1 and 62.5 ps at
+70, 40, 30 and 20 ps at tt, nominal), while its gain runs agree within
+0.2%. Both rings start in phase at EN and stay within 0.04 cycle of each
+other in that bench, whereas the loop holds them at its own phase
+difference, so coupling between the rings that depends on their relative
+phase is the first suspect for both the scatter and the gap to the loop.
+
+Three whole-converter benches at tt cover the events at the pins. The
+edges bench drops a STOP, adds a stray one and takes EN low between START
+and STOP. The inputs bench drives the largest inputs that the timing window
+allows: no STOP for 20 samples, which the input PFD's clear turns into
+about +10 ns, and START at 11 ns with STOP at 2 ns for 20 samples (about
+−9 ns). The overload bench steps VDDA and VDDD by 180 mV to the edge of
+their range while STOP is missing. None of this overloads the loop: the SRO
+stays within 20 to 26 states, the inner PFD is high for at most 0.6 of a
+sample, and OVL never rises, so no legal input overloads the loop. To show
+OVL and the restart on the whole converter, the overload bench then holds
+VDDA at 1.0 V for 12 samples with STOP missing: the SRO stops, the inner PFD
+slips, OVL rises and the loop restarts (OVL high in 2 samples, 2 restarts,
+the loop clean again 12 samples after VDDA returns).
 
 Open rows and parts not yet built are listed, with their reasons, in
 `signoff/pending`, which CI prints at the end of every run. Until the model
-exists, the convert bench does not simulate the six points (−3.6, 0 and
-+3.6 ns at ss_cold and ff_hot) that only the model's agreement row reads;
-those runs stop with that reason, and the row stays pending.
+exists, the convert bench does not simulate the three points (−3.6, 0 and
++3.6 ns at ss_cold) that only the model's agreement row reads; those runs
+stop with that reason, and the row stays pending.
 
 ### Block budgets
 
 The plan's first-cut budgets against what the blocks reach, from the block
 benches under `benches/blocks/` (schematic, no mismatch, dev configurations
-in `dev/`), on the second circuit.
+in `dev/`), on the second circuit, with the schematic pair and the 11.1 µA
+that the fixtures then fed IREF. They have not been run again since the
+rings were re-centred, except where the results above give a figure: the
+drawn rings at 65.4 MHz in the loop at tt and the SRO at 61.4 MHz. The faster
+rings raise kv1 and so K1 and the loop gain by about the 23% that the drawn
+rings had lost, back to the schematic figures below.
 
 | Quantity | Plan | Reached | Bench |
 |---|---|---|---|
@@ -123,17 +153,24 @@ which lowers K1 and the loop gain by about as much.
 ### Crossed corners
 
 Each block's shortest bench was run once outside CI at the crossings of the
-specification's ranges (`make crossed`, schematic, no mismatch): ss at
-−40 °C and 1.62 V (the locked ss_cold), ff at 85 °C and 1.62 V, ss at 85 °C
-and 1.98 V, and ff and ss devices at 27 °C and 1.8 V with the other side's
-R and C. One block failed. With DN held at ss, 85 °C, 1.98 V the SRO's level
-restorers stopped toggling, and longer restorer loads mended it (33.3 MHz
-held DN there). On the second circuit the CCO pair runs at 58.5 to 64.7 MHz
-with its ring node at 0.93 to 1.05 V, the bias units give 2.16 to 2.28 µA,
-the SRO centre stays within 57.2 to 62.7 MHz, and the PFD, quantizer and
-control benches work at every crossing (quantizer CLK to D at most 1.47 ns).
-The quant_sro and input_range benches at the crossings were run on the
-first circuit's SRO, CCO pair and bias only.
+specification's ranges (`make crossed`, no mismatch): ss at −40 °C and
+1.62 V (the locked ss_cold), ff at 85 °C and 1.62 V, ss at 85 °C and 1.98 V,
+and ff and ss devices at 27 °C and 1.8 V with the other side's R and C. The
+CCO pair is simulated from its drawn layout there too, every other block
+from its schematic, all on exactly 10 µA. On the circuit as it now stands
+nothing failed at a crossing. The drawn rings run at 61.0 to 66.8 MHz with
+the DAC at mid code (SUM 0.77 to 0.92 V), the bias units give 1.98 to
+2.03 µA, the SRO centre lies within 56.5 to 66.4 MHz, the input range is
+within 49 ps of 8 ns, and the PFD, quantizer and control benches work at
+every crossing (quantizer CLK to D at most 1.47 ns, the slip detector
+restarts the loop). Two failures came before. On the second circuit the
+SRO's level restorers stopped toggling with DN held at ss, 85 °C, 1.98 V,
+and longer restorer loads mended it. With the re-centred rings the CCO
+pair's own level restorer was too slow at the locked ss_cold (see the
+design notes), and faster restorer loads mended it. The bias bench, which
+ramps VDDA from zero, feeds IREF from an ideal source that ramps with it,
+because a 1 MΩ source impedance held at zero DC current needs an operating
+point at full supply.
 
 ## Layout
 
@@ -152,7 +189,7 @@ in a few seconds. The block measures 196 × 363 µm.
 | Rings | CCO_P on the left, CCO_N its mirror image on the right, stages in columns, ring nodes through the PMOS row to the channel shared with the NMOS row |
 | Centre sources | one row of 17, D P N N P P N N R P P N N P P N D, common centroid about the reference, dummies at the ends; the cascodes in the same pattern |
 | Half-tails and VBN units | one row of 16, the tails ABBA ABBA between the centre units, dummies at the ends |
-| Trim units | a 9 × 5 array, point symmetric, bit 0 at the centre, six diode units and one dummy pair |
+| Trim units | a 9 × 5 array, point symmetric, bit 0 at the centre, twelve diode units and one dummy pair |
 | Steering switches | one row, mirror image about the axis: each input's two local inverters at a row end, its two switches, and between the switch pairs the two half-tail cascodes, so that the tail nodes and switch gates stay local; UP_IN and DN_IN have their spines just beyond the row ends and keep two empty tracks on each side |
 | Taps | every device in a tap ring, rings of one body net merged along a row, one VSS; a group right of the axis has its body tab on its right end, so that mirrored rows are mirror images in their taps too |
 
@@ -162,12 +199,13 @@ code 16, from bench bias diodes, within 200 kHz). The models configuration
 `signoff/tdc.toml` simulates the pair's extracted netlist (capacitance
 only) in every bench that uses it. The rings are mirrored, not common
 centroid: a cross-quad drawing ran the rings a third slower through its
-long node wiring (see the design notes). Drawn and extracted, the pair
-alone runs at 52.0 MHz (tt), 55.8 MHz (ss_cold) and 49.1 MHz (ff_hot),
-with fP − fN between −12.6 and −19.1 kHz (cco_match, CI run F), against
-68.2 MHz on its schematic at tt (`signoff sim --schematic`), because Magic
-gives each ring node about 14 fF of wiring and device-level coupling. The
-extraction holds 3.51 pF of wiring in all, and the block 71,168 µm².
+long node wiring (see the design notes). Magic gives each ring node about
+14 fF of wiring and device-level coupling, so the ring devices are sized on
+the extracted netlist: stages 0.54 µm long put the drawn rings at 65.4 MHz
+in the loop at tt (convert, tin = 0). Drawn and extracted, the pair alone,
+with no DAC current, runs at 74.5 MHz (tt), 76.6 MHz (ss_cold) and
+71.7 MHz (ff_hot), with fP − fN between −27.6 and −30.0 kHz (cco_match,
+CI run G). The block measures 71,404 µm².
 
 ## Set-up
 
@@ -190,28 +228,43 @@ side's R and C), outside CI. `make layout` draws the CCO pair (it is part of
 
 ### CI time
 
-CI is long, well above the 30-minute aim. `.ci/run` prints its wall time and
-the CPU time of every simulation and script that it ran. CI run F, on a
-clean clone with an empty HOME on this 8-core machine, took 5,686 s of wall
-time (95 minutes) and 32,255 s of CPU (537 minutes), with the drawn pair's
-own configuration (DRC, LVS, extraction, three cco_match runs and the layout
-fault) taking under two minutes of it; one development convert run shared
-the machine for its first 36 minutes, and CI run E, the run before, took
-82 minutes and 478 CPU-minutes. The nine convert runs take 30 to 36
-minutes of one core each, about 300 of the CPU-minutes. The CCO-pair bench
-now runs at a 70 ps step ceiling and the supply-step deck twice a sample,
-which the inverter output loads, the startup deck at the convert step and
-the trim search on predicted offsets more than paid for. Against the first
-circuit's total, estimated at about 630 CPU-minutes from its per-run times,
-this is 15% less (24% in CI run E), not the 40% aimed at. A looser reltol (3e-3) saved 16% of
-a convert run but moved the mean code at ±3.6 ns by 10 and 11 counts, so it
-was not taken.
+CI is long, well above the 30-minute aim. `.ci/run` prints its wall time,
+the CPU sum of every simulation and script that it ran, and each bench's
+core-minutes (the wall time of each single-thread run that signoff left,
+from `tdc/cputable.py`). CI run G, on a clean clone with an empty HOME on
+this 8-core machine, took 6,890 s of wall time (115 minutes) and 32,191 s of CPU (536 minutes),
+with development runs sharing the machine for about 45 minutes of it. Its
+edges bench was still the single 5.1 µs run that the three benches below
+replaced, and it started 65 minutes into the run, after every convert,
+trim and supply-step run, because signoff starts the runs in the order of
+the rows and the locked rows come first. The three benches that replace it
+(run with `signoff sim` on this circuit) take about 20, 25 and 25
+core-minutes side by side, so the same CI now ends about 30 minutes
+earlier, near 90 to 95 minutes.
 
-The model's additions (six more convert points, five model samples a
-corner, the logic and its flow, two more faults) would add about 265
-CPU-minutes, for about 740 CPU-minutes and some 110 minutes of wall time on
-this machine. That is above half of the two hours that CI allows, and the
-pending item ci_cost stands until the convert runs are cheaper.
+| Bench | Runs | Core-minutes | Source |
+|---|---|---|---|
+| convert | 9, and 3 that stop at once | 314.0 | CI run G |
+| trim | 30 samples | 103.6 | CI run G |
+| supply_step | 30 samples | 98.3 | CI run G |
+| edges (before the split) | 1 | 48.8 | CI run G |
+| startup | 3 | 7.0 | CI run G |
+| input_range | 3 | 6.2 | CI run G |
+| startup fault | 3 | 1.1 | CI run G |
+| cco_pair.toml (DRC, LVS, cco_match, layout fault) | | 3.0 | CI run G |
+| edges, inputs, overload | 1 each | about 20, 25 and 25 | `signoff sim`, tt |
+
+The finished specification adds three convert runs at ss_cold for the
+model's agreement (about 105 core-minutes), the model bench at five samples
+a corner (at most 45), the logic and its flow (about 10) and two faults
+(about 10), about 170 core-minutes in all. With twelve convert runs, the
+first eight take 36 minutes side by side and the last four another 36, the
+trim, supply-step and model runs fill the other cores, and the three edges
+benches come last, so the estimate is about 120 minutes of wall time, above
+the 90 minutes that the finished specification must fit in. The convert
+runs are the lever: they are 60% of the CPU, and the discarded samples (24
+of 158) could be cut once the convergence table shows the loop settled at
+ss_cold, as the design review asks, which saves about 10% a run.
 
 ## Ports
 
@@ -232,7 +285,7 @@ pending item ci_cost stands until the convert runs are cheaper.
 |---|---|
 | cells/ | one SPICE subcircuit a block, and the top level `tdc.spice` |
 | layout/ | the Magic script that draws the CCO pair, and the script that plots it |
-| benches/ | the sign-off benches (convert, startup, trim, supply_step, edges) and their fixtures |
+| benches/ | the sign-off benches (convert, startup, trim, supply_step, edges, inputs, overload, input_range) and their fixtures |
 | benches/blocks/ | block benches used while sizing, run with the configurations in dev/ |
 | tdc/ | measurement code of the benches (edges, slips, SRO advance, offset, trim search) |
 | tests/ | pytest tests of the measurement code, with inputs in tests/cases/ |
