@@ -223,25 +223,29 @@ def offsets_from_currents(currents, reference, anchor, scale=1.0, ts=stimulus.TS
     scale is the UP_IN slope over its through-zero gain, which carries the held
     tail over to the pulsed one.
     """
-    def finite(name, value):
-        value = float(value)
-        if not np.isfinite(value):
-            raise measure.MeasureError(f"{name} is {value}")
-        return value
-
-    def moved(key):
-        if key not in currents:
-            raise measure.MeasureError(f"no held currents for {key!r}")
-        p, n = (finite(f"held current of {key!r}", value) for value in currents[key])
-        return (p - n) / 2
-
-    tail = moved("up") - moved(reference)
+    tail = _moved(currents, "up") - _moved(currents, reference)
     if tail <= 0:
         raise measure.MeasureError(f"UP_IN moves {tail:.4g} A towards SUMP, not a positive current")
-    anchor = finite("offset at the reference code", anchor)
-    scale = finite("gain scale", scale)
-    return {code: anchor + ts * scale * (moved(code) - moved(reference)) / tail
+    anchor = _finite("offset at the reference code", anchor)
+    scale = _finite("gain scale", scale)
+    base = _moved(currents, reference)
+    return {code: anchor + ts * scale * (_moved(currents, code) - base) / tail
             for code in currents if isinstance(code, int)}
+
+
+def _finite(name, value):
+    value = float(value)
+    if not np.isfinite(value):
+        raise measure.MeasureError(f"{name} is {value}")
+    return value
+
+
+def _moved(currents, key):
+    """Current (A) that a setting moves from SUMN to SUMP, half the held difference."""
+    if key not in currents:
+        raise measure.MeasureError(f"no held currents for {key!r}")
+    p, n = (_finite(f"held current of {key!r}", value) for value in currents[key])
+    return (p - n) / 2
 
 
 def ring_edge_trains(t, stages, supply):
@@ -463,12 +467,8 @@ class Bench:
 
     def static_tail_mismatch(self, reference):
         """The held UP_IN tail less the held DN_IN tail, over their mean, in percent."""
-        def moved(key):
-            p, n = self.currents[key]
-            return (p - n) / 2
-
         if not {"up", "dn", reference} <= set(self.currents):
             raise measure.MeasureError("the tails were not held")
-        up = moved("up") - moved(reference)
-        dn = moved(reference) - moved("dn")
+        up = _moved(self.currents, "up") - _moved(self.currents, reference)
+        dn = _moved(self.currents, reference) - _moved(self.currents, "dn")
         return (up - dn) / ((up + dn) / 2) * 100
