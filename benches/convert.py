@@ -12,7 +12,10 @@ sys.path.insert(0, str(ROOT))
 
 from tdc import ccobench, measure, sim, stimulus, waves  # noqa: E402
 
-DISCARD = 24
+# Samples discarded after RUN: the bias lines settle within 0.7 mV by 85 ns after EN at
+# ss_cold (bias_settle) and the loop starts in 60 ns at worst (startup row), so eight
+# samples (160 ns after RUN, which follows EN by two CLK edges) leave twice the margin.
+DISCARD = 8
 COUNT = 128
 EN_RISE = 37e-9
 # RUN rises two CLK edges after EN; one more sample of margin at each end
@@ -114,7 +117,7 @@ def main():
         # the raw figures still stand, so print them without the correction
         print(f"convert: no theta1 correction, {error}", file=sys.stderr)
     for name in ("code_error_pct_fs", "code_error_corrected_pct_fs", "pfd_slips", "sro_slips",
-                 "power_mw", "mean_code", "code_sum", "theta1_change", "theta1_drift",
+                 "power_mw", "mean_code", "code_sum", "code_sum_corrected", "theta1_change", "theta1_drift",
                  "input_gain_mhz_per_ns", "ring_p_mhz", "ring_n_mhz", "ring_fs_distance_mhz"):
         if name in figures:
             print(f"{name} = {figures[name]:.6g}")

@@ -107,9 +107,9 @@ def number(value, form):
 
 
 def table(points, names, out=OUT):
-    lines = ["| Corner | tin | Bench | Step | reltol | Code sum | Error (% FS) "
-             "| Corrected (% FS) | θ1 change (cycle) | CPU (min) |",
-             "|---" * 10 + "|"]
+    lines = ["| Corner | tin | Bench | Step | reltol | Code sum | Corrected sum "
+             "| Error (% FS) | Corrected (% FS) | θ1 change (cycle) | CPU (min) |",
+             "|---" * 11 + "|"]
     notes = []
     for corner, tin in points:
         sums = {}
@@ -118,11 +118,12 @@ def table(points, names, out=OUT):
             if figures is None:
                 if reason != "not run":
                     lines.append(f"| {corner} | {tin} | {bench} | {setting['step']} "
-                                 f"| {setting['reltol']} | {reason} | | | | |")
+                                 f"| {setting['reltol']} | {reason} | | | | | |")
                 continue
             sums[bench] = int(figures["code_sum"])
             lines.append("| " + " | ".join([
                 corner, tin, bench, setting["step"], setting["reltol"], str(sums[bench]),
+                number(figures.get("code_sum_corrected"), ".1f"),
                 number(figures["code_error_pct_fs"], ".3f"),
                 number(figures.get("code_error_corrected_pct_fs"), ".3f"),
                 number(figures["theta1_change"], ".3f"),
@@ -151,38 +152,57 @@ def command(bench, corner, tin, out=OUT, signoff="signoff"):
             "--out", str(run_folder(bench, corner, tin, out))]
 
 
-def converge_point(corner, tin, names, out=OUT, signoff="signoff"):
-    """CI settings, then references until the last two agree or none is left."""
-    sums = []
-    for bench in names:
+def simulate(bench, corner, tin, out=OUT, signoff="signoff"):
+    """One run, unless an earlier one left its figures; its figures or None."""
+    figures, _ = read_run(bench, corner, tin, ROOT / out)
+    if figures is None:
         line = command(bench, corner, tin, out, signoff)
         print(shlex.join(line), flush=True)
         subprocess.run(line, cwd=ROOT, stdout=subprocess.DEVNULL, stderr=subprocess.DEVNULL)
         figures, reason = read_run(bench, corner, tin, ROOT / out)
         if figures is None:
             print(f"{bench} at {corner}, tin = {tin}: {reason}", file=sys.stderr)
-            if bench == CI_BENCH:
-                continue
+    return figures
+
+
+def converge(points, names, jobs, out=OUT, signoff="signoff"):
+    """The CI settings and the first two references of every point side by side, then
+    further references, one at a time, where the last two have not settled."""
+    order = list(names)
+    first = order[:3]
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        # the longest runs first
+        runs = {(point, bench): pool.submit(simulate, bench, *point, out, signoff)
+                for bench in reversed(first) for point in points}
+        results = {key: run.result() for key, run in runs.items()}
+
+    def more(point):
+        sums = [results[(point, bench)]["code_sum"] for bench in first[1:]
+                if results[(point, bench)] is not None]
+        if len(sums) < len(first) - 1:
             return
-        if bench != CI_BENCH:
-            sums.append(figures["code_sum"])
+        for bench in order[3:]:
             if settled(sums):
                 return
+            figures = simulate(bench, *point, out, signoff)
+            if figures is None:
+                return
+            sums.append(figures["code_sum"])
+
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        list(pool.map(more, points))
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("action", choices=["run", "table"])
-    parser.add_argument("--jobs", type=int, default=2, help="points simulated at once")
+    parser.add_argument("--jobs", type=int, default=4, help="runs at once")
     parser.add_argument("--signoff", default="signoff")
     args = parser.parse_args(argv)
     names = benches()
 
     if args.action == "run":
-        with ThreadPoolExecutor(max_workers=args.jobs) as pool:
-            for done in [pool.submit(converge_point, corner, tin, names, OUT, args.signoff)
-                         for corner, tin in POINTS]:
-                done.result()
+        converge(POINTS, names, args.jobs, OUT, args.signoff)
 
     OUT.mkdir(parents=True, exist_ok=True)
     text = table(POINTS, names, ROOT / OUT)

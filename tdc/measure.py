@@ -378,4 +378,6 @@ def corrected_figures(figures, tin):
     return {
         "input_gain_mhz_per_ns": gain / 1e15,
         "code_error_corrected_pct_fs": abs(reading - _scalar("tin", tin)) / FULL_SCALE * 100,
+        # the window's code sum with theta1's change added back, free of where the window ends
+        "code_sum_corrected": count * (MID_CODE + reading / CODE_STEP),
     }

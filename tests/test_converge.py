@@ -14,8 +14,8 @@ spec.loader.exec_module(converge)
 
 NAMES = {"convert": {"step": "200p", "reltol": "1e-3"},
          "convert_ref1": {"step": "100p", "reltol": "1e-4"},
-         "convert_ref2": {"step": "50p", "reltol": "1e-5"},
-         "convert_ref3": {"step": "25p", "reltol": "1e-6"}}
+         "convert_ref2": {"step": "70p", "reltol": "3e-5"},
+         "convert_ref3": {"step": "50p", "reltol": "1e-5"}}
 
 
 def place(out, bench, corner, tin, code_sum=None, case="converge_run.log"):
@@ -110,8 +110,8 @@ def test_table(tmp_path, ci, distance):
 
     text = converge.table([("tt", "3.6n")], NAMES, tmp_path)
 
-    assert f"| tt | 3.6n | convert | 200p | 1e-3 | {ci} | 0.039 | 0.051 | -0.041 | 33.6 |" in text
-    assert "| tt | 3.6n | convert_ref2 | 50p | 1e-5 | 665 |" in text
+    assert f"| tt | 3.6n | convert | 200p | 1e-3 | {ci} | 667.4 | 0.039 | 0.051 | -0.041 | 33.6 |" in text
+    assert "| tt | 3.6n | convert_ref2 | 70p | 3e-5 | 665 |" in text
     assert "convert_ref3" not in text
     assert f"CI settings are {distance} counts from the last reference" in text
 
@@ -144,30 +144,40 @@ def test_command_line():
          "--out build/converge/convert_ref1_ss_cold_-7.2n")
 
 
-def test_converge_point_stops_when_settled(tmp_path, monkeypatch):
+def test_converge_stops_when_settled(tmp_path, monkeypatch):
     monkeypatch.setenv("CONVERGE_SUMS", "convert:668,convert_ref1:666,convert_ref2:665,"
                                         "convert_ref3:665")
 
-    converge.converge_point("tt", "3.6n", NAMES, tmp_path, fake_signoff())
+    converge.converge([("tt", "3.6n")], NAMES, 3, tmp_path, fake_signoff())
 
     assert ran(tmp_path, "tt", "3.6n") == ["convert_ref1_tt_3.6n", "convert_ref2_tt_3.6n",
                                            "convert_tt_3.6n"]
 
 
-def test_converge_point_tightens_again(tmp_path, monkeypatch):
+def test_converge_tightens_again(tmp_path, monkeypatch):
     monkeypatch.setenv("CONVERGE_SUMS", "convert:668,convert_ref1:668,convert_ref2:665,"
                                         "convert_ref3:666")
 
-    converge.converge_point("tt", "3.6n", NAMES, tmp_path, fake_signoff())
+    converge.converge([("tt", "3.6n")], NAMES, 3, tmp_path, fake_signoff())
 
     assert len(ran(tmp_path, "tt", "3.6n")) == 4
     assert "agree within 1 count, and the CI settings are +2 counts" in \
         converge.table([("tt", "3.6n")], NAMES, tmp_path)
 
 
-def test_converge_point_stops_at_a_failed_reference(tmp_path, monkeypatch):
-    monkeypatch.setenv("CONVERGE_SUMS", "convert_ref1:668")
+def test_converge_stops_at_a_failed_reference(tmp_path, monkeypatch):
+    monkeypatch.setenv("CONVERGE_SUMS", "convert:668,convert_ref1:668,convert_ref3:666")
 
-    converge.converge_point("tt", "3.6n", NAMES, tmp_path, fake_signoff())
+    converge.converge([("tt", "3.6n")], NAMES, 3, tmp_path, fake_signoff())
 
-    assert ran(tmp_path, "tt", "3.6n") == ["convert_ref1_tt_3.6n"]
+    assert ran(tmp_path, "tt", "3.6n") == ["convert_ref1_tt_3.6n", "convert_tt_3.6n"]
+
+
+def test_converge_keeps_earlier_runs(tmp_path, monkeypatch):
+    place(tmp_path, "convert", "tt", "3.6n", 661)
+    monkeypatch.setenv("CONVERGE_SUMS", "convert:668,convert_ref1:666,convert_ref2:665")
+
+    converge.converge([("tt", "3.6n")], NAMES, 3, tmp_path, fake_signoff())
+
+    assert converge.read_run("convert", "tt", "3.6n", tmp_path)[0]["code_sum"] == 661
+    assert converge.read_run("convert_ref2", "tt", "3.6n", tmp_path)[0]["code_sum"] == 665

@@ -673,6 +673,8 @@ def test_corrected_figures():
     assert raw > 0.5
     assert corrected["code_error_corrected_pct_fs"] == pytest.approx(0.0, abs=1e-9)
     assert corrected["input_gain_mhz_per_ns"] == pytest.approx(1.8)
+    assert corrected["code_sum_corrected"] == pytest.approx(5.3 * len(figures["codes"]))
+    assert figures["mean_code"] * len(figures["codes"]) < corrected["code_sum_corrected"] - 2
     assert measure.corrected_figures(figures, 3.5e-9)["code_error_corrected_pct_fs"] == \
         pytest.approx(3.125)
     assert measure.corrected_figures(figures, 4.5e-9)["code_error_corrected_pct_fs"] == \
@@ -686,6 +688,7 @@ def test_corrected_figures_negative_input():
 
     assert corrected["code_error_corrected_pct_fs"] == pytest.approx(0.0, abs=1e-9)
     assert corrected["input_gain_mhz_per_ns"] == pytest.approx(0.5)
+    assert corrected["code_sum_corrected"] == pytest.approx(3.1 * len(figures["codes"]))
 
 
 def test_corrected_figures_bad_input():
