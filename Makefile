@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/tdc.toml
 TIN ?= 3.6n
 
-.PHONY: all build layout convert converge pytest signoff test lock pending crossed clean
+.PHONY: all build layout convert converge iref pytest signoff test lock pending crossed clean
 
 all: build
 
@@ -30,6 +30,12 @@ CROSSED_BENCHES := bias_units cco_tune sro_tune pfd_edges quant_pattern quant_sr
 CROSSED_CORNERS := ss_cold_low,ff_hot_low,ss_hot_high,ff_rc_high,ss_rc_low
 crossed: build
 	$(SIGNOFF) sim dev/crossed.toml $(CROSSED_BENCHES) --corner $(CROSSED_CORNERS) --out build/crossed
+
+# convert at IREF 9 and 11 uA, ss_cold and ff_hot, +-7.2 ns, outside CI; results in
+# build/iref/spec/table.md
+IREF_CORNERS := ss_cold_iref_low,ss_cold_iref_high,ff_hot_iref_low,ff_hot_iref_high
+iref: build
+	$(SIGNOFF) sim dev/iref.toml convert --corner $(IREF_CORNERS) --at tin=-7.2n,7.2n --out build/iref
 
 # convert at the CI's settings and at tighter references, outside CI; table in
 # build/converge/table.md

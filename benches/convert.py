@@ -46,6 +46,12 @@ def parse_time(text):
     return float(text)
 
 
+def reference_current(env):
+    """The current fed into IREF (A): 10 uA, or a corner's iref_pin (the IREF-range target)."""
+    text = env.get("SIGNOFF_IREF_PIN", "").strip()
+    return parse_time(text) if text else stimulus.IREF
+
+
 def deck(env, tin, step=STEP, reltol=RELTOL):
     tstop = stimulus.clk_edge(SAMPLES)
     lines = [
@@ -60,7 +66,7 @@ def deck(env, tin, step=STEP, reltol=RELTOL):
         stimulus.stop_steady(tin),
         stimulus.enable(EN_RISE),
         stimulus.trim(TRIM_CODE),
-        stimulus.FIXTURE_CALL,
+        stimulus.fixture_call(reference_current(env)),
         # KLU is about 1.7 times faster than the default solver on this circuit
         ".option klu",
         f".option reltol={reltol:.3g}",
@@ -110,7 +116,8 @@ def main():
 
     data = waves.load(work / "waves.txt")
     figures = measure.convert_figures(data, tin, float(env["SIGNOFF_VDD"]),
-                                      float(env["SIGNOFF_VDDD"]), discard=DISCARD, count=COUNT)
+                                      float(env["SIGNOFF_VDDD"]), iref=reference_current(env),
+                                      discard=DISCARD, count=COUNT)
     try:
         figures.update(measure.corrected_figures(figures, tin))
     except measure.MeasureError as error:

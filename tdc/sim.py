@@ -43,4 +43,6 @@ def signoff_env():
         raise SimulationError("not run by signoff, missing " + ", ".join(missing))
     env = {name: os.environ[name] for name in need}
     env["SIGNOFF_SEED"] = os.environ.get("SIGNOFF_SEED", "")
+    # a corner of the IREF-range target sets the reference current
+    env["SIGNOFF_IREF_PIN"] = os.environ.get("SIGNOFF_IREF_PIN", "")
     return env

@@ -82,6 +82,16 @@ def supplies():
 
 FIXTURE_CALL = ("xfix vdda vddd vbench clk_src en_src start_src stop_src tb0 tb1 tb2 tb3 tb4\n"
                 "+ d0 d1 d2 d3 d4 d5 d6 d7 d8 ovl fixture")
+IREF = 10e-6
+
+
+def fixture_call(iref=IREF):
+    """The fixture's instance, with the current that it feeds into IREF (A)."""
+    if not 0 < iref < 100e-6:
+        raise ValueError(f"reference current {iref:.4g} A is outside 0 to 100 uA")
+    if iref == IREF:
+        return FIXTURE_CALL
+    return f"{FIXTURE_CALL} iref_pin={iref:.6g}"
 
 PROBES = ["clk=v(xfix.clk)", "run=v(xfix.xtdc.run)", "ckp=v(xfix.xtdc.ckp)",
           "ckn=v(xfix.xtdc.ckn)", "ovl=v(ovl)", "en=v(xfix.en)"]

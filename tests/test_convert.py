@@ -43,7 +43,7 @@ def test_ci_settings_by_default(monkeypatch):
     text = convert.deck(ENV, 3.6e-9, args.step, args.reltol)
 
     assert ".option reltol=0.001\n" in text
-    assert "\n.tran 2e-10 3.165" in text
+    assert "\n.tran 2e-10 2.845" in text
 
 
 def test_reference_settings(monkeypatch):
@@ -53,7 +53,7 @@ def test_reference_settings(monkeypatch):
     text = convert.deck(ENV, 3.6e-9, args.step, args.reltol)
 
     assert ".option reltol=0.0001\n" in text
-    assert "\n.tran 1e-10 3.165" in text
+    assert "\n.tran 1e-10 2.845" in text
     assert convert.options(["--step", "50p", "--reltol", "1e-5"]).reltol == 1e-5
 
 
@@ -74,3 +74,21 @@ def test_cpu_seconds_count_children():
     subprocess.run([sys.executable, "-c", "sum(range(3_000_000))"], check=True)
 
     assert convert.cpu_seconds() > before
+
+
+def test_reference_current_of_a_corner():
+    assert convert.reference_current({}) == pytest.approx(10e-6)
+    assert convert.reference_current({"SIGNOFF_IREF_PIN": ""}) == pytest.approx(10e-6)
+    assert convert.reference_current({"SIGNOFF_IREF_PIN": "9e-06"}) == pytest.approx(9e-6)
+    assert convert.reference_current({"SIGNOFF_IREF_PIN": "11u"}) == pytest.approx(11e-6)
+    with pytest.raises(ValueError):
+        convert.reference_current({"SIGNOFF_IREF_PIN": "ten"})
+
+
+def test_reference_current_in_the_deck():
+    assert " iref_pin=" not in convert.deck(ENV, 0.0)
+    assert "ovl fixture iref_pin=1.1e-05\n" in convert.deck(dict(ENV, SIGNOFF_IREF_PIN="11u"), 0.0)
+    low = convert.deck(dict(ENV, SIGNOFF_IREF_PIN="9u"), 0.0)
+    assert "ovl fixture iref_pin=9e-06\n" in low
+    with pytest.raises(ValueError):
+        convert.deck(dict(ENV, SIGNOFF_IREF_PIN="-9u"), 0.0)

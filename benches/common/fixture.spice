@@ -1,7 +1,7 @@
 * Converter test fixture: kit-inverter drivers, reference current, output loads
 
 .subckt fixture VDDA VDDD VBENCH CLK_SRC EN_SRC START_SRC STOP_SRC
-+ TRIMB0 TRIMB1 TRIMB2 TRIMB3 TRIMB4 D0 D1 D2 D3 D4 D5 D6 D7 D8 OVL
++ TRIMB0 TRIMB1 TRIMB2 TRIMB3 TRIMB4 D0 D1 D2 D3 D4 D5 D6 D7 D8 OVL params: iref_pin=10u
 
 * input drivers, sources arrive inverted
 rclk CLK_SRC clk_g 50
@@ -20,10 +20,10 @@ xdt2 TRIMB2 0 0 VBENCH VBENCH trim2 sky130_fd_sc_hd__inv_1
 xdt3 TRIMB3 0 0 VBENCH VBENCH trim3 sky130_fd_sc_hd__inv_1
 xdt4 TRIMB4 0 0 VBENCH VBENCH trim4 sky130_fd_sc_hd__inv_1
 
-* reference current, exactly 10 uA at the pin's operating point
-* The 1 Mohm source impedance reaches VDDA through a capacitor that holds its DC
+* reference current, exactly iref_pin (10 uA unless the call sets it) at the pin's
+* operating point. The 1 Mohm source impedance reaches VDDA through a capacitor that holds its DC
 * current at zero, so a VDDA step still moves the reference.
-iref VDDA iref 10u
+iref VDDA iref {iref_pin}
 riref VDDA irefr 1meg
 ciref irefr iref 1u
 
