@@ -545,3 +545,21 @@ IREF to several volts, and the bench read 4.3 V on IREF and 16.5 µA units,
 or stopped with "timestep too small", at the crossed corners. That bench now
 feeds IREF from an ideal source that ramps with VDDA, and the units read
 1.98 to 2.03 µA at every crossing.
+
+CCO-pair reading not converged in the step ceiling
+--------------------------------------------------
+The CCO-pair bench's zero-input reading at trim code 16 moved by up to 20 ps
+with its step ceiling (50.4, 70.2, 62.6 and 66.1 ps at 70, 30, 20 and 10 ps,
+tt, nominal, reltol 1e-3), so no ceiling it could afford held within 5 ps of
+a 20 ps reference. Runs with some DAC cells held still showed where the error
+lies: the reading follows the number of cells that switch each sample
+(−22 ps with one of nine, +25 ps with five, +70 ps with nine, at 30 ps), about
+11 ps a switching cell, and the step-ceiling error grows with it (3 ps
+between 70 and 30 ps with one cell, 20 ps with nine). Output loads on D as in
+the converter fixture moved it by 2 ps only. The switching edges were
+under-resolved at reltol 1e-3: at 70 ps with reltol 3e-5 the reading is
+63.0 ps at tt and −50.0 ps at ss_cold (in ps of the tt gain), within 0.6 ps of
+20 ps and 3.1 ps of 10 ps, for 14% more timepoints. The bench now runs at
+reltol 3e-5. In the loop the DAC switches 8.4 cells a sample at tin = 0 and
+about 6.2 at ±7.2 ns (convert, tt, CI settings), against nine in the bench,
+so the count alone accounts for about 7 ps of the bench's reading.

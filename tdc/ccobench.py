@@ -20,16 +20,19 @@ DAC_PERIOD = 2 * stimulus.TS
 WINDOW = (EN_RISE + 2 * stimulus.TS, EN_RISE + 8 * stimulus.TS)
 # a ring below 40 MHz must still give an edge after the window
 TAIL = 30e-9
-# Step ceilings. At zero input the rings start in phase from EN and stay within a few
-# hundredths of a cycle of each other over the window, and the reading moves with the
-# step: at 70, 40, 30 and 20 ps the reset code read 50.3, 54.8, 70.1 and 62.5 ps at tt
-# and -28.7, -24.2, -43.2 and -42.6 ps at ss_cold (trim bench convergence runs, nominal,
-# extracted pair). No ceiling down to 30 ps holds within 5 ps of 20 ps at both corners,
-# so the bench keeps 70 ps and adds the largest difference there to every uncertainty.
-# The pulsed runs' gains come within 0.2% of a 20 ps run at 70 ps.
+# Step ceiling and reltol. Every DAC cell that switches moves the zero-input reading by
+# about 11 ps (one cell of nine switching each sample: -22 ps; five: +25; nine: +70, at
+# 30 ps, tt), and that switching is where the simulator's error lies: at reltol 1e-3 the
+# reading moved with the ceiling (50.4, 70.2, 62.6 and 66.1 ps at 70, 30, 20 and 10 ps,
+# tt; -33.7, -49.4 and -47.7 at 70, 20 and 10 ps, ss_cold, in ps of the tt gain). At
+# 70 ps a tighter reltol holds it: 63.0 at tt and -50.0 at ss_cold with 3e-5, within
+# 0.6 of 20 ps and 3.1 of 10 ps, for 14% more timepoints (single zero-input runs of the
+# nominal extracted pair at trim code 16). The pulsed runs' gains come within 0.2% of a
+# 20 ps run at 70 ps.
 TSTEP = 70e-12
 GAIN_TSTEP = 70e-12
-CEILING_ERROR = 14e-12
+RELTOL = 3e-5
+CEILING_ERROR = 3e-12
 # Each reading is repeated over the window moved earlier by these, for its spread.
 SHIFTS = (-10e-9, -5e-9, 0.0)
 
@@ -133,7 +136,7 @@ def deck(env, cases):
         stimulus.supplies(),
         _sources(),
         FIXTURE_CALL,
-        ".option klu",
+        f".option klu reltol={RELTOL:g}",
         f".save {saves}",
         ".control", *control, ".endc", ".end"]) + "\n"
 
