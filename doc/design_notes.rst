@@ -563,3 +563,13 @@ under-resolved at reltol 1e-3: at 70 ps with reltol 3e-5 the reading is
 reltol 3e-5. In the loop the DAC switches 8.4 cells a sample at tin = 0 and
 about 6.2 at ±7.2 ns (convert, tt, CI settings), against nine in the bench,
 so the count alone accounts for about 7 ps of the bench's reading.
+
+Slow ring next to fs at 9 µA
+----------------------------
+With 9 µA into IREF at ff_hot and +7.2 ns the ring that the DAC slows ran at
+49.5 MHz, 0.5 MHz from fs, while the other ran at 59.3 MHz; the first
+integrator's phase drifted by 19 cycles over the counted window, the inner
+PFD slipped twice and the SRO left its window in 24 samples (convert,
+`make iref`, 9 µA half). At 10 µA the same point converts with the slow ring
+well above fs. Not mended yet: the rings need about 10% more headroom above
+fs at the slow side of the range, or a centre that tracks less with IREF.

@@ -310,7 +310,7 @@ def loop_input_gain(theta, codes, ts, code_step=CODE_STEP):
 
 # Convert testbench
 
-def convert_figures(waves, tin, vdda, vddd, iref=10e-6, discard=24, count=128):
+def convert_figures(waves, tin, vdda, vddd, iref=10e-6, discard=8, count=128):
     if discard < 0 or count < 1:
         raise MeasureError(f"discard {discard} and count {count} make no window")
     t = waves.time

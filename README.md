@@ -172,6 +172,81 @@ ramps VDDA from zero, feeds IREF from an ideal source that ramps with it,
 because a 1 MΩ source impedance held at zero DC current needs an operating
 point at full supply.
 
+### Convergence
+
+`make converge` runs the convert bench at tt, ±3.6 ns and ss_cold, ±7.2 ns
+at the CI's settings (200 ps step ceiling, reltol 1e-3) and at references
+(100 ps and 1e-4, then 70 ps and 3e-5, then 50 ps and 1e-5 only where the
+first two disagree), and `python3 dev/converge.py table` tabulates them. The
+run below (schematic blocks with the extracted CCO pair, no mismatch, 8
+discarded and 128 counted samples) is the convergence run of 21 December:
+references on commit 16b71ed, CI settings on 8ee336a, whose converter decks
+differ only in the fixture's IREF parameter, 10 µA in both. Its CPU minutes
+were taken with 8 to 12 runs sharing the 8 cores. The corrected sum adds
+back the first integrator's phase change over the window.
+
+| Corner | tin | Bench | Step | reltol | Code sum | Corrected sum | Error (% FS) | Corrected (% FS) | θ1 change (cycle) | CPU (min) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | -3.6n | convert | 200p | 1e-3 | 487 | 486.3 | 0.771 | 0.610 | -0.060 | 28.2 |
+| tt | -3.6n | convert_ref1 | 100p | 1e-4 | 486 | 486.0 | 0.527 | 0.535 | 0.003 | 72.4 |
+| tt | -3.6n | convert_ref2 | 70p | 3e-5 | 486 | 486.1 | 0.527 | 0.557 | 0.011 | 123.6 |
+| tt | 3.6n | convert | 200p | 1e-3 | 665 | 665.4 | 0.771 | 0.681 | 0.034 | 29.5 |
+| tt | 3.6n | convert_ref1 | 100p | 1e-4 | 666 | 666.3 | 0.527 | 0.451 | 0.029 | 74.6 |
+| tt | 3.6n | convert_ref2 | 70p | 3e-5 | 666 | 666.4 | 0.527 | 0.434 | 0.035 | 131.1 |
+| ss_cold | -7.2n | convert | 200p | 1e-3 | 387 | 387.0 | 1.143 | 1.132 | 0.005 | 26.4 |
+| ss_cold | -7.2n | convert_ref1 | 100p | 1e-4 | 388 | 388.9 | 0.898 | 0.683 | 0.088 | 67.7 |
+| ss_cold | -7.2n | convert_ref2 | 70p | 3e-5 | 389 | 389.3 | 0.654 | 0.573 | 0.034 | 118.0 |
+| ss_cold | 7.2n | convert | 200p | 1e-3 | 757 | 757.5 | 0.811 | 0.688 | 0.052 | 27.1 |
+| ss_cold | 7.2n | convert_ref1 | 100p | 1e-4 | 758 | 758.2 | 0.566 | 0.510 | 0.023 | 66.9 |
+| ss_cold | 7.2n | convert_ref2 | 70p | 3e-5 | 758 | 758.8 | 0.566 | 0.375 | 0.079 | 115.2 |
+
+At tt, tin = -3.6n the references agree within 1 count, and the CI settings are +1 counts from the last reference.
+At tt, tin = 3.6n the references agree within 1 count, and the CI settings are -1 counts from the last reference.
+At ss_cold, tin = -7.2n the references agree within 1 count, and the CI settings are -2 counts from the last reference.
+At ss_cold, tin = 7.2n the references agree within 1 count, and the CI settings are -1 counts from the last reference.
+
+The two references agree within one count at every point and the third was
+not needed. The CI's settings are within two counts of the last reference
+everywhere; ss_cold, −7.2 ns is at that edge (387 against 389, 1.14 against
+0.65% FS). The references cost 2.5 and 4.4 times a CI run, so the CI keeps
+its settings. At tt, tin = 0 the first reference reads the loop at +33.0 ps
+(θ1-corrected) where the CI's settings read +9.4 ps on the same window, so
+the loop's zero-input reading is the figure that converges least (see
+offset_agreement in `signoff/pending`).
+
+The CCO-pair bench that the trim rows use was not converged in its step
+ceiling: its zero-input reading follows the DAC cells that switch each
+sample, about 11 ps a cell, and those edges were under-resolved at reltol
+1e-3 (see the design notes). At 70 ps and reltol 3e-5 it agrees with a 20 ps
+ceiling (`signoff sim dev/converge_trim.toml trim` and `trim_fine`,
+`--samples 0`, commit 8ee336a):
+
+| Corner | Ceiling | Untrimmed offset | Trimmed offset (code) | Largest step | Gain | Uncertainty |
+|---|---|---|---|---|---|---|
+| tt | 70 ps | 63.0 ps | 10.2 ps (17) | 54.26 ps | 0.9027 MHz/ns | 3.1 ps |
+| tt | 20 ps | 66.1 ps | 12.5 ps (17) | 54.26 ps | 0.9022 MHz/ns | 3.2 ps |
+| ss_cold | 70 ps | −44.4 ps | 18.3 ps (15) | 54.41 ps | 1.0493 MHz/ns | 5.5 ps |
+| ss_cold | 20 ps | −43.6 ps | 19.5 ps (15) | 54.44 ps | 1.0492 MHz/ns | 5.4 ps |
+
+### Reference current range
+
+`make iref` runs the convert bench with 9 and 11 µA into IREF at ss_cold and
+ff_hot, ±7.2 ns (dev/iref.toml). Only the 9 µA half has run (`signoff sim
+dev/iref.toml convert --corner ss_cold_iref_low,ff_hot_iref_low`, commit
+8ee336a, schematic blocks with the extracted pair); 11 µA has not.
+
+| Corner, IREF | tin | Error | PFD slips | SRO overflows | Rings |
+|---|---|---|---|---|---|
+| ss_cold, 9 µA | −7.2 ns | 1.14% FS | 0 | 0 | 61.7 MHz |
+| ss_cold, 9 µA | +7.2 ns | 0.08% FS | 0 | 0 | 61.7 MHz |
+| ff_hot, 9 µA | −7.2 ns | 1.54% FS | 0 | 0 | 58.6 MHz |
+| ff_hot, 9 µA | +7.2 ns | 77% FS | 2 | 24 | 59.3 and 49.5 MHz |
+
+At ff_hot with 9 µA the slow ring runs at 49.5 MHz at +7.2 ns, next to fs,
+the first integrator's phase drifts by 19 cycles over the window, and the
+loop slips. The macro therefore does not convert over ±7.2 ns at 10% below
+the nominal reference; the IREF range stays open in `signoff/pending`.
+
 ## Layout
 
 The CCO pair is the one drawn block. `layout/cco_pair.tcl` places the kit's
@@ -223,7 +298,9 @@ make test               # pytest, then signoff run on signoff/cco_pair.toml and 
 packages in `requirements.txt` and calls `make test`. `make crossed` runs the
 block benches at the crossed corners (ss at −40 °C and 1.62 V, ff at 85 °C
 and 1.62 V, ss at 85 °C and 1.98 V, and ff and ss devices with the other
-side's R and C), outside CI. `make layout` draws the CCO pair (it is part of
+side's R and C), outside CI. `make converge` runs the convergence table and
+`make iref` the reference-current range, both outside CI (about 1,500 and
+250 CPU-minutes). `make layout` draws the CCO pair (it is part of
 `make build`), and `$PYTHON_EXE layout/plot_layout.py` redraws its plot.
 
 ### CI time
