@@ -93,6 +93,7 @@ def fixture_call(iref=IREF):
         return FIXTURE_CALL
     return f"{FIXTURE_CALL} iref_pin={iref:.6g}"
 
+
 PROBES = ["clk=v(xfix.clk)", "run=v(xfix.xtdc.run)", "ckp=v(xfix.xtdc.ckp)",
           "ckn=v(xfix.xtdc.ckn)", "ovl=v(ovl)", "en=v(xfix.en)"]
 PROBES += [f"ph{i}=v(xfix.xtdc.ph{i})" for i in range(9)]
