@@ -243,11 +243,17 @@ measurement code, and the waves of a clean-clone CI.
      - Threatens function, function_budget, offset_agreement and
        model_agreement
      - `make converge` runs convert at the CI's settings and at references
-       (100 ps and reltol 1e-4, then 50 ps and 1e-5, then 25 ps and 1e-6
+       (100 ps and reltol 1e-4, then 70 ps and 3e-5, then 50 ps and 1e-5
        until two agree within one count) at tt, -3.6 and +3.6 ns, and
        ss_cold, -7.2 and +7.2 ns. Convert prints the code sum, the
-       theta1-corrected error beside the raw one, and its own CPU.
-     - The convergence table, not run yet (pending item convergence).
+       theta1-corrected sum and error beside the raw ones, and its own CPU.
+       The CCO-pair bench runs at reltol 3e-5.
+     - The convergence run of 21 December (README): the first two
+       references agree within one count everywhere and the CI's settings
+       are within two counts of them (+1, -1, -2, -1). The trim bench
+       agrees with a 20 ps ceiling within 3.1 ps (tt) and 1.2 ps (ss_cold).
+       The loop's zero-input reading moved by about 25 ps between the CI's
+       settings and the first reference (pending offset_agreement).
    * - 24. The CCO-pair bench's reading error is about half the
        trimmed-offset limit at ss_cold.
      - Threatens offset_trimmed, trim_step and offset_agreement
@@ -260,8 +266,10 @@ measurement code, and the waves of a clean-clone CI.
      - The 1 MΩ reaches VDDA through a capacitor, so the pin gets exactly
        10 µA at its operating point at every corner and still sees a VDDA
        step. Rings and SRO re-centred on it.
-     - Every converter row. The IREF ±10% target is not built yet (pending
-       item iref_range).
+     - Every converter row, and `make iref` (convert at 9 and 11 µA,
+       ss_cold and ff_hot, ±7.2 ns). At 9 µA it fails at ff_hot, +7.2 ns
+       (slow ring at 49.5 MHz, 2 PFD slips); 11 µA not run (pending item
+       iref_range).
    * - 26. The drawn rings ran at 49.2 MHz in the loop at tt, 0.8 MHz from
        fs, so the SRO's sawtooth at the ring frequency aliased to the edge
        of the band.
@@ -275,6 +283,7 @@ measurement code, and the waves of a clean-clone CI.
        six convert runs it would take about 900 CPU-minutes.
      - Blocks the model's landing
      - The model's agreement runs at tt and ss_cold only (three more
-       convert runs, not six). .ci/run prints each bench's core-minutes;
-       the README gives the estimate.
+       convert runs, not six); convert discards 8 samples instead of 24
+       after the measured bias settling. .ci/run prints each bench's
+       core-minutes; the README gives the estimate.
      - The CPU table that .ci/run prints; pending item ci_cost.

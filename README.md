@@ -34,28 +34,27 @@ The whole converter converts on transistors at all three corners. The CCO
 pair is simulated from its drawn layout (Magic's extraction, capacitance
 only), every other block from its schematic, and the kit cells from the
 kit's extracted layout (parasitics "c"). No figure is from the model, which
-is not built yet. Every figure below comes from CI run G, `.ci/run` on a
-clean clone of the commit that re-centred the rings on a 10 µA reference,
-except the three recovery rows. Those come from `signoff sim` runs at tt of
-the edges, inputs and overload benches, which replaced CI run G's single
-edges run on the same circuit.
+is not built yet. Every figure below comes from CI run H, `.ci/run` on a
+clean clone of commit 9e1eac3 with an empty HOME, which ended in SIGNOFF
+FAIL on one row, half_tail_match, that was met in CI run G and was not on
+the pending list; it is pending now (see below), and CI was not run again.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
-| function_tt | ≤ 2 % FS | 1.05 % FS | tt, −7.2 and +7.2 ns | met |
-| function | ≤ 2 % FS | 1.30 % FS | ff_hot, −7.2 ns | met |
-| function_budget (own) | ≤ 1.0 % FS | 1.30 % FS | ff_hot, −7.2 ns (tt ±7.2 ns 1.05 %) | pending |
+| function_tt | ≤ 2 % FS | 1.05 % FS | tt, +7.2 ns | met |
+| function | ≤ 2 % FS | 1.54 % FS | ff_hot, −7.2 ns | met |
+| function_budget (own) | ≤ 1.0 % FS | 1.54 % FS | ff_hot, −7.2 ns (ss_cold −7.2 ns 1.14 %, tt +7.2 ns 1.05 %) | pending |
 | overflow_pfd | 0 slips | 0 | every corner, ±7.2 ns | met |
 | overflow_sro | 0 samples | 0 | every corner, ±7.2 ns | met |
 | power | ≤ 1 mW | 0.63 mW | tt, +7.2 ns | met |
 | startup | ≤ 100 ns | 60.4 ns | ss_cold | met |
-| offset_untrimmed | ±1 ns | 0.54 ns | ff_hot, 10 samples | met |
-| offset_trimmed | ±50 ps | 30.1 ps | ss_cold, 10 samples | met |
+| offset_untrimmed | ±1 ns | 0.55 ns | ff_hot, 10 samples | met |
+| offset_trimmed | ±50 ps | −27.7 ps | tt, 10 samples | met |
 | trim_step | ≤ 80 ps | 58.8 ps | ff_hot, 10 samples | met |
 | supply_step | ≤ 20 ps | 5.3 ps | ss_cold, 10 samples | met |
-| half_tail_match (own) | ≤ 1.0 % | 0.99 % | ff_hot, 10 samples | met |
-| offset_agreement (own) | ≤ 25 ps | 54.6 ps | tt | pending |
-| ring_frequency (own) | ≥ 5 MHz from k·fs | 13.0 MHz (63.0 MHz) | ff_hot | met |
+| half_tail_match (own) | ≤ 1.0 % | 1.09 % | ff_hot, 10 samples (1 of 30 above) | pending |
+| offset_agreement (own) | ≤ 25 ps | 53.6 ps | tt | pending |
+| ring_frequency (own) | ≥ 5 MHz from k·fs | 13.0 MHz | ff_hot | met |
 | input_range (own) | ≤ 100 ps | 48.8 ps | ss_cold | met |
 | recovery (own) | ≤ 2 samples | 0 samples | tt, edges bench | met |
 | recovery_input (own) | ≤ 2 samples | 1 sample | tt, inputs bench | met |
@@ -73,24 +72,27 @@ at the pin, the ring devices are 0.54 µm long instead of 0.8 µm, and the
 SRO has a fifth base unit, which puts its centre at 61.4 MHz at tt
 (sro_tune, 2 µA bench units).
 
-Both ends of the transfer now read about 4 counts of the 128-sample sum
-towards mid-scale at tt (396 and 756 counts against 391.7 and 760.3), and
-5 counts at ff_hot, −7.2 ns. That is what a fixed loss of about 0.17 ns on
-every input pulse gives, but the convert bench's 200 ps step ceiling moved
-the tt transfer by 2 to 3 counts on the last circuit, so the convergence
-table has to come first. At ss_cold the transfer reads 0.90 and 0.57 % FS,
-inside the function_budget row, where the last circuit missed it.
+The convert bench now discards 8 samples after RUN instead of 24 (the bias
+lines settle by 85 ns and the loop starts in 60 ns), which moves each
+128-sample sum by up to 2 counts against CI run G's window. The convergence
+run below shows the CI's settings within 2 counts of the references, so the
+transfer error is the circuit's: at tt both ends of ±3.6 ns read about
+2 counts towards mid-scale at the last reference (486 and 666 against 483.8
+and 668.2), a gain about 1.2% low, and function_budget misses at ff_hot,
+−7.2 ns (1.54% FS), ss_cold, −7.2 ns (1.14%) and tt, +7.2 ns (1.05%).
 
-At tin = 0 the loop reads −4.2 ps at tt (corrected by the first
+At tin = 0 the loop reads +9.4 ps at tt (corrected by the first
 integrator's phase at both ends of the window) and the CCO-pair bench
-+50.4 ps at the same trim code, so offset_agreement is open again. The
-CCO-pair bench's zero-input reading is itself uncertain by about 15 ps: it
-moves by up to 20 ps with the step ceiling (50.3, 54.8, 70.1 and 62.5 ps at
-70, 40, 30 and 20 ps at tt, nominal), while its gain runs agree within
-0.2%. Both rings start in phase at EN and stay within 0.04 cycle of each
-other in that bench, whereas the loop holds them at its own phase
-difference, so coupling between the rings that depends on their relative
-phase is the first suspect for both the scatter and the gap to the loop.
++63.0 ps at the same trim code, 53.6 ps apart, so offset_agreement stays
+open. The CCO-pair bench is now converged (reltol 3e-5, see Convergence);
+the loop's own reading moved to +33.0 ps at the first convergence
+reference, 30.0 ps from the pair. The pair's reading follows the DAC cells
+that switch each sample, about 11 ps a cell, and the loop switches 8.4 of
+nine a sample at tin = 0, which accounts for about 7 ps. Four other
+differences were each tried in one run and moved the gap by less than
+15 ps: the rings' phase difference in the pair bench (0 to 0.44 cycle),
+coincident 400 ps pulses on UP_IN and DN_IN, the converter's output loads
+on D, and the SRO on a bias tree of its own in the loop.
 
 Three whole-converter benches at tt cover the events at the pins. The
 edges bench drops a STOP, adds a stray one and takes EN low between START
@@ -305,43 +307,38 @@ side's R and C), outside CI. `make converge` runs the convergence table and
 
 ### CI time
 
-CI is long, well above the 30-minute aim. `.ci/run` prints its wall time,
-the CPU sum of every simulation and script that it ran, and each bench's
-core-minutes (the wall time of each single-thread run that signoff left,
-from `tdc/cputable.py`). CI run G, on a clean clone with an empty HOME on
-this 8-core machine, took 6,890 s of wall time (115 minutes) and 32,191 s of CPU (536 minutes),
-with development runs sharing the machine for about 45 minutes of it. Its
-edges bench was still the single 5.1 µs run that the three benches below
-replaced, and it started 65 minutes into the run, after every convert,
-trim and supply-step run, because signoff starts the runs in the order of
-the rows and the locked rows come first. The three benches that replace it
-(run with `signoff sim` on this circuit) take about 20, 25 and 25
-core-minutes side by side, so the same CI now ends about 30 minutes
-earlier, near 90 to 95 minutes.
+`.ci/run` prints its wall time, the CPU sum of every simulation and script
+that it ran, and each bench's core-minutes (the wall time of each
+single-thread run that signoff left, from `tdc/cputable.py`). CI run H, on a
+clean clone of 9e1eac3 with an empty HOME on this 8-core machine and nothing
+else running, took 5,097 s of wall time (85 minutes) and 34,322 s of CPU
+(572 minutes).
 
 | Bench | Runs | Core-minutes | Source |
 |---|---|---|---|
-| convert | 9, and 3 that stop at once | 314.0 | CI run G |
-| trim | 30 samples | 103.6 | CI run G |
-| supply_step | 30 samples | 98.3 | CI run G |
-| edges (before the split) | 1 | 48.8 | CI run G |
-| startup | 3 | 7.0 | CI run G |
-| input_range | 3 | 6.2 | CI run G |
-| startup fault | 3 | 1.1 | CI run G |
-| cco_pair.toml (DRC, LVS, cco_match, layout fault) | | 3.0 | CI run G |
-| edges, inputs, overload | 1 each | about 20, 25 and 25 | `signoff sim`, tt |
+| convert | 9, and 3 that stop at once | 257.8 | CI run H |
+| trim | 30 samples | 165.2 | CI run H |
+| supply_step | 30 samples, two runs each | 84.9 | CI run H |
+| inputs, overload, edges | 1 each | 19.1, 18.2, 14.9 | CI run H |
+| startup | 3 | 6.4 | CI run H |
+| input_range | 3 | 4.6 | CI run H |
+| startup fault | 3 | 1.0 | CI run H |
+| cco_pair.toml (DRC, LVS, cco_match, layout fault) | | 2.5 | CI run H |
 
-The finished specification adds three convert runs at ss_cold for the
-model's agreement (about 105 core-minutes), the model bench at five samples
-a corner (at most 45), the logic and its flow (about 10) and two faults
-(about 10), about 170 core-minutes in all. With twelve convert runs, the
-first eight take 36 minutes side by side and the last four another 36, the
-trim, supply-step and model runs fill the other cores, and the three edges
-benches come last, so the estimate is about 120 minutes of wall time, above
-the 90 minutes that the finished specification must fit in. The convert
-runs are the lever: they are 60% of the CPU, and the discarded samples (24
-of 158) could be cut once the convergence table shows the loop settled at
-ss_cold, as the design review asks, which saves about 10% a run.
+Against CI run G, the 8 discarded samples took 56 core-minutes off the
+convert runs, and the CCO-pair bench's reltol of 3e-5 added 61 to the trim
+bench. The finished specification adds three convert runs at ss_cold for
+the model's agreement (about 87 core-minutes), the block benches and the
+model in each convert run (about 36), the model bench at five samples a
+corner (at most 45), and the logic, its flow and two faults (about 20),
+about 760 core-minutes in all. Run H kept 6.7 cores busy on average, so the
+estimate is about 113 minutes of wall time, inside the 120-minute limit and
+above the 90 minutes that the finished specification must fit in (pending
+item ci_cost). The convert runs at the CI's settings are the cheapest that
+converge (the references cost 2.5 and 4.4 times as much); the levers left
+are the trim bench's reltol (1e-4 costs 4% more timepoints than 1e-3 but
+missed the 5 ps agreement at ss_cold by 0.1 ps in one run) and the
+supply-step bench's paired runs.
 
 ## Ports
 
