@@ -125,7 +125,8 @@ def main():
         print(f"convert: no theta1 correction, {error}", file=sys.stderr)
     for name in ("code_error_pct_fs", "code_error_corrected_pct_fs", "pfd_slips", "sro_slips",
                  "power_mw", "mean_code", "code_sum", "code_sum_corrected", "theta1_change",
-                 "theta1_drift", "input_gain_mhz_per_ns", "ring_p_mhz", "ring_n_mhz", "ring_fs_distance_mhz"):
+                 "theta1_drift", "input_gain_mhz_per_ns", "ring_p_mhz", "ring_n_mhz",
+                 "ring_fs_distance_mhz"):
         if name in figures:
             print(f"{name} = {figures[name]:.6g}")
 

@@ -21,8 +21,8 @@ xdt3 TRIMB3 0 0 VBENCH VBENCH trim3 sky130_fd_sc_hd__inv_1
 xdt4 TRIMB4 0 0 VBENCH VBENCH trim4 sky130_fd_sc_hd__inv_1
 
 * reference current, exactly iref_pin (10 uA unless the call sets it) at the pin's
-* operating point. The 1 Mohm source impedance reaches VDDA through a capacitor that holds its DC
-* current at zero, so a VDDA step still moves the reference.
+* operating point. The 1 Mohm source impedance reaches VDDA through a capacitor that
+* holds its DC current at zero, so a VDDA step still moves the reference.
 iref VDDA iref {iref_pin}
 riref VDDA irefr 1meg
 ciref irefr iref 1u
