@@ -573,3 +573,12 @@ PFD slipped twice and the SRO left its window in 24 samples (convert,
 `make iref`, 9 µA half). At 10 µA the same point converts with the slow ring
 well above fs. Not mended yet: the rings need about 10% more headroom above
 fs at the slow side of the range, or a centre that tracks less with IREF.
+
+Half-tail match over its limit with the converged pair bench
+------------------------------------------------------------
+With the CCO-pair bench at reltol 3e-5, the trim bench read the UP_IN and
+DN_IN half-tail gains 1.09% apart at ff_hot, mismatch sample 3 (CI run H,
+extracted pair), where the same sample read at most 0.99% at reltol 1e-3
+(CI run G): the looser setting had under-read the mismatch. Not mended yet;
+the row is pending with the earlier attempts (wider tails, slope readings,
+stronger and local switch drivers, guarded lines, mirrored taps).

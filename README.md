@@ -221,7 +221,7 @@ ceiling: its zero-input reading follows the DAC cells that switch each
 sample, about 11 ps a cell, and those edges were under-resolved at reltol
 1e-3 (see the design notes). At 70 ps and reltol 3e-5 it agrees with a 20 ps
 ceiling (`signoff sim dev/converge_trim.toml trim` and `trim_fine`,
-`--samples 0`, commit 8ee336a):
+`--samples 0`, commit 8ee336a; schematic bias and DAC with the extracted pair, no mismatch):
 
 | Corner | Ceiling | Untrimmed offset | Trimmed offset (code) | Largest step | Gain | Uncertainty |
 |---|---|---|---|---|---|---|
