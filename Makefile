@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/tdc.toml
 TIN ?= 3.6n
 
-.PHONY: all build layout convert converge iref pytest signoff test lock pending crossed clean
+.PHONY: all build layout convert converge iref offset-corners pytest signoff test lock pending crossed clean
 
 all: build
 
@@ -36,6 +36,12 @@ crossed: build
 IREF_CORNERS := ss_cold_iref_low,ss_cold_iref_high,ff_hot_iref_low,ff_hot_iref_high
 iref: build
 	$(SIGNOFF) sim dev/iref.toml convert --corner $(IREF_CORNERS) --at tin=-7.2n,7.2n --out build/iref
+
+# the offset agreement at ss_cold, tin = 0, at the CI's settings and the first
+# reference, outside CI until the model's agreement row runs that point
+offset-corners: build
+	CONVERT_EVERY_POINT=1 $(SIGNOFF) sim dev/converge.toml convert --corner ss_cold --at tin=0 --out build/offset_corners/ci
+	CONVERT_EVERY_POINT=1 $(SIGNOFF) sim dev/converge.toml convert_ref1 --corner ss_cold --at tin=0 --out build/offset_corners/ref1
 
 # convert at the CI's settings and at tighter references, outside CI; table in
 # build/converge/table.md

@@ -33,9 +33,13 @@ STEP = "200p"
 RELTOL = 1e-3
 
 
-def transistors_needed(corner, tin, model_built):
-    """Whether a row other than the model's agreement reads this run."""
-    return model_built or corner == "tt" or abs(tin) >= ROW_EDGE * (1 - 1e-6)
+def transistors_needed(corner, tin, model_built, every_point=False):
+    """Whether a row other than the model's agreement reads this run.
+
+    every_point runs it all the same, for runs outside CI such as the offset agreement at
+    ss_cold (make offset-corners).
+    """
+    return every_point or model_built or corner == "tt" or abs(tin) >= ROW_EDGE * (1 - 1e-6)
 
 
 def parse_time(text):
@@ -105,7 +109,8 @@ def main():
     env = sim.signoff_env()
     tin = parse_time(os.environ.get("SIGNOFF_TIN", ""))
     model_built = importlib.util.find_spec("tdc.model") is not None
-    if not transistors_needed(env["SIGNOFF_CORNER"], tin, model_built):
+    every_point = os.environ.get("CONVERT_EVERY_POINT", "") == "1"
+    if not transistors_needed(env["SIGNOFF_CORNER"], tin, model_built, every_point):
         # A 40 CPU-minute run that no row could read; fail it plainly instead.
         sys.exit(f"convert: not run at {env['SIGNOFF_CORNER']}, tin = {tin:.4g} s: "
                  "only the model's agreement row reads this point, and the model is not built yet")

@@ -9,9 +9,12 @@ vddd vddd 0 {vddd}
 vbench vbench 0 {vddd}
 
 * enable, mid-code DAC pattern, trim code 10000
+* Cell 8 follows cells 0-3, so the pattern repeats every two samples and each four-sample
+* window holds whole patterns. The shift is a difference of two runs on one pattern.
 ven en_src 0 pwl(0 {vddd} 5n {vddd} 5.2n 0)
 vpa pa_src 0 pulse({vddd} 0 5n 200p 200p 19.8n 40n)
 vpb pb_src 0 pulse(0 {vddd} 5n 200p 200p 19.8n 40n)
+vpc pc_src 0 pulse({vddd} 0 5n 200p 200p 19.8n 40n)
 vtrim0 tb0 0 {vddd}
 vtrim1 tb1 0 {vddd}
 vtrim2 tb2 0 {vddd}
@@ -24,7 +27,7 @@ vup up_src 0 pwl(0 {vddd}
 + 65n {vddd} 65.2n 0 73n 0 73.2n {vddd}
 + 85n {vddd} 85.2n 0 93n 0 93.2n {vddd})
 
-xf vdda vddd vbench en_src up_src dn_src pa_src pb_src tb0 tb1 tb2 tb3 tb4 cco_fixture
+xf vdda vddd vbench en_src up_src dn_src pa_src pb_src pc_src tb0 tb1 tb2 tb3 tb4 cco_fixture
 
 * The deck runs twice on the same mismatch sample, with the step and then without it, and
 * the shift is the difference of the two runs in the same window. fP - fN wanders by up to

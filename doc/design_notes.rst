@@ -582,3 +582,21 @@ extracted pair), where the same sample read at most 0.99% at reltol 1e-3
 (CI run G): the looser setting had under-read the mismatch. Not mended yet;
 the row is pending with the earlier attempts (wider tails, slope readings,
 stronger and local switch drivers, guarded lines, mirrored taps).
+
+Loop and pair apart at zero input
+---------------------------------
+With both benches converged the loop read +33.0 ps at tin = 0 (convert at
+the first convergence reference, tt) and the CCO-pair bench +63.0 ps at the
+same trim code, 30.0 ps apart against the 25 ps of offset_agreement. The
+pair bench switched all nine DAC cells every sample, where the loop switches
+8.35 (its D words at tin = 0 rotate through 111100000, 000011110, 111100001
+and 000011111). Playing the loop's recorded D sequence into the pair bench
+over 100 samples read +57.3 ps against +62.4 ps for the old pattern in the
+same window, so the pattern was worth 5 ps and the rest of the gap lies
+elsewhere. The fixture now drives a six-sample pattern with the loop's
+8.33 switching cells a sample and every cell on half the time: +56.1 ps at
+tt and −53.0 ps at ss_cold (dev/pair.toml, nominal), 23.1 ps from the loop
+at the reference. At the CI's settings the loop reads +9.4 ps, so the row
+is still missed in CI. The supply-step deck keeps the two-sample pattern,
+because its four-sample windows must hold whole patterns.
+

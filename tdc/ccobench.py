@@ -1,8 +1,8 @@
 """CCO-pair bench: offset from the phase drift of the two rings.
 
-The pair runs with the feedback DAC at mid code (cells 0-4 and cells 5-8
-taking turns on SUMP each sample), so the frequency difference is read over
-whole DAC patterns. The input gains come from runs with an 8 ns pulse on
+The pair runs with the feedback DAC at mid code, in a six-sample pattern that
+switches as many cells a sample as the loop does at zero input, and the
+frequency difference is read over whole DAC patterns. The input gains come from runs with an 8 ns pulse on
 UP_IN or on DN_IN in every sample; the offset is what the loop would read at
 zero input. The trim bits are weighed by their currents, read in one deck of
 operating points with SUMP and SUMN held where the rings run.
@@ -16,7 +16,7 @@ import numpy as np
 from tdc import measure, sim, stimulus, waves
 
 EN_RISE = stimulus.CLK0
-DAC_PERIOD = 2 * stimulus.TS
+DAC_PERIOD = 6 * stimulus.TS
 WINDOW = (EN_RISE + 2 * stimulus.TS, EN_RISE + 8 * stimulus.TS)
 # a ring below 40 MHz must still give an edge after the window
 TAIL = 30e-9
@@ -65,8 +65,8 @@ PROBES = ["upin=v(xf.up_in)", "dnin=v(xf.dn_in)", "sump=v(xf.sump)", "sumn=v(xf.
 PROBES += [f"p{i}=v(xf.xcco.xrp_n{i})" for i in range(1, STAGES + 1)]
 PROBES += [f"n{i}=v(xf.xcco.xrn_n{i})" for i in range(1, STAGES + 1)]
 
-FIXTURE_CALL = ("xf vdda vddd vbench en_src up_src dn_src pa_src pb_src tb0 tb1 tb2 tb3 tb4 "
-                "cco_fixture")
+FIXTURE_CALL = ("xf vdda vddd vbench en_src up_src dn_src pa_src pb_src pc_src "
+                "tb0 tb1 tb2 tb3 tb4 cco_fixture")
 
 
 def _sources():
@@ -81,6 +81,8 @@ def _sources():
         f"{{flat}} {ts:.6e})",
         f"vpa pa_src 0 pulse({{vddd}} 0 {t0:.6e} {edge:.1e} {edge:.1e} {width:.6e} {2 * ts:.6e})",
         f"vpb pb_src 0 pulse(0 {{vddd}} {t0:.6e} {edge:.1e} {edge:.1e} {width:.6e} {2 * ts:.6e})",
+        f"vpc pc_src 0 pulse({{vddd}} 0 {t0:.6e} {edge:.1e} {edge:.1e} "
+        f"{3 * ts - edge:.6e} {6 * ts:.6e})",
         f"ven en_src 0 pwl(0 {{vddd}} {EN_RISE:.6e} {{vddd}} {EN_RISE + edge:.6e} 0)",
     ] + [f"vtrim{b} tb{b} 0 {{tv{b}}}" for b in range(5)])
 
@@ -163,7 +165,8 @@ def current_deck(env, settings, sums):
     first = levels(*settings[0][:2])
     sources = [f"{name} {node} 0 {first[name]:.6g}" for name, node in
                (("vup", "up_src"), ("vdn", "dn_src"))]
-    sources += ["vpa pa_src 0 {vddd}", "vpb pb_src 0 0", "ven en_src 0 {vddd}"]
+    sources += ["vpa pa_src 0 {vddd}", "vpb pb_src 0 0", "vpc pc_src 0 {vddd}",
+                "ven en_src 0 {vddd}"]
     sources += [f"vtrim{b} tb{b} 0 {first[f'vtrim{b}']:.6g}" for b in range(5)]
     # The fixture goes in exactly as in the transient deck, because a mismatch sample
     # draws its devices in netlist order and the currents must belong to the same die.

@@ -333,8 +333,21 @@ def test_reading_window_in_whole_dac_periods(monkeypatch):
     assert ccobench.reading_window() == ccobench.WINDOW
     monkeypatch.setenv("CCO_PERIODS", "8")
     start, end = ccobench.reading_window()
-    assert (start, end) == (ccobench.WINDOW[0], pytest.approx(ccobench.WINDOW[0] + 320e-9))
+    assert (start, end) == (ccobench.WINDOW[0], pytest.approx(ccobench.WINDOW[0] + 960e-9))
     assert f" {end + ccobench.TAIL:.6e}\n" in ccobench.deck(ENV, [(16, None)])
+
+
+def test_default_window_is_one_whole_pattern():
+    assert ccobench.WINDOW[1] - ccobench.WINDOW[0] == pytest.approx(ccobench.DAC_PERIOD)
+    assert ccobench.DAC_PERIOD == pytest.approx(120e-9)
+
+
+def test_cell_eight_on_for_three_samples_of_six():
+    deck = ccobench.deck(ENV, [(16, None)])
+    line = next(text for text in deck.splitlines() if text.startswith("vpc pc_src"))
+    fields = line.rstrip(")").split("(")[1].split()
+    assert float(fields[5]) + float(fields[3]) == pytest.approx(60e-9)
+    assert float(fields[6]) == pytest.approx(120e-9)
 
 
 @pytest.mark.parametrize("text", ["0", "2.5", "many"])

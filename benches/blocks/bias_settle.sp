@@ -9,6 +9,7 @@ vbench vbench 0 {vddd}
 ven en_src 0 pwl(0 {vddd} 5n {vddd} 5.2n 0)
 vpa pa_src 0 pulse({vddd} 0 5n 200p 200p 19.8n 40n)
 vpb pb_src 0 pulse(0 {vddd} 5n 200p 200p 19.8n 40n)
+vpc pc_src 0 pulse({vddd} 0 5n 200p 200p 59.8n 120n)
 vtrim0 tb0 0 {vddd}
 vtrim1 tb1 0 {vddd}
 vtrim2 tb2 0 {vddd}
@@ -17,7 +18,7 @@ vtrim4 tb4 0 0
 vdn dn_src 0 {vddd}
 vup up_src 0 {vddd}
 
-xf vdda vddd vbench en_src up_src dn_src pa_src pb_src tb0 tb1 tb2 tb3 tb4 cco_fixture
+xf vdda vddd vbench en_src up_src dn_src pa_src pb_src pc_src tb0 tb1 tb2 tb3 tb4 cco_fixture
 
 .option klu
 .tran 100p 1005n

@@ -83,16 +83,20 @@ and 668.2), a gain about 1.2% low, and function_budget misses at ff_hot,
 
 At tin = 0 the loop reads +9.4 ps at tt (corrected by the first
 integrator's phase at both ends of the window) and the CCO-pair bench
-+63.0 ps at the same trim code, 53.6 ps apart, so offset_agreement stays
-open. The CCO-pair bench is now converged (reltol 3e-5, see Convergence);
-the loop's own reading moved to +33.0 ps at the first convergence
-reference, 30.0 ps from the pair. The pair's reading follows the DAC cells
-that switch each sample, about 11 ps a cell, and the loop switches 8.4 of
-nine a sample at tin = 0, which accounts for about 7 ps. Four other
-differences were each tried in one run and moved the gap by less than
-15 ps: the rings' phase difference in the pair bench (0 to 0.44 cycle),
-coincident 400 ps pulses on UP_IN and DN_IN, the converter's output loads
-on D, and the SRO on a bias tree of its own in the loop.
++63.0 ps at the same trim code in CI run H, 53.6 ps apart, so
+offset_agreement stays open. At the first convergence reference the loop
+reads +33.0 ps. The pair bench's reading follows the DAC cells that switch
+each sample, about 11 ps a cell, so its fixture now drives a six-sample
+mid-code pattern that switches 8.33 cells a sample, as the loop does at
+tin = 0 (8.35). It reads +56.1 ps at tt (`signoff sim dev/pair.toml
+halftail`, schematic DAC, extracted pair, nominal), 23.1 ps from the loop
+at the reference and within the row's 25 ps, but about 47 ps from the
+loop at the CI's settings. Playing the loop's recorded D words into the
+pair bench gave +57.3 ps. Four other differences were each tried in one
+run and moved the gap by less than 15 ps: the rings' phase difference in
+the pair bench (0 to 0.44 cycle), coincident 400 ps pulses on UP_IN and
+DN_IN, the converter's output loads on D, and the SRO on a bias tree of
+its own in the loop.
 
 Three whole-converter benches at tt cover the events at the pins. The
 edges bench drops a STOP, adds a stray one and takes EN low between START
