@@ -574,6 +574,17 @@ PFD slipped twice and the SRO left its window in 24 samples (convert,
 well above fs. Not mended yet: the rings need about 10% more headroom above
 fs at the slow side of the range, or a centre that tracks less with IREF.
 
+SRO out of its window at 11 µA
+------------------------------
+With 11 µA into IREF at ss_cold and −7.2 ns the SRO's advance left the 18 to
+27 state window in 24 of 128 samples and the first integrator's phase
+drifted by 16 cycles. The raw code sum read 577, near mid-scale, against
+about 392 for −7.2 ns (convert, `make iref`, 11 µA half). The fitted ring
+frequencies came apart (58.8 and 66.9 MHz), which is the loop out of lock
+rather than a slip of the inner PFD (none counted). At +7.2 ns one sample
+overflowed. Together with the 9 µA failure at ff_hot, the loop holds ±7.2 ns
+only near 10 µA. Not mended yet.
+
 Half-tail match over its limit with the converged pair bench
 ------------------------------------------------------------
 With the CCO-pair bench at reltol 3e-5, the trim bench read the UP_IN and

@@ -237,9 +237,10 @@ ceiling (`signoff sim dev/converge_trim.toml trim` and `trim_fine`,
 ### Reference current range
 
 `make iref` runs the convert bench with 9 and 11 µA into IREF at ss_cold and
-ff_hot, ±7.2 ns (dev/iref.toml). Only the 9 µA half has run (`signoff sim
-dev/iref.toml convert --corner ss_cold_iref_low,ff_hot_iref_low`, commit
-8ee336a, schematic blocks with the extracted pair); 11 µA has not.
+ff_hot, ±7.2 ns (dev/iref.toml, schematic blocks with the extracted pair).
+The 9 µA half ran on commit 8ee336a (`signoff sim dev/iref.toml convert
+--corner ss_cold_iref_low,ff_hot_iref_low`), the 11 µA half on d0d85a9
+(`--corner ss_cold_iref_high,ff_hot_iref_high`).
 
 | Corner, IREF | tin | Error | PFD slips | SRO overflows | Rings |
 |---|---|---|---|---|---|
@@ -247,11 +248,17 @@ dev/iref.toml convert --corner ss_cold_iref_low,ff_hot_iref_low`, commit
 | ss_cold, 9 µA | +7.2 ns | 0.08% FS | 0 | 0 | 61.7 MHz |
 | ff_hot, 9 µA | −7.2 ns | 1.54% FS | 0 | 0 | 58.6 MHz |
 | ff_hot, 9 µA | +7.2 ns | 77% FS | 2 | 24 | 59.3 and 49.5 MHz |
+| ss_cold, 11 µA | −7.2 ns | 45% FS | 0 | 24 | 58.8 and 66.9 MHz |
+| ss_cold, 11 µA | +7.2 ns | 0.08% FS | 0 | 1 | 71.6 MHz |
+| ff_hot, 11 µA | −7.2 ns | 1.05% FS | 0 | 0 | 67.2 MHz |
+| ff_hot, 11 µA | +7.2 ns | 0.08% FS | 0 | 0 | 67.2 MHz |
 
 At ff_hot with 9 µA the slow ring runs at 49.5 MHz at +7.2 ns, next to fs,
 the first integrator's phase drifts by 19 cycles over the window, and the
-loop slips. The macro therefore does not convert over ±7.2 ns at 10% below
-the nominal reference; the IREF range stays open in `signoff/pending`.
+loop slips. At ss_cold with 11 µA, −7.2 ns, the SRO leaves its window in
+24 samples and the first integrator drifts by 16 cycles, and at +7.2 ns one
+sample overflows. The macro therefore converts over ±7.2 ns only near the
+nominal 10 µA, and the IREF range stays open in `signoff/pending`.
 
 ## Layout
 
