@@ -260,6 +260,44 @@ loop slips. At ss_cold with 11 µA, −7.2 ns, the SRO leaves its window in
 sample overflows. The macro therefore converts over ±7.2 ns only near the
 nominal 10 µA, and the IREF range stays open in `signoff/pending`.
 
+## Trim engine
+
+The logic (rtl/, SystemVerilog) registers the ones count of D[8:0] as CODE
+on the rising CLK edge and holds the production trim search. During the
+search START and STOP are tied, so the converter's input is zero. Each trim
+bit is tried from the MSB down: the bit is set, the loop settles for 32
+samples, and 2·CODE − 9 is summed over 256 samples. A higher trim code
+lowers the output, so a positive sum keeps the bit and a zero or negative
+sum clears it. A search on signs can leave up to one whole step on one
+side, so the engine then sums over 1,024 samples at the result c and at
+c + 1 (unless c = 31) and keeps c + 1 only if its sum is strictly smaller in
+magnitude. A whole search takes 3,552 samples (71 µs at 50 MHz), or 1,440
+when c = 31.
+
+| Port | Direction | Function |
+|---|---|---|
+| clk | input | 50 MHz sample clock, rising edge |
+| reset_n | input | asynchronous reset, active low; sets trim to 10000 and clears done |
+| start | input | a rising edge, sampled on clk, starts a search while the engine is idle; ignored during a search |
+| d[8:0] | input | quantizer bits, valid from 2 ns after the rising clk edge until the next one |
+| code[3:0] | output | ones count of d, registered on the rising clk edge |
+| trim[4:0] | output | trim code to the CCO pair: 10000 after reset, the trial code during a search, the result afterwards |
+| done | output | high from the end of a search until the next start |
+
+The logic bench (benches/logic.py) runs two Icarus benches. The first
+drives the engine from a behavioural converter (first or second order, a
+60 ps trim step, seeded noise) in 12 cases: offsets just above a code
+boundary, codes that saturate at 0 and 31, and a reset in mid-search. A
+reference search runs beside the engine and checks every trial code, every
+decision, the result and the search length. The second checks that no
+output is unknown from before the first clock edge through a whole search.
+The flow bench (benches/flow.py, flow/) takes the logic through the stock
+OpenROAD flow on sky130hd with the slow (ss, 100 °C, 1.60 V) and fast
+(ff, −40 °C, 1.95 V, the kit's nearest library to 1.98 V) libraries and a
+5% derate, and times the routed block one corner at a time. Both corners
+use the flow's own extraction, because the platform gives one set of
+extraction rules. The start input is taken as synchronous to CLK.
+
 ## Layout
 
 The CCO pair is the one drawn block. `layout/cco_pair.tcl` places the kit's
