@@ -611,3 +611,11 @@ at the reference. At the CI's settings the loop reads +9.4 ps, so the row
 is still missed in CI. The supply-step deck keeps the two-sample pattern,
 because its four-sample windows must hold whole patterns.
 
+At ss_cold the gap is wider. The loop read −172.1 ps at tin = 0 at the CI's
+settings and −116.7 ps at the first reference (`make offset-corners`), the
+pair −53.0 ps, so the two are 64 ps apart at the reference, and the loop's
+own reading moved by 55 ps between the settings. The transfer's code sums
+at ss_cold agree within 2 counts between the same settings, but a count of
+the 128-sample sum is worth about 40 ps of input, so that agreement says
+little about the zero-input reading. Not mended yet.
+

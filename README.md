@@ -98,6 +98,15 @@ the pair bench (0 to 0.44 cycle), coincident 400 ps pulses on UP_IN and
 DN_IN, the converter's output loads on D, and the SRO on a bias tree of
 its own in the loop.
 
+At ss_cold (`make offset-corners`, convert at tin = 0 outside CI, on the
+converter of a9a5d70) the loop reads −172.1 ps at the CI's settings and −116.7 ps at the
+first reference, against −53.0 ps on the pair bench, so the agreement is
+missed there by far (pending item offset_agreement_corners). A count of the
+128-sample sum is worth about 40 ps of input, so the convergence table's
+2-count agreement does not settle the zero-input reading, which moved by
+24 ps at tt and 55 ps at ss_cold between the CI's settings and the
+reference.
+
 Three whole-converter benches at tt cover the events at the pins. The
 edges bench drops a STOP, adds a stray one and takes EN low between START
 and STOP. The inputs bench drives the largest inputs that the timing window
@@ -351,7 +360,8 @@ block benches at the crossed corners (ss at −40 °C and 1.62 V, ff at 85 °C
 and 1.62 V, ss at 85 °C and 1.98 V, and ff and ss devices with the other
 side's R and C), outside CI. `make converge` runs the convergence table and
 `make iref` the reference-current range, both outside CI (about 1,500 and
-250 CPU-minutes). `make layout` draws the CCO pair (it is part of
+250 CPU-minutes), and `make offset-corners` the zero-input agreement at
+ss_cold (about 105). `make layout` draws the CCO pair (it is part of
 `make build`), and `$PYTHON_EXE layout/plot_layout.py` redraws its plot.
 
 ### CI time
