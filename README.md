@@ -34,10 +34,11 @@ The whole converter converts on transistors at all three corners. The CCO
 pair is simulated from its drawn layout (Magic's extraction, capacitance
 only), every other block from its schematic, and the kit cells from the
 kit's extracted layout (parasitics "c"). No figure is from the model, which
-is not built yet. Every figure below comes from CI run H, `.ci/run` on a
-clean clone of commit 9e1eac3 with an empty HOME, which ended in SIGNOFF
-FAIL on one row, half_tail_match, that was met in CI run G and was not on
-the pending list; it is pending now (see below), and CI was not run again.
+does not run in CI yet. Every converter figure below comes from CI run I,
+`.ci/run` on a clean clone of commit 8995c29 with an empty HOME, which
+ended in SIGNOFF OPEN with every failing row on the pending list. The logic
+figures come from `signoff sim signoff/tdc.toml logic` and `flow` on commit
+2921733.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
@@ -48,20 +49,29 @@ the pending list; it is pending now (see below), and CI was not run again.
 | overflow_sro | 0 samples | 0 | every corner, ±7.2 ns | met |
 | power | ≤ 1 mW | 0.63 mW | tt, +7.2 ns | met |
 | startup | ≤ 100 ns | 60.4 ns | ss_cold | met |
-| offset_untrimmed | ±1 ns | 0.55 ns | ff_hot, 10 samples | met |
-| offset_trimmed | ±50 ps | −27.7 ps | tt, 10 samples | met |
-| trim_step | ≤ 80 ps | 58.8 ps | ff_hot, 10 samples | met |
+| offset_untrimmed | ±1 ns | 0.54 ns | ff_hot, 10 samples | met |
+| offset_trimmed | ±50 ps | −27.3 ps | tt, 10 samples | met |
+| trim_step | ≤ 80 ps | 58.6 ps | ff_hot, 10 samples | met |
 | supply_step | ≤ 20 ps | 5.3 ps | ss_cold, 10 samples | met |
-| half_tail_match (own) | ≤ 1.0 % | 1.09 % | ff_hot, 10 samples (1 of 30 above) | pending |
-| offset_agreement (own) | ≤ 25 ps | 53.6 ps | tt | pending |
+| half_tail_match (own) | ≤ 1.0 % | 1.25 % | ss_cold, 10 samples (1 of 30 above) | pending |
+| offset_agreement (own) | ≤ 25 ps | 46.8 ps | tt | pending |
 | ring_frequency (own) | ≥ 5 MHz from k·fs | 13.0 MHz | ff_hot | met |
 | input_range (own) | ≤ 100 ps | 48.8 ps | ss_cold | met |
 | recovery (own) | ≤ 2 samples | 0 samples | tt, edges bench | met |
 | recovery_input (own) | ≤ 2 samples | 1 sample | tt, inputs bench | met |
 | recovery_supply (own) | ≤ 2 samples | 0 samples | tt, overload bench | met |
 | pair_match (cco_pair.toml) | ±200 kHz | −30.0 kHz | ss_cold | met |
-| model_agreement, inl, sndr, loop_stability | | | | the model is not built |
-| logic_bench, logic_reset, flow_routing, slack_slow, slack_fast | | | | the logic is not built |
+| logic_bench | 0 failures | 0 | Icarus | met |
+| logic_reset | 0 unknown outputs | 0 | Icarus | met |
+| flow_routing | 0 violations | 0 | stock flow, sky130hd | met |
+| slack_slow | ≥ 0 ns | 0.728 ns (hold) | ss, 100 °C, 1.60 V, 5% derate | met |
+| slack_fast | ≥ 0 ns | 0.121 ns (hold) | ff, −40 °C, 1.95 V, 5% derate | met |
+| model_agreement, inl, sndr, loop_stability | | | | the model does not run in CI yet |
+
+With the CCO-pair fixture on the loop's DAC pattern (see below) the trim
+bench's figures moved by a few picoseconds against CI run H, and the worst
+half-tail match moved from 1.09% (ff_hot, sample 3; 0.41% in run I) to
+1.25% (ss_cold, sample 3), again the only one of 30 above the limit.
 
 The rings now run at 65.4 MHz in the loop at tt, 66.7 MHz at ss_cold and
 63.0 MHz at ff_hot (fitted to CKP and CKN over the counted samples), at
@@ -83,7 +93,7 @@ and 668.2), a gain about 1.2% low, and function_budget misses at ff_hot,
 
 At tin = 0 the loop reads +9.4 ps at tt (corrected by the first
 integrator's phase at both ends of the window) and the CCO-pair bench
-+63.0 ps at the same trim code in CI run H, 53.6 ps apart, so
++56.1 ps at the same trim code in CI run I, 46.8 ps apart, so
 offset_agreement stays open. At the first convergence reference the loop
 reads +33.0 ps. The pair bench's reading follows the DAC cells that switch
 each sample, about 11 ps a cell, so its fixture now drives a six-sample
@@ -99,9 +109,9 @@ DN_IN, the converter's output loads on D, and the SRO on a bias tree of
 its own in the loop.
 
 At ss_cold (`make offset-corners`, convert at tin = 0 outside CI, on the
-converter of a9a5d70) the loop reads −172.1 ps at the CI's settings and −116.7 ps at the
-first reference, against −53.0 ps on the pair bench, so the agreement is
-missed there by far (pending item offset_agreement_corners). A count of the
+converter of a9a5d70) the loop reads −172.1 ps at the CI's settings and
+−116.7 ps at the first reference, against −53.0 ps on the pair bench, so
+the agreement is missed there by far (pending item offset_agreement_corners). A count of the
 128-sample sum is worth about 40 ps of input, so the convergence table's
 2-count agreement does not settle the zero-input reading, which moved by
 24 ps at tt and 55 ps at ss_cold between the CI's settings and the
@@ -371,18 +381,22 @@ that it ran, and each bench's core-minutes (the wall time of each
 single-thread run that signoff left, from `tdc/cputable.py`). CI run H, on a
 clean clone of 9e1eac3 with an empty HOME on this 8-core machine and nothing
 else running, took 5,097 s of wall time (85 minutes) and 34,322 s of CPU
-(572 minutes).
+(572 minutes). CI run I, on 8995c29, took 5,504 s (92 minutes) and 31,811 s
+of CPU (530 minutes), but up to three other single-thread jobs shared the
+machine for most of it (a load of 9 to 11), so its wall time and its
+core-minutes run high; run H's are the clean measurement.
 
-| Bench | Runs | Core-minutes | Source |
+| Bench | Runs | Core-minutes, run H | Core-minutes, run I (shared) |
 |---|---|---|---|
-| convert | 9, and 3 that stop at once | 257.8 | CI run H |
-| trim | 30 samples | 165.2 | CI run H |
-| supply_step | 30 samples, two runs each | 84.9 | CI run H |
-| inputs, overload, edges | 1 each | 19.1, 18.2, 14.9 | CI run H |
-| startup | 3 | 6.4 | CI run H |
-| input_range | 3 | 4.6 | CI run H |
-| startup fault | 3 | 1.0 | CI run H |
-| cco_pair.toml (DRC, LVS, cco_match, layout fault) | | 2.5 | CI run H |
+| convert | 9, and 3 that stop at once | 257.8 | 306.4 |
+| trim | 30 samples | 165.2 | 173.7 |
+| supply_step | 30 samples, two runs each | 84.9 | 82.8 |
+| inputs, overload, edges | 1 each | 19.1, 18.2, 14.9 | 19.0, 18.3, 15.4 |
+| startup | 3 | 6.4 | 7.0 |
+| input_range | 3 | 4.6 | 4.7 |
+| startup fault | 3 | 1.0 | 1.0 |
+| cco_pair.toml (DRC, LVS, cco_match, layout fault) | | 2.5 | 2.4 |
+| logic, flow (not in runs H and I) | 1 each | | about 0.1 and 7.2 (`signoff sim`, 2921733) |
 
 Against CI run G, the 8 discarded samples took 56 core-minutes off the
 convert runs, and the CCO-pair bench's reltol of 3e-5 added 61 to the trim
@@ -397,7 +411,10 @@ item ci_cost). The convert runs at the CI's settings are the cheapest that
 converge (the references cost 2.5 and 4.4 times as much); the levers left
 are the trim bench's reltol (1e-4 costs 4% more timepoints than 1e-3 but
 missed the 5 ps agreement at ss_cold by 0.1 ps in one run) and the
-supply-step bench's paired runs.
+supply-step bench's paired runs. The estimate leaves out what meeting
+offset_agreement in CI would take: the loop's zero-input run at the first
+reference, about 70 core-minutes in one run, past the convert bench's
+60-minute limit.
 
 ## Ports
 
@@ -418,8 +435,10 @@ supply-step bench's paired runs.
 |---|---|
 | cells/ | one SPICE subcircuit a block, and the top level `tdc.spice` |
 | layout/ | the Magic script that draws the CCO pair, and the script that plots it |
-| benches/ | the sign-off benches (convert, startup, trim, supply_step, edges, inputs, overload, input_range) and their fixtures |
+| benches/ | the sign-off benches (convert, startup, trim, supply_step, edges, inputs, overload, input_range, logic, flow) and their fixtures |
 | benches/blocks/ | block benches used while sizing, run with the configurations in dev/ |
+| rtl/ | the CODE register and the trim engine in SystemVerilog, with their Icarus benches in rtl/bench/ |
+| flow/ | the stock-flow configuration, constraints and per-corner timing script of the logic |
 | tdc/ | measurement code of the benches (edges, slips, SRO advance, offset, trim search) |
 | tests/ | pytest tests of the measurement code, with inputs in tests/cases/ |
 | signoff/ | the sign-off configurations (`tdc.toml`, and `cco_pair.toml` for the drawn pair), the locked limits and the pending list |
