@@ -279,6 +279,31 @@ loop slips. At ss_cold with 11 µA, −7.2 ns, the SRO leaves its window in
 sample overflows. The macro therefore converts over ±7.2 ns only near the
 nominal 10 µA, and the IREF range stays open in `signoff/pending`.
 
+## Loop model
+
+tdc/loopmodel.py models the loop on block figures at one corner, in numpy
+with the time loop in numba. Both CCO phases and the SRO phase are
+integrated exactly between events, each ring following its node current
+through its tuning curve and a first-order lag. The input and inner PFDs
+are state machines (the inner one with its slip detector, which holds RUN
+low for a sample and raises OVL), the quantizer is the XOR of two ranks of
+the nine SRO phases, and the nine DAC cells switch the measured CLK-to-D
+delay after the CLK edge. `benches/model_core.py FIGURES.json` prints the
+model's figures: inl_pct_fs (a slow ramp over ±8 ns, the output filtered to
+500 kHz against its least-squares line), sndr_db (a 7.2 ns sinusoid at
+fs/2110 in the 500 kHz band), pole_radius (the cubic of the linear loop
+with the measured delay, and the same from the simulated open loop),
+noise_ps, ripple_spur_dbfs and the mean code at DC inputs.
+
+On the ideal parameter set (tests/cases/loop_ideal.json: linear 1 MHz/µA
+rings at 65 MHz, ΔI = 16 µA, 2 µA cells, an SRO at 62.5 MHz with a 26 MHz
+gain, 1 ns CLK-to-D, no lags or noise) the model gives an INL of 0.020% FS,
+an SNDR of 65.0 dB, a pole radius of 0.641 (0.636 simulated) and mean codes
+of 3.055, 4.492 and 5.945 at −7.2, 0 and +7.2 ns, in about 10 s of CPU
+with the compile. The block benches that measure these figures on
+transistors, the model bench and the convert bench's agreement figure are
+not built yet, so no row reads the model in CI.
+
 ## Trim engine
 
 The logic (rtl/, SystemVerilog) registers the ones count of D[8:0] as CODE
@@ -439,7 +464,7 @@ reference, about 70 core-minutes in one run, past the convert bench's
 | benches/blocks/ | block benches used while sizing, run with the configurations in dev/ |
 | rtl/ | the CODE register and the trim engine in SystemVerilog, with their Icarus benches in rtl/bench/ |
 | flow/ | the stock-flow configuration, constraints and per-corner timing script of the logic |
-| tdc/ | measurement code of the benches (edges, slips, SRO advance, offset, trim search) |
+| tdc/ | measurement code of the benches (edges, slips, SRO advance, offset, trim search) and the loop model |
 | tests/ | pytest tests of the measurement code, with inputs in tests/cases/ |
 | signoff/ | the sign-off configurations (`tdc.toml`, and `cco_pair.toml` for the drawn pair), the locked limits and the pending list |
 | doc/ | design review, design notes, plots |
