@@ -34,11 +34,12 @@ The whole converter converts on transistors at all three corners. The CCO
 pair is simulated from its drawn layout (Magic's extraction, capacitance
 only), every other block from its schematic, and the kit cells from the
 kit's extracted layout (parasitics "c"). No figure is from the model, which
-does not run in CI yet. Every converter figure below comes from CI run I,
-`.ci/run` on a clean clone of commit 8995c29 with an empty HOME, which
-ended in SIGNOFF OPEN with every failing row on the pending list. The logic
-figures come from `signoff sim signoff/tdc.toml logic` and `flow` on commit
-2921733.
+does not run in CI yet. Every figure below comes from CI run J, `.ci/run`
+on a clean clone of commit 0e1e022 with an empty HOME, which ended in
+SIGNOFF OPEN with every failing row on the pending list; CI run I, on
+8995c29 before the logic was added, gave the same converter figures. The
+datasheet (doc/datasheet.rst) gives the results with their sources, the
+main curves and the tester procedure.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
@@ -398,6 +399,9 @@ side's R and C), outside CI. `make converge` runs the convergence table and
 250 CPU-minutes), and `make offset-corners` the zero-input agreement at
 ss_cold (about 105). `make layout` draws the CCO pair (it is part of
 `make build`), and `$PYTHON_EXE layout/plot_layout.py` redraws its plot.
+`python3 doc/plot_datasheet.py --run build/signoff/tdc` redraws the
+datasheet's other plots from a sign-off run (it needs matplotlib, which CI
+does not install).
 
 ### CI time
 
@@ -409,7 +413,11 @@ else running, took 5,097 s of wall time (85 minutes) and 34,322 s of CPU
 (572 minutes). CI run I, on 8995c29, took 5,504 s (92 minutes) and 31,811 s
 of CPU (530 minutes), but up to three other single-thread jobs shared the
 machine for most of it (a load of 9 to 11), so its wall time and its
-core-minutes run high; run H's are the clean measurement.
+core-minutes run high; run H's are the clean measurement. CI run J, on
+0e1e022 with the logic, its flow and the logic fault, took 6,114 s
+(102 minutes) and 36,842 s of CPU (614 minutes) with one other
+single-thread job beside it throughout (a load of about 9); its flow bench
+took 7.6 core-minutes and the logic bench 0.1.
 
 | Bench | Runs | Core-minutes, run H | Core-minutes, run I (shared) |
 |---|---|---|---|
@@ -421,7 +429,7 @@ core-minutes run high; run H's are the clean measurement.
 | input_range | 3 | 4.6 | 4.7 |
 | startup fault | 3 | 1.0 | 1.0 |
 | cco_pair.toml (DRC, LVS, cco_match, layout fault) | | 2.5 | 2.4 |
-| logic, flow (not in runs H and I) | 1 each | | about 0.1 and 7.2 (`signoff sim`, 2921733) |
+| logic, flow (not in runs H and I) | 1 each | | 0.1 and 7.6 (run J) |
 
 Against CI run G, the 8 discarded samples took 56 core-minutes off the
 convert runs, and the CCO-pair bench's reltol of 3e-5 added 61 to the trim
