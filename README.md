@@ -301,9 +301,15 @@ rings at 65 MHz, ΔI = 16 µA, 2 µA cells, an SRO at 62.5 MHz with a 26 MHz
 gain, 1 ns CLK-to-D, no lags or noise) the model gives an INL of 0.020% FS,
 an SNDR of 65.0 dB, a pole radius of 0.641 (0.636 simulated) and mean codes
 of 3.055, 4.492 and 5.945 at −7.2, 0 and +7.2 ns, in about 10 s of CPU
-with the compile. The block benches that measure these figures on
-transistors, the model bench and the convert bench's agreement figure are
-not built yet, so no row reads the model in CI.
+with the compile. A first cut of the model bench (benches/model.py,
+tdc/blockfigures.py) measures the block figures on transistors at the
+corner and mismatch sample and then runs the model. Outside CI (`signoff
+sim dev/model.toml model`, five samples a corner, model on transistor
+block figures) it gave an INL of 0.13 to 0.29% FS, an SNDR of 50.5 to
+57.8 dB and a pole radius of 0.73 to 0.83 over the three corners, with
+about 4 ps rms of noise and a ripple spur of −58 to −61 dBFS. It is not in
+CI yet and the convert bench prints no agreement figure, so no row reads
+the model.
 
 ## Trim engine
 
