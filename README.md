@@ -305,8 +305,8 @@ with the compile. A first cut of the model bench (benches/model.py,
 tdc/blockfigures.py) measures the block figures on transistors at the
 corner and mismatch sample and then runs the model. Outside CI (`signoff
 sim dev/model.toml model`, five samples a corner, model on transistor
-block figures) it gave an INL of 0.13 to 0.29% FS, an SNDR of 50.5 to
-57.8 dB and a pole radius of 0.73 to 0.83 over the three corners, with
+block figures) it gave an INL of 0.13 to 0.30% FS, an SNDR of 50.4 to
+58.1 dB and a pole radius of 0.73 to 0.82 over the three corners, with
 about 4 ps rms of noise and a ripple spur of −58 to −61 dBFS. It is not in
 CI yet and the convert bench prints no agreement figure, so no row reads
 the model.
