@@ -8,10 +8,14 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
+import numpy as np  # noqa: E402
+
 from tdc import loopmodel  # noqa: E402
 
 FIGURES = ("inl", "sndr", "noise", "pole", "spur", "mean")
 DC_INPUTS = (-7.2, 0.0, 7.2)
+NOISE_KEYS = ("the cco_p, cco_n and dac noise densities only, a .noise estimate of the centre "
+              "sources and DAC cells that may leave out the rings' own devices")
 
 
 def options(argv=None):
@@ -26,11 +30,16 @@ def options(argv=None):
                         help="drop EN this many samples after RUN and count after the restart")
     parser.add_argument("--trim", type=int, default=loopmodel.RESET_TRIM, help="trim code")
     parser.add_argument("--seed", type=int, default=0, help="seed of the frequency noise")
+    parser.add_argument("--spread", type=int, default=0,
+                        help="INL and SNDR again on this many draws of the ring curves")
+    parser.add_argument("--spread-seed", type=int, default=1, help="seed of the curve draws")
     args = parser.parse_args(argv)
     args.only = [name.strip() for name in args.only.split(",") if name.strip()]
     unknown = sorted(set(args.only) - set(FIGURES))
     if unknown or not args.only:
         parser.error(f"unknown figures {', '.join(unknown) or '(none given)'}")
+    if args.spread < 0:
+        parser.error(f"--spread {args.spread} is negative")
     if not 8 <= args.start <= 12:
         parser.error(f"START at {args.start} ns is outside 8 to 12 ns")
     for tin in args.tin or ():
@@ -61,6 +70,10 @@ def main(argv=None):
     print("figures_from = model")
     print(f"block_figures = {figures['corner'] or 'no corner'}, {figures['source'] or 'no source'}")
     timed("compile", lambda: loopmodel.convert(figures, 0.0, count=1, trim_code=args.trim))
+    for ring in ("cco_p", "cco_n"):
+        curve = loopmodel.ring_curve(figures, ring)
+        show(f"{ring}_curve_degree", curve.degree)
+        show(f"{ring}_curve_residual_mhz", curve.residual / 1e6)
 
     if "inl" in args.only:
         show("inl_pct_fs", timed("inl", lambda: loopmodel.inl_pct_fs(
@@ -73,7 +86,7 @@ def main(argv=None):
             show("sndr_db", sine["sndr_db"])
         if "noise" in args.only:
             show("noise_ps", sine["noise_ps"])
-            print("noise_basis = .noise estimate")
+            print(f"noise_basis = {figures['noise_covers'] or NOISE_KEYS}")
 
     if "pole" in args.only:
         show("loop_gain", loopmodel.loop_gain(figures, args.trim))
@@ -95,6 +108,30 @@ def main(argv=None):
             for name in ("mean_code", "code_error_pct_fs", "code_sigma", "pfd_slips",
                          "sro_slips", "advance_min", "advance_max"):
                 show(f"{name}_at_{tin:g}ns", point[name])
+
+    if args.spread:
+        inl, sndr = timed("spread", lambda: spread(figures, args))
+        show("spread_count", args.spread)
+        show("spread_error_mhz", figures["cco_frequency_error"] / 1e6)
+        show("inl_spread_min_pct_fs", min(inl))
+        show("inl_spread_max_pct_fs", max(inl))
+        show("sndr_spread_min_db", min(sndr))
+        show("sndr_spread_max_db", max(sndr))
+
+
+def spread(figures, args):
+    """INL and SNDR with both rings' points drawn within their read error, one draw a run."""
+    generator = np.random.default_rng(args.spread_seed)
+    inl, sndr = [], []
+    for draw in range(args.spread):
+        drawn = loopmodel.drawn_curves(figures, generator)
+        try:
+            inl.append(loopmodel.inl_pct_fs(drawn, trim_code=args.trim, seed=args.seed))
+            sine = loopmodel.sine_figures(drawn, trim_code=args.trim, seed=args.seed)
+            sndr.append(sine["sndr_db"])
+        except loopmodel.FigureError as error:
+            sys.exit(f"model_core: curve draw {draw}: {error}")
+    return inl, sndr
 
 
 if __name__ == "__main__":

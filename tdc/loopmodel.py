@@ -51,6 +51,7 @@ SCHEMA = {
     "cco_p_frequency_mhz": ("cco_p_frequency", 1e6, CURVE, "increasing"),
     "cco_n_current_ua": ("cco_n_current", 1e-6, CURVE, "increasing"),
     "cco_n_frequency_mhz": ("cco_n_frequency", 1e6, CURVE, "increasing"),
+    "cco_frequency_error_mhz": ("cco_frequency_error", 1e6, None, "positive"),
     "cco_p_centre_ua": ("cco_p_centre", 1e-6, None, "positive"),
     "cco_n_centre_ua": ("cco_n_centre", 1e-6, None, "positive"),
     "cco_p_lag_ns": ("cco_p_lag", 1e-9, None, "nonnegative"),
@@ -61,6 +62,10 @@ SCHEMA = {
     "cco_n_noise_hz_per_rthz": ("cco_n_noise", 1.0, None, "nonnegative"),
     "half_tail_up_ua": ("half_tail_up", 1e-6, None, "positive"),
     "half_tail_dn_ua": ("half_tail_dn", 1e-6, None, "positive"),
+    "half_tail_up_slope_mhz_per_ns": ("half_tail_up_slope", 1e15, None, "positive"),
+    "half_tail_dn_slope_mhz_per_ns": ("half_tail_dn_slope", 1e15, None, "positive"),
+    "half_tail_up_intercept_khz": ("half_tail_up_intercept", 1e3, None, "any"),
+    "half_tail_dn_intercept_khz": ("half_tail_dn_intercept", 1e3, None, "any"),
     "dac_unit_ua": ("dac_unit", 1e-6, PHASES, "positive"),
     "dac_noise_hz_per_rthz": ("dac_noise", 1.0, None, "nonnegative"),
     "trim_bit_na": ("trim_bit", 1e-9, TRIM_BITS, "positive"),
@@ -77,7 +82,7 @@ SCHEMA = {
     "sro_lag_ns": ("sro_lag", 1e-9, None, "nonnegative"),
     "sro_supply_mhz_per_v": ("sro_supply", 1e6, None, "any"),
 }
-LABELS = ("corner", "source")
+LABELS = ("corner", "source", "noise_covers")
 
 
 def _number(key, value):
@@ -108,7 +113,10 @@ def check(raw):
     if missing:
         raise FigureError(f"missing block figures {', '.join(missing)}")
 
-    figures = {label: str(raw.get(label, "")) for label in LABELS}
+    for label in LABELS:
+        if not isinstance(raw.get(label, ""), str):
+            raise FigureError(f"label {label} is {raw[label]!r}, not a string")
+    figures = {label: raw.get(label, "") for label in LABELS}
     for key, (name, scale, length, rule) in SCHEMA.items():
         value = raw[key]
         if length is None:
@@ -161,11 +169,72 @@ def load(path):
 
 # Loop parameters for the kernel
 
+class Curve(NamedTuple):
+    coefficients: np.ndarray
+    middle: float
+    half_span: float
+    degree: int
+    residual: float
+
+
+# samples a curve's slope is checked on
+SLOPE_CHECKS = 401
+
+
+def ring_curve(figures, ring):
+    """Lowest-degree least-squares polynomial through a ring's points within their read error.
+
+    The current is scaled to -1 to 1 across the points. The model never leaves that span,
+    because loop_parameters refuses a loop that reaches past it. A degree held in the
+    figures (drawn_curves sets one) is taken as it is.
+    """
+    current = np.asarray(figures[f"{ring}_current"], dtype=float)
+    frequency = np.asarray(figures[f"{ring}_frequency"], dtype=float)
+    error = figures["cco_frequency_error"]
+    middle = (current[0] + current[-1]) / 2
+    half_span = (current[-1] - current[0]) / 2
+    x = (current - middle) / half_span
+    held = figures.get(f"{ring}_curve_degree")
+    for degree in [held] if held else range(1, len(current)):
+        coefficients = np.polyfit(x, frequency, degree)
+        residual = float(np.max(np.abs(np.polyval(coefficients, x) - frequency)))
+        if held or residual <= error:
+            break
+    else:
+        raise FigureError(f"{ring} curve's fit misses its points by {residual / 1e6:.3g} MHz")
+
+    slope = np.polyval(np.polyder(coefficients), np.linspace(-1, 1, SLOPE_CHECKS))
+    if np.any(slope <= 0):
+        raise FigureError(f"{ring} curve's fit of degree {degree} does not rise across its points")
+    return Curve(coefficients, float(middle), float(half_span), degree, residual)
+
+
+def curve_frequency(curve, current):
+    return np.polyval(curve.coefficients, (np.asarray(current) - curve.middle) / curve.half_span)
+
+
+def drawn_curves(figures, generator):
+    """Copy of the figures with every ring point moved by a uniform draw within its read error.
+
+    Each ring keeps the degree fitted to the bench's own points. A drawn point can lie twice
+    the read error from the curve, so choosing afresh would push the degree up.
+    """
+    figures = dict(figures)
+    error = figures["cco_frequency_error"]
+    for ring in ("cco_p", "cco_n"):
+        figures[f"{ring}_curve_degree"] = ring_curve(figures, ring).degree
+        points = np.asarray(figures[f"{ring}_frequency"], dtype=float)
+        figures[f"{ring}_frequency"] = points + generator.uniform(-error, error, len(points))
+    return figures
+
+
 class Loop(NamedTuple):
-    p_current: np.ndarray
-    p_frequency: np.ndarray
-    n_current: np.ndarray
-    n_frequency: np.ndarray
+    p_curve: np.ndarray
+    p_middle: float
+    p_half_span: float
+    n_curve: np.ndarray
+    n_middle: float
+    n_half_span: float
     p_centre: float
     n_centre: float
     p_lag: float
@@ -174,6 +243,10 @@ class Loop(NamedTuple):
     n_supply: float
     tail_up: float
     tail_dn: float
+    move_up: float
+    move_dn: float
+    kick_up: float
+    kick_dn: float
     dac_unit: np.ndarray
     trim_p: float
     trim_n: float
@@ -200,6 +273,28 @@ def trim_currents(figures, trim_code):
     return float(np.sum(bits * weights)), float(np.sum((1 - bits) * weights))
 
 
+def zero_input_currents(figures, trim_code=RESET_TRIM):
+    """Each ring's current at zero input, both pulses low and half the DAC on each node (A)."""
+    trim_p, trim_n = trim_currents(figures, trim_code)
+    half = PHASES / 2 * float(np.mean(figures["dac_unit"]))
+    return (figures["cco_p_centre"] - figures["half_tail_up"] - half - trim_p,
+            figures["cco_n_centre"] - figures["half_tail_dn"] - half - trim_n)
+
+
+def pulsed_currents(figures, trim_code=RESET_TRIM):
+    """Current that UP_IN and DN_IN each move from one node to the other while high (A).
+
+    A pulsed line's slope is the sample's mean fP - fN over the pulse width, so it is
+    (kv_p + kv_n) * I / Ts with the rings' own slopes at the zero-input currents.
+    """
+    current_p, current_n = zero_input_currents(figures, trim_code)
+    pair = ring_gain(figures, "cco_p", current_p) + ring_gain(figures, "cco_n", current_n)
+    if not pair > 0:
+        raise FigureError("the rings' curves are flat at the zero-input current")
+    return (float(figures["half_tail_up_slope"] * TS / pair),
+            float(figures["half_tail_dn_slope"] * TS / pair))
+
+
 def loop_parameters(figures, trim_code=RESET_TRIM):
     # one set of types, so that numba compiles the time loop once
     figures = dict(figures)
@@ -209,12 +304,15 @@ def loop_parameters(figures, trim_code=RESET_TRIM):
         else:
             figures[name] = np.asarray(figures[name], dtype=float)
     trim_p, trim_n = trim_currents(figures, trim_code)
+    move_up, move_dn = pulsed_currents(figures, trim_code)
 
-    # node current range that the steering, DAC and trim can reach
-    sinks = figures["half_tail_up"] + figures["half_tail_dn"] + np.sum(figures["dac_unit"])
-    for ring, trim in (("cco_p", trim_p), ("cco_n", trim_n)):
-        highest = figures[f"{ring}_centre"] - trim
-        lowest = highest - sinks
+    # node current range that the pulses, DAC and trim can reach
+    dac = np.sum(figures["dac_unit"])
+    reach = {"cco_p": (trim_p + figures["half_tail_up"], move_up, move_dn),
+             "cco_n": (trim_n + figures["half_tail_dn"], move_dn, move_up)}
+    for ring, (held, rise, fall) in reach.items():
+        highest = figures[f"{ring}_centre"] - held + rise
+        lowest = figures[f"{ring}_centre"] - held - dac - fall
         curve = figures[f"{ring}_current"]
         if lowest < curve[0] or highest > curve[-1]:
             raise FigureError(
@@ -229,13 +327,18 @@ def loop_parameters(figures, trim_code=RESET_TRIM):
     if both <= 0:
         raise FigureError("SRO pulsed centre puts the both-high frequency below zero")
 
+    curve_p = ring_curve(figures, "cco_p")
+    curve_n = ring_curve(figures, "cco_n")
     return Loop(
-        p_current=figures["cco_p_current"], p_frequency=figures["cco_p_frequency"],
-        n_current=figures["cco_n_current"], n_frequency=figures["cco_n_frequency"],
+        p_curve=curve_p.coefficients, p_middle=curve_p.middle, p_half_span=curve_p.half_span,
+        n_curve=curve_n.coefficients, n_middle=curve_n.middle, n_half_span=curve_n.half_span,
         p_centre=figures["cco_p_centre"], n_centre=figures["cco_n_centre"],
         p_lag=figures["cco_p_lag"], n_lag=figures["cco_n_lag"],
         p_supply=figures["cco_p_supply"], n_supply=figures["cco_n_supply"],
         tail_up=figures["half_tail_up"], tail_dn=figures["half_tail_dn"],
+        move_up=move_up, move_dn=move_dn,
+        kick_up=figures["half_tail_up_intercept"] * TS,
+        kick_dn=figures["half_tail_dn_intercept"] * TS,
         dac_unit=figures["dac_unit"], trim_p=trim_p, trim_n=trim_n,
         input_reset=figures["input_pfd_reset"], inner_reset=figures["inner_pfd_reset"],
         clk_to_d=figures["clk_to_d"],
@@ -318,20 +421,28 @@ def _dac_sinks(units, word):
 
 
 @njit
+def _polynomial(coefficients, middle, half_span, current):
+    x = (current - middle) / half_span
+    value = 0.0
+    for coefficient in coefficients:
+        value = value * x + coefficient
+    return value
+
+
+@njit
 def _cco_targets(loop, up_in, dn_in, dac_p, dac_n, supply, noise_p, noise_n):
-    # UP_IN moves tail A from SUMP to SUMN, DN_IN tail B from SUMN to SUMP
-    current_p = loop.p_centre - loop.trim_p - dac_p
-    current_n = loop.n_centre - loop.trim_n - dac_n
+    # The held tails set the operating point. While high, UP_IN moves its pulsed current
+    # from SUMP to SUMN and DN_IN its own from SUMN to SUMP.
+    current_p = loop.p_centre - loop.trim_p - dac_p - loop.tail_up
+    current_n = loop.n_centre - loop.trim_n - dac_n - loop.tail_dn
     if up_in:
-        current_n -= loop.tail_up
-    else:
-        current_p -= loop.tail_up
+        current_p += loop.move_up
+        current_n -= loop.move_up
     if dn_in:
-        current_p -= loop.tail_dn
-    else:
-        current_n -= loop.tail_dn
-    target_p = np.interp(current_p, loop.p_current, loop.p_frequency)
-    target_n = np.interp(current_n, loop.n_current, loop.n_frequency)
+        current_p -= loop.move_dn
+        current_n += loop.move_dn
+    target_p = _polynomial(loop.p_curve, loop.p_middle, loop.p_half_span, current_p)
+    target_n = _polynomial(loop.n_curve, loop.n_middle, loop.n_half_span, current_n)
     return (target_p + loop.p_supply * supply + noise_p,
             target_n + loop.n_supply * supply + noise_n)
 
@@ -516,11 +627,16 @@ def _run(loop, start, stop, enable, forced, noise_p, noise_n, ripple_amplitude, 
             elif event == START:
                 start_at = np.inf
                 up_in = True
+                # each pulse's intercept, as a step of theta1 split over both rings
+                phase_p += loop.kick_up / 2
+                phase_n -= loop.kick_up / 2
                 if dn_in and input_reset_at == np.inf:
                     input_reset_at = t + loop.input_reset
             elif event == STOP:
                 stop_at = np.inf
                 dn_in = True
+                phase_p += loop.kick_dn / 2
+                phase_n -= loop.kick_dn / 2
                 if up_in and input_reset_at == np.inf:
                     input_reset_at = t + loop.input_reset
             elif event == INPUT_RESET:
@@ -656,7 +772,8 @@ def convert(figures, tin, start=10e-9, discard=DISCARD, count=COUNT, trim_code=R
     run = simulate(figures, starts, stops, enable, trim_code=trim_code, seed=seed)
     first = rise + 1 + discard
     codes = run.code[first:first + count]
-    window = run.advance[first + 1:first + count + 1]
+    # the code and the advance at one CLK edge share an index
+    window = run.advance[first:first + count]
     ran = run.advance[run.advance >= 0]
     mean_code = float(np.mean(codes))
     return {
@@ -685,19 +802,17 @@ def cubic_radius(gain, delay):
 
 
 def ring_gain(figures, ring, current):
-    """Slope of a ring's curve over one mean DAC unit each side of current (Hz/A)."""
+    """Slope of a ring's fitted curve over one mean DAC unit each side of current (Hz/A)."""
     unit = float(np.mean(figures["dac_unit"]))
-    curve = figures[f"{ring}_current"], figures[f"{ring}_frequency"]
-    return (np.interp(current + unit, *curve) - np.interp(current - unit, *curve)) / (2 * unit)
+    curve = ring_curve(figures, ring)
+    rise = curve_frequency(curve, current + unit) - curve_frequency(curve, current - unit)
+    return float(rise / (2 * unit))
 
 
 def loop_gain(figures, trim_code=RESET_TRIM):
     """H*G = 36*K1*dF2*Ts^2 at zero input, on the SRO's steeper side."""
-    trim_p, trim_n = trim_currents(figures, trim_code)
     unit = float(np.mean(figures["dac_unit"]))
-    half = PHASES / 2 * unit
-    current_p = figures["cco_p_centre"] - figures["half_tail_up"] - half - trim_p
-    current_n = figures["cco_n_centre"] - figures["half_tail_dn"] - half - trim_n
+    current_p, current_n = zero_input_currents(figures, trim_code)
     pull = unit * (ring_gain(figures, "cco_p", current_p) + ring_gain(figures, "cco_n", current_n))
     sro = max(figures["sro_pulsed_up_gain"], figures["sro_pulsed_dn_gain"])
     return float(pull * STATES * sro * TS ** 2)

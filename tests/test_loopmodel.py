@@ -62,14 +62,56 @@ def side_slopes(figures):
     return (codes[4] - codes[1]) / 3, (codes[-1] - codes[-4]) / 3
 
 
+# one code moves a DAC unit across, 2 uA on both 1 MHz/uA rings
+HZ_PER_CODE = 2 * 1e12 * 2e-6
+
+
+def test_pulsed_currents_follow_the_ring_slopes(ideal):
+    # 0.8 MHz/ns * 20 ns over 2 MHz/uA
+    assert loopmodel.pulsed_currents(ideal) == pytest.approx((8e-6, 8e-6))
+    unequal = changed(ideal, half_tail_up_slope=0.9e15, half_tail_dn_slope=0.7e15)
+    assert loopmodel.pulsed_currents(unequal) == pytest.approx((9e-6, 7e-6))
+    steep = changed(ideal, cco_p_frequency=2 * ideal["cco_p_frequency"],
+                    cco_n_frequency=2 * ideal["cco_n_frequency"])
+    assert loopmodel.pulsed_currents(steep) == pytest.approx((4e-6, 4e-6))
+
+
 def test_unequal_half_tails_bend_the_transfer_at_zero(ideal):
     equal_up, equal_dn = side_slopes(ideal)
-    strong_up, weak_dn = side_slopes(changed(ideal, half_tail_up=8.4e-6, half_tail_dn=7.6e-6))
-    weak_up, strong_dn = side_slopes(changed(ideal, half_tail_up=7.6e-6, half_tail_dn=8.4e-6))
+    strong_up, weak_dn = side_slopes(changed(ideal, half_tail_up_slope=0.84e15,
+                                             half_tail_dn_slope=0.76e15))
+    weak_up, strong_dn = side_slopes(changed(ideal, half_tail_up_slope=0.76e15,
+                                             half_tail_dn_slope=0.84e15))
 
     assert equal_up / equal_dn == pytest.approx(1, abs=0.02)
-    assert strong_up / weak_dn == pytest.approx(8.4 / 7.6, abs=0.03)
-    assert weak_up / strong_dn == pytest.approx(7.6 / 8.4, abs=0.03)
+    assert strong_up / weak_dn == pytest.approx(0.84 / 0.76, abs=0.03)
+    assert weak_up / strong_dn == pytest.approx(0.76 / 0.84, abs=0.03)
+
+
+@pytest.mark.parametrize("up, dn", [(0.88e15, 0.72e15), (0.72e15, 0.88e15)])
+def test_unequal_slopes_break_the_symmetry_about_zero(ideal, up, dn):
+    figures = changed(ideal, half_tail_up_slope=up, half_tail_dn_slope=dn)
+    codes = {tin: mean_code(figures, tin, count=2048) for tin in (-4e-9, 0.0, 4e-9)}
+    bend = codes[4e-9] + codes[-4e-9] - 2 * codes[0.0]
+
+    # +-0.16 codes
+    assert bend == pytest.approx((up - dn) * 4e-9 / HZ_PER_CODE, abs=0.015)
+
+
+@pytest.mark.parametrize("up, dn", [(500e3, -100e3), (100e3, -500e3)])
+def test_intercepts_shift_the_zero_input_code(ideal, up, dn):
+    shifted = mean_code(changed(ideal, half_tail_up_intercept=up, half_tail_dn_intercept=dn), 0.0)
+
+    # +-0.1 codes, signed as fP - fN moves
+    assert shifted - mean_code(ideal, 0.0) == pytest.approx((up + dn) / HZ_PER_CODE, abs=0.01)
+
+
+def test_held_tails_place_the_operating_point_only(ideal):
+    moved = changed(ideal, half_tail_up=9e-6, half_tail_dn=7e-6)
+
+    assert loopmodel.pulsed_currents(moved) == pytest.approx((8e-6, 8e-6))
+    up, dn = side_slopes(moved)
+    assert up / dn == pytest.approx(1, abs=0.02)
 
 
 @pytest.mark.parametrize("tin", [-7.2e-9, 7.2e-9])
@@ -83,6 +125,35 @@ def test_en_restart_settles_without_overflow(ideal, tin, start):
     assert point["code_error_pct_fs"] < 2.0
 
 
+def fake_run(monkeypatch, overflow_at):
+    """convert() on a run whose advance is 22 everywhere but one sample."""
+    def simulate(figures, start, stop, enable, **options):
+        samples = len(enable)
+        advance = np.full(samples, 22)
+        advance[overflow_at(samples)] = 30
+        zeros = np.zeros(samples, np.int64)
+        return loopmodel.Run(np.full(samples, 4), advance, zeros, zeros, zeros, zeros, 0)
+
+    monkeypatch.setattr(loopmodel, "simulate", simulate)
+
+
+@pytest.mark.parametrize("restart_after", [None, 30])
+def test_window_counts_its_first_sample_and_not_the_next(ideal, monkeypatch, restart_after):
+    count = 16
+    options = dict(discard=4, count=count, restart_after=restart_after)
+    rise = loopmodel.LEAD if restart_after is None else loopmodel.LEAD + restart_after + 2
+    first = rise + 1 + 4
+
+    fake_run(monkeypatch, lambda samples: first)
+    assert loopmodel.convert(ideal, 0.0, **options)["sro_slips"] == 1
+    fake_run(monkeypatch, lambda samples: first + count - 1)
+    assert loopmodel.convert(ideal, 0.0, **options)["sro_slips"] == 1
+    fake_run(monkeypatch, lambda samples: first - 1)
+    assert loopmodel.convert(ideal, 0.0, **options)["sro_slips"] == 0
+    fake_run(monkeypatch, lambda samples: first + count)
+    assert loopmodel.convert(ideal, 0.0, **options)["sro_slips"] == 0
+
+
 def test_slip_restarts_the_loop(ideal):
     # 23 uA more on CCO_P than the whole DAC can take back, so theta1 runs away
     figures = changed(ideal, cco_p_centre=85e-6, cco_p_current=np.array([20e-6, 100e-6]),
@@ -91,6 +162,93 @@ def test_slip_restarts_the_loop(ideal):
 
     assert point["pfd_slips"] > 0
     assert point["overloads"] > 0
+
+
+# Ring curves
+
+def bowed(current):
+    return 20e6 + 1.5e12 * (current - 20e-6) - 8e15 * (current - 20e-6) ** 2
+
+
+def bowed_slope(current):
+    return 1.5e12 - 16e15 * (current - 20e-6)
+
+
+@pytest.fixture(scope="module")
+def curved(ideal):
+    points = bowed(ideal["cco_p_current"])
+    return changed(ideal, cco_p_frequency=points, cco_n_frequency=points.copy())
+
+
+def test_curve_takes_the_lowest_degree_within_the_read_error(ideal, curved):
+    curve = loopmodel.ring_curve(curved, "cco_p")
+    assert curve.degree == 2
+    assert curve.residual < 1.0
+    # the best line misses the bow by 3 MHz at the ends and 2 MHz in the middle
+    tight = loopmodel.ring_curve(changed(curved, cco_frequency_error=2.9e6), "cco_p")
+    loose = loopmodel.ring_curve(changed(curved, cco_frequency_error=3.1e6), "cco_p")
+    assert tight.degree == 2
+    assert loose.degree == 1
+    assert loose.residual == pytest.approx(3e6, rel=1e-6)
+    assert loopmodel.ring_curve(ideal, "cco_n").degree == 1
+
+
+@pytest.mark.parametrize("current", [38e-6, 40e-6, 44.6e-6, 51e-6])
+def test_ring_gain_is_the_curve_slope_between_and_at_points(curved, current):
+    # piecewise-linear points would give 1.06e12 at 38 uA
+    assert loopmodel.ring_gain(curved, "cco_p", current) == pytest.approx(
+        bowed_slope(current), rel=1e-9)
+
+
+def test_time_loop_follows_the_fitted_curve(ideal, curved):
+    current_p, current_n = loopmodel.zero_input_currents(curved)
+    pair = bowed_slope(current_p) + bowed_slope(current_n)
+    response = loopmodel.loop_response(curved)
+
+    assert loopmodel.pulsed_currents(curved) == pytest.approx(
+        (0.8e15 * loopmodel.TS / pair,) * 2, rel=1e-9)
+    # 10% above the straight rings' gain
+    assert loopmodel.loop_gain(curved) == pytest.approx(loopmodel.loop_gain(ideal) * pair / 2e12,
+                                                         rel=1e-9)
+    assert response[2] == pytest.approx(-loopmodel.loop_gain(curved), rel=0.01)
+
+
+@pytest.mark.parametrize("dac_p", [0.0, 6.1e-6, 13.3e-6, 18e-6])
+def test_time_loop_reads_the_curve_between_its_points(curved, dac_p):
+    loop = loopmodel.loop_parameters(curved)
+    held = 62e-6 - loop.trim_p - 8e-6 - dac_p
+    targets = [loopmodel._cco_targets(loop, up, dn, dac_p, 0.0, 0.0, 0.0, 0.0)[0]
+               for up, dn in ((False, False), (True, False), (False, True))]
+
+    # straight lines between the points would be up to 0.05 MHz low
+    assert targets == pytest.approx([bowed(held), bowed(held + loop.move_up),
+                                     bowed(held - loop.move_dn)], rel=1e-9)
+
+
+def test_curve_that_needs_a_wiggle_fails(ideal):
+    stepped = changed(ideal, cco_p_frequency=np.array(
+        [40, 41, 42, 43, 44, 60, 61, 62, 63, 64, 65], dtype=float) * 1e6)
+
+    with pytest.raises(FigureError, match="cco_p curve's fit of degree"):
+        loopmodel.ring_curve(stepped, "cco_p")
+
+
+def test_drawn_curves_stay_within_the_read_error(curved):
+    figures = changed(curved, cco_frequency_error=0.05e6)
+    first = loopmodel.drawn_curves(figures, np.random.default_rng(5))
+    again = loopmodel.drawn_curves(figures, np.random.default_rng(5))
+
+    moves = [first[f"{ring}_frequency"] - figures[f"{ring}_frequency"]
+             for ring in ("cco_p", "cco_n")]
+    for move in moves:
+        assert np.max(np.abs(move)) <= 0.05e6
+        assert len(np.unique(move)) == len(move)
+    assert np.max(np.abs(moves[0] - moves[1])) > 0.01e6
+    assert np.max(np.abs(moves[0])) > 0.02e6
+    assert np.array_equal(first["cco_p_frequency"], again["cco_p_frequency"])
+    assert np.array_equal(figures["cco_p_frequency"], curved["cco_p_frequency"])
+    assert first["cco_p_curve_degree"] == first["cco_n_curve_degree"] == 2
+    assert loopmodel.ring_curve(first, "cco_p").degree == 2
 
 
 # Quantizer
@@ -266,7 +424,10 @@ def write(tmp_path, raw):
 
 
 @pytest.mark.parametrize("key", ["cco_p_current_ua", "half_tail_dn_ua", "clk_to_d_ns",
-                                 "sro_pulsed_up_gain_mhz", "trim_bit_na"])
+                                 "sro_pulsed_up_gain_mhz", "trim_bit_na",
+                                 "half_tail_up_slope_mhz_per_ns", "half_tail_dn_slope_mhz_per_ns",
+                                 "half_tail_up_intercept_khz", "half_tail_dn_intercept_khz",
+                                 "cco_frequency_error_mhz"])
 def test_missing_figure_fails(tmp_path, key):
     raw = raw_ideal()
     del raw[key]
@@ -281,6 +442,12 @@ def test_missing_figure_fails(tmp_path, key):
     ("half_tail_up_ua", True, "half_tail_up_ua"),
     ("half_tail_up_ua", -8.0, "half_tail_up_ua"),
     ("cco_n_lag_ns", -1.0, "cco_n_lag_ns"),
+    ("half_tail_dn_slope_mhz_per_ns", -0.8, "half_tail_dn_slope_mhz_per_ns"),
+    ("half_tail_up_slope_mhz_per_ns", 0.0, "half_tail_up_slope_mhz_per_ns"),
+    ("half_tail_up_intercept_khz", "3", "half_tail_up_intercept_khz"),
+    ("half_tail_dn_intercept_khz", None, "half_tail_dn_intercept_khz"),
+    ("cco_frequency_error_mhz", 0.0, "cco_frequency_error_mhz"),
+    ("cco_frequency_error_mhz", [0.01], "cco_frequency_error_mhz"),
     ("dac_unit_ua", [2.0] * 8, "dac_unit_ua"),
     ("dac_unit_ua", 2.0, "dac_unit_ua"),
     ("trim_bit_na", [24.0, 48.0, 96.0, 192.0, "384"], "trim_bit_na"),
@@ -296,6 +463,14 @@ def test_garbled_figure_fails(tmp_path, key, value, message):
     raw[key] = value
 
     with pytest.raises(FigureError, match=message):
+        loopmodel.load(write(tmp_path, raw))
+
+
+def test_label_that_is_not_a_string_fails(tmp_path):
+    raw = raw_ideal()
+    raw["noise_covers"] = 4.05
+
+    with pytest.raises(FigureError, match="noise_covers"):
         loopmodel.load(write(tmp_path, raw))
 
 
@@ -364,6 +539,42 @@ def test_model_core_prints_the_figures(capsys):
     assert float(lines["pole_radius"]) == pytest.approx(0.641, abs=1e-3)
     assert float(lines["mean_code_at_3.6ns"]) == pytest.approx(5.22, abs=0.05)
     assert lines["sro_slips_at_3.6ns"] == "0"
+
+
+def printed(capsys):
+    return dict(line.split(" = ", 1) for line in capsys.readouterr().out.splitlines())
+
+
+def test_model_core_names_what_the_noise_covers(tmp_path, capsys):
+    model_core.main([str(IDEAL), "--only", "noise"])
+    assert "rings' own devices" in printed(capsys)["noise_basis"]
+
+    raw = raw_ideal()
+    raw["noise_covers"] = "centre sources, DAC cells and one running ring stage"
+    model_core.main([write(tmp_path, raw).as_posix(), "--only", "noise"])
+    assert printed(capsys)["noise_basis"] == raw["noise_covers"]
+
+
+def test_model_core_spread_over_the_curve_draws(tmp_path, capsys):
+    model_core.main([str(IDEAL), "--only", "mean", "--tin", "0", "--spread", "2"])
+    lines = printed(capsys)
+
+    assert lines["spread_count"] == "2"
+    assert float(lines["spread_error_mhz"]) == pytest.approx(0.01)
+    assert 0 < float(lines["inl_spread_min_pct_fs"]) <= float(lines["inl_spread_max_pct_fs"]) < 0.15
+    assert 60 < float(lines["sndr_spread_min_db"]) <= float(lines["sndr_spread_max_db"])
+    assert lines["cco_p_curve_degree"] == "1"
+    with pytest.raises(SystemExit):
+        model_core.options([str(IDEAL), "--spread", "-1"])
+
+
+def test_model_core_fails_on_a_curve_draw_that_falls(monkeypatch):
+    def falling(figures, generator):
+        return changed(figures, cco_n_frequency=figures["cco_n_frequency"][::-1].copy())
+
+    monkeypatch.setattr(loopmodel, "drawn_curves", falling)
+    with pytest.raises(SystemExit, match="curve draw 0: cco_n curve's fit"):
+        model_core.main([str(IDEAL), "--only", "pole", "--spread", "1"])
 
 
 def test_model_core_fails_on_garbled_figures():
