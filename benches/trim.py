@@ -36,6 +36,11 @@ def main():
     slopes, through_zero = bench.half_tail_mismatch()
     print(f"half_tail_mismatch_pct = {abs(slopes):.6g}")
     print(f"half_tail_through_zero_pct = {through_zero:.6g}")
+    lines = bench.pulsed_half_tails()
+    for side in ("up", "dn"):
+        slope, intercept = lines[side]
+        print(f"half_tail_{side}_slope_mhz_per_ns = {slope * 1e-15:.6g}")
+        print(f"half_tail_{side}_intercept_khz = {intercept * 1e-3:.6g}")
     print(f"half_tail_static_pct = {bench.static_tail_mismatch(RESET_CODE):.6g}")
     print(f"offset_uncertainty_ps = {bench.uncertainty(code) * 1e12:.6g}")
     print(f"untrimmed_uncertainty_ps = {bench.uncertainty(RESET_CODE) * 1e12:.6g}")

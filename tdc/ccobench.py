@@ -18,8 +18,8 @@ from tdc import measure, sim, stimulus, waves
 EN_RISE = stimulus.CLK0
 DAC_PERIOD = 6 * stimulus.TS
 WINDOW = (EN_RISE + 2 * stimulus.TS, EN_RISE + 8 * stimulus.TS)
-# a ring below 40 MHz must still give an edge after the window
-TAIL = 30e-9
+# a ring below 50 MHz must still give an edge after the window
+TAIL = 20e-9
 # Step ceiling and reltol. Every DAC cell that switches moves the zero-input reading by
 # about 11 ps (one cell of nine switching each sample: -22 ps; five: +25; nine: +70, at
 # 30 ps, tt), and that switching is where the simulator's error lies: at reltol 1e-3 the
@@ -27,11 +27,17 @@ TAIL = 30e-9
 # tt; -33.7, -49.4 and -47.7 at 70, 20 and 10 ps, ss_cold, in ps of the tt gain). At
 # 70 ps a tighter reltol holds it: 63.0 at tt and -50.0 at ss_cold with 3e-5, within
 # 0.6 of 20 ps and 3.1 of 10 ps, for 14% more timepoints (single zero-input runs of the
-# nominal extracted pair at trim code 16). The pulsed runs' gains come within 0.2% of a
-# 20 ps run at 70 ps.
+# nominal extracted pair at trim code 16).
+# The zero-input runs keep 3e-5, because 1e-4 moved them by 7 kHz at ss_cold. The pulsed
+# runs take 1e-4, which costs them 28% less and keeps their gains within 0.1% of a 20 ps
+# run. Their pulsed lines' intercepts converge only at a finer ceiling: at ss_cold they
+# come within 2.1 kHz of a 20 ps run at 35 ps and 3e-5 (and 10 ps within 0.5 kHz), but
+# miss by up to 5.3 kHz at 70 ps and 1e-4 and 7.9 kHz at 70 ps and 3e-5, partly because
+# the measured widths move by up to 5 ps with reltol.
 TSTEP = 70e-12
 GAIN_TSTEP = 70e-12
 RELTOL = 3e-5
+GAIN_RELTOL = 1e-4
 CEILING_ERROR = 3e-12
 # Each reading is repeated over the window moved earlier by these, for its spread.
 SHIFTS = (-10e-9, -5e-9, 0.0)
@@ -45,6 +51,17 @@ def step_ceiling(pulsed=False):
     value = float(text)
     if not 1e-12 <= value <= 1e-9:
         raise ValueError(f"CCO_TSTEP {text} is outside 1 ps to 1 ns")
+    return value
+
+
+def solver_reltol(pulsed=False):
+    """The reltol of a zero-input or a pulsed case; CCO_RELTOL sets both."""
+    text = os.environ.get("CCO_RELTOL", "").strip()
+    if not text:
+        return GAIN_RELTOL if pulsed else RELTOL
+    value = float(text)
+    if not 1e-6 <= value <= 1e-2:
+        raise ValueError(f"CCO_RELTOL {text} is outside 1e-6 to 1e-2")
     return value
 
 
@@ -128,7 +145,8 @@ def deck(env, cases):
                 control.append(f"alterparam {name} = {value:.6g}")
             control.append("reset")
         step = step_ceiling(case[1] is not None)
-        control += [f"tran {step:.3g} {stop:.6e}", lets, f"wrdata case{index}.txt {names}"]
+        control += [f"option reltol={solver_reltol(case[1] is not None):g}",
+                    f"tran {step:.3g} {stop:.6e}", lets, f"wrdata case{index}.txt {names}"]
     return "\n".join([
         f"* CCO-pair bench, corner {env['SIGNOFF_CORNER']}",
         f".include {env['SIGNOFF_HEADER']}",
@@ -138,7 +156,7 @@ def deck(env, cases):
         stimulus.supplies(),
         _sources(),
         FIXTURE_CALL,
-        f".option klu reltol={RELTOL:g}",
+        ".option klu",
         f".save {saves}",
         ".control", *control, ".endc", ".end"]) + "\n"
 
@@ -338,6 +356,26 @@ def input_duty(data, vddd, window, column="upin"):
     return high / (window[1] - window[0])
 
 
+def pulsed_line(runs, df_zero, side):
+    """(slope, intercept) of one input's pulsed runs, each a (width, fP - fN) pair.
+
+    The slope is the magnitude of d(fP - fN)/d(width) (Hz/s), positive for UP_IN
+    raising fP - fN and DN_IN lowering it. The intercept is fP - fN at zero width
+    along the line through the runs, less the zero-input reading (Hz).
+    """
+    if side not in ("up", "dn"):
+        raise ValueError(f"side {side!r} is not 'up' or 'dn'")
+    widths = np.array([_finite(f"{side} pulse width", w) for w, _ in runs])
+    values = np.array([_finite(f"{side} pulsed reading", df) for _, df in runs])
+    if np.unique(widths).size < 2:
+        raise measure.MeasureError(f"{side} needs pulsed runs at two widths, has {widths.size}")
+    slope, at_zero = np.polyfit(widths, values, 1)
+    sign = 1.0 if side == "up" else -1.0
+    if sign * slope <= 0:
+        raise measure.MeasureError(f"{side} pulses move fP - fN by {slope:.4g} Hz/s, the wrong way")
+    return float(sign * slope), float(at_zero - _finite("zero-input reading", df_zero))
+
+
 class Bench:
     """Runs batches of trim codes on one mismatch sample and caches the offsets.
 
@@ -359,6 +397,7 @@ class Bench:
         self.slope_up = None
         self.slope_dn = None
         self.shifted_gains = {}
+        self.pulsed = {}
         self.sums = None
         self.currents = {}
         self.offsets = {}
@@ -397,6 +436,9 @@ class Bench:
             self.shifted_gains[shift] = measure.input_gain(df_up, df_zero, width_up)
             if shift:
                 continue
+            self.pulsed = {"zero": df_zero, "up": [], "dn": []}
+            for (df, width), side in zip(readings, ["up", "dn"] * 2):
+                self.pulsed[side].append((width, df))
             self.gain = self.shifted_gains[shift]
             self.gain_dn = measure.input_gain(df_zero, df_dn, width_dn)
             if self.slopes:
@@ -423,6 +465,14 @@ class Bench:
             return (a - b) / ((a + b) / 2) * 100
 
         return relative(self.slope_up, self.slope_dn), relative(self.gain, self.gain_dn)
+
+    def pulsed_half_tails(self):
+        """Each input's pulsed line, {"up": (slope, intercept), "dn": ...} in Hz/s and Hz,
+        from the gain runs of a bench built with slopes set."""
+        if not self.slopes or "zero" not in self.pulsed:
+            raise measure.MeasureError("the half-tail gains were not read with slopes")
+        return {side: pulsed_line(self.pulsed[side], self.pulsed["zero"], side)
+                for side in ("up", "dn")}
 
     def evaluate(self, codes):
         """Offsets (s) at each code; the first batch also measures the input gains.

@@ -130,14 +130,16 @@ def test_input_duty_cut_or_missing_pulse_fails(window):
         ccobench.input_duty(data, 1.8, window)
 
 
-def bench_gains(up_gain, dn_gain, df_zero=-10e3, charge=0.0):
+def bench_gains(up_gain, dn_gain, df_zero=-10e3, charge=0.0, charge_dn=None):
     """A bench's gains from fake runs: df = gain * width + charge per pulse in every sample."""
     bench = ccobench.Bench({"SIGNOFF_VDDD": "1.8", "SIGNOFF_DIR": "."}, slopes=True)
     f0 = 66e6
+    charge_dn = charge if charge_dn is None else charge_dn
     pulsed = []
-    for column, gain, sign, width in (("upin", up_gain, 1, 8e-9), ("dnin", dn_gain, -1, 8e-9),
-                                      ("upin", up_gain, 1, 4e-9), ("dnin", dn_gain, -1, 4e-9)):
-        df = df_zero + sign * (gain * width + charge)
+    for column, gain, sign, width, extra in (
+            ("upin", up_gain, 1, 8e-9, charge), ("dnin", dn_gain, -1, 8e-9, charge_dn),
+            ("upin", up_gain, 1, 4e-9, charge), ("dnin", dn_gain, -1, 4e-9, charge_dn)):
+        df = df_zero + sign * (gain * width + extra)
         pulsed.append(with_inputs(pair(f0 + df / 2, f0 - df / 2), width, column))
     zero = with_inputs(pair(f0 + df_zero / 2, f0 - df_zero / 2))
     bench._read_gains(pulsed, zero)
@@ -170,6 +172,48 @@ def test_half_tail_mismatch_without_slopes_fails():
 def test_half_tail_slopes_swapped_input_fails():
     with pytest.raises(measure.MeasureError):
         bench_gains(7.5e14, -7.2e14)
+
+
+@pytest.mark.parametrize("up, dn", [(7.5e14, 7.2e14), (7.2e14, 7.5e14)])
+def test_pulsed_half_tails_known_answer_both_orders(up, dn):
+    lines = bench_gains(up, dn, charge=30e3, charge_dn=-12e3).pulsed_half_tails()
+    assert lines["up"][0] == pytest.approx(up, rel=0.01)
+    assert lines["dn"][0] == pytest.approx(dn, rel=0.01)
+    # a charge that DN_IN adds against its own direction lifts fP - fN
+    assert lines["up"][1] == pytest.approx(30e3, abs=1.5e3)
+    assert lines["dn"][1] == pytest.approx(12e3, abs=1.5e3)
+
+
+def test_pulsed_line_known_answer():
+    # 6.25e14 Hz/s through 7.9 ns at 5.002 MHz meets zero width at 64.5 kHz
+    runs = [(7.9e-9, 5.002e6), (3.9e-9, 2.502e6)]
+    slope, intercept = ccobench.pulsed_line(runs, -40e3, "up")
+    assert slope == pytest.approx(6.25e14)
+    assert intercept == pytest.approx(104.5e3)
+    slope, intercept = ccobench.pulsed_line([(w, -df) for w, df in runs], 40e3, "dn")
+    assert slope == pytest.approx(6.25e14)
+    assert intercept == pytest.approx(-104.5e3)
+
+
+@pytest.mark.parametrize("runs, side", [
+    ([(8e-9, 5e6)], "up"),
+    ([(8e-9, 5e6), (8e-9, 4e6)], "up"),
+    ([(8e-9, 5e6), (4e-9, float("nan"))], "up"),
+    ([(8e-9, 5e6), (4e-9, 2.5e6)], "dn"),
+])
+def test_pulsed_line_missing_or_garbled_run_fails(runs, side):
+    with pytest.raises(measure.MeasureError):
+        ccobench.pulsed_line(runs, 0.0, side)
+
+
+def test_pulsed_half_tails_without_slopes_fails():
+    bench = ccobench.Bench({"SIGNOFF_VDDD": "1.8", "SIGNOFF_DIR": "."})
+    with pytest.raises(measure.MeasureError):
+        bench.pulsed_half_tails()
+    bench = bench_gains(7.5e14, 7.2e14)
+    bench.pulsed["dn"].pop()
+    with pytest.raises(measure.MeasureError):
+        bench.pulsed_half_tails()
 
 
 # Held trim currents
@@ -271,7 +315,27 @@ def test_step_ceiling_from_the_environment(monkeypatch):
     monkeypatch.setenv("CCO_TSTEP", "20e-12")
     assert ccobench.step_ceiling() == 20e-12
     text = ccobench.deck(ENV, [(16, "up"), (16, None)])
-    assert text.count("\ntran 2e-11 1.950000e-07\n") == 2
+    stop = ccobench.WINDOW[1] + ccobench.TAIL
+    assert text.count(f"\ntran 2e-11 {stop:.6e}\n") == 2
+
+
+def test_reltol_of_each_kind_of_case(monkeypatch):
+    monkeypatch.delenv("CCO_RELTOL", raising=False)
+    assert ccobench.RELTOL < ccobench.GAIN_RELTOL
+    text = ccobench.deck(ENV, [(16, "up"), (16, None)])
+    pulsed, zero = text.split("wrdata case0.txt")
+    assert f"\noption reltol={ccobench.GAIN_RELTOL:g}\ntran " in pulsed
+    assert f"\noption reltol={ccobench.RELTOL:g}\ntran " in zero
+    monkeypatch.setenv("CCO_RELTOL", "3e-5")
+    text = ccobench.deck(ENV, [(16, "up"), (16, None)])
+    assert text.count("\noption reltol=3e-05\ntran ") == 2
+
+
+@pytest.mark.parametrize("text", ["1", "0", "tight"])
+def test_reltol_bad_value_fails(monkeypatch, text):
+    monkeypatch.setenv("CCO_RELTOL", text)
+    with pytest.raises(ValueError):
+        ccobench.solver_reltol()
 
 
 @pytest.mark.parametrize("text", ["20", "0", "fast"])
