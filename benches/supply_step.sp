@@ -34,7 +34,7 @@ xf vdda vddd vbench en_src up_src dn_src pa_src pb_src pc_src tb0 tb1 tb2 tb3 tb
 * 15 kHz (20 ps) between windows of one run as the rings drift against the DAC pattern,
 * and it wanders the same way in both runs.
 .option klu
-.tran 50p 430n
+.tran 50p 350n
 .save v(vdda) v(xf.up_in) v(xf.sump) v(xf.sumn)
 + v(xf.vbp) v(xf.vbpc) v(xf.vbn) v(xf.vbnc) v(xf.xcco.vbcs) v(xf.xcco.vbcc) v(xf.xcco.vtrim)
 + v(xf.xcco.xrp_n1) v(xf.xcco.xrp_n2) v(xf.xcco.xrp_n3) v(xf.xcco.xrp_n4) v(xf.xcco.xrp_n5) v(xf.xcco.xrp_n6) v(xf.xcco.xrp_n7) v(xf.xcco.xrp_n8) v(xf.xcco.xrp_n9)

@@ -12,7 +12,7 @@ from tdc import ccobench, measure, stimulus, waves  # noqa: E402
 
 GAIN = (45e-9, 125e-9)
 AFTER = (165e-9, 245e-9)
-LATE = (325e-9, 405e-9)
+LATE = (245e-9, 325e-9)
 BIAS_LINES = ["vbp", "vbpc", "vbn", "vbnc", "vbcs", "vbcc", "vtrim"]
 PMOS_GATES = {"vbp", "vbpc", "vbcs", "vbcc"}
 
