@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 """Model bench: block figures on transistors at one corner and sample, then the loop model."""
+import argparse
 import os
 import resource
 import subprocess
@@ -13,7 +14,12 @@ for variable in ("OMP_NUM_THREADS", "OPENBLAS_NUM_THREADS", "MKL_NUM_THREADS", "
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
+import numpy as np  # noqa: E402
+
 from tdc import blockfigures, loopmodel, sim  # noqa: E402
+from tdc.blocks import cco_curve  # noqa: E402
+from tdc.blocks.common import Bench, lag  # noqa: E402
+from tdc.measure import MeasureError  # noqa: E402
 
 MODEL_FIGURES = "inl,sndr,noise,pole,spur"
 
@@ -27,22 +33,58 @@ def show(name, value):
     print(f"{name} = {value:.6g}")
 
 
+def curve_convergence(env):
+    """The plateau decks at the CI timing and at the reference, point by point."""
+    bench = Bench(env)
+    try:
+        ci = cco_curve.run(bench, cco_curve.CCO_TIMING, "cco")
+        reference = cco_curve.run(bench, cco_curve.REFERENCE_TIMING, "cco_reference")
+        errors = cco_curve.read_errors(ci.runs, reference.runs)
+    except MeasureError as error:
+        sys.exit(f"curve: {error}")
+
+    for ring, _ in cco_curve.RINGS:
+        for k, (value, difference) in enumerate(zip(ci.runs[ring].frequencies(), errors[ring])):
+            show(f"cco_{ring}_{k}_mhz", value / 1e6)
+            show(f"cco_{ring}_{k}_error_khz", difference / 1e3)
+        show(f"cco_{ring}_lag_ns", lag(ci.steps[ring]) * 1e9)
+        show(f"cco_{ring}_reference_lag_ns", lag(reference.steps[ring]) * 1e9)
+    worst = max(float(np.max(np.abs(values))) for values in errors.values())
+    show("cco_error_max_khz", worst / 1e3)
+    show("cco_frequency_error_mhz", cco_curve.CCO_FREQUENCY_ERROR / 1e6)
+    show("cco_lag_ns", ci.lag * 1e9)
+    show("cco_reference_lag_ns", reference.lag * 1e9)
+    for prefix in ("cco", "cco_reference"):
+        show(f"cpu_{prefix}_s", sum(seconds for name, seconds in bench.cpu.items()
+                                    if name == prefix or name.startswith(f"{prefix}_trim")))
+    if worst > cco_curve.CCO_FREQUENCY_ERROR:
+        sys.exit(f"curve: a point reads {worst / 1e3:.3g} kHz from the reference, beyond the "
+                 f"stated {cco_curve.CCO_FREQUENCY_ERROR / 1e3:.3g} kHz")
+
+
 def main():
+    parser = argparse.ArgumentParser(description="model bench")
+    parser.add_argument("--curve", action="store_true",
+                        help="read the ring curves at the CI timing and at the reference instead")
+    args = parser.parse_args()
     env = sim.signoff_env()
+    if args.curve:
+        curve_convergence(env)
+        return
     work = Path(env["SIGNOFF_DIR"])
 
     try:
         figures, report = blockfigures.block_figures(env)
         path = work / "figures.json"
         blockfigures.write(path, figures)
-    except (blockfigures.MeasureError, loopmodel.FigureError) as error:
+    except (MeasureError, loopmodel.FigureError) as error:
         sys.exit(f"model: {error}")
     spice_cpu = children_cpu()
 
     # block figures, in the units of the model's keys
     print(f"block_figures = {figures['source']}")
     for key, value in figures.items():
-        if key in loopmodel.LABELS:
+        if isinstance(value, str):
             continue
         if isinstance(value, list):
             for index, item in enumerate(value):
@@ -51,7 +93,7 @@ def main():
             show(key, value)
     for key, value in report.items():
         show(key, value)
-    print("cco_noise_basis = .noise estimate")
+    print(f"noise_covers = {figures['noise_covers']}")
 
     # the model on those figures, its noise seeded by the sample
     seed = env.get("SIGNOFF_SEED", "").strip()

@@ -1,0 +1,1 @@
+"""Block benches of the loop model, one module a block."""
