@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from tdc import loopmodel
-from tdc.blocks import cco_curve, held, pfd, quantizer, sro
+from tdc.blocks import cco_curve, halftail, held, pfd, quantizer, sro
 from tdc.blocks.common import SUPPLY_STEP, Bench, has_capacitors, lag
 
 
@@ -23,11 +23,12 @@ def _label(env, extracted, noise):
             f"{'' if noise else ', no noise'}")
 
 
-def block_figures(env, noise=True):
+def block_figures(env, noise=True, pair_bench=None):
     """(figures in the units of the model's JSON keys, further figures to print).
 
     Without noise the held deck runs no .noise and every noise figure is zero, which
-    suits a caller that reads mean codes alone.
+    suits a caller that reads mean codes alone. pair_bench is a CCO-pair bench built
+    with slopes set that the caller shares for the half-tails' pulsed runs.
     """
     bench = Bench(env)
     report = {}
@@ -56,6 +57,7 @@ def block_figures(env, noise=True):
     else:
         ring_noise, dac_noise = {"p": 0.0, "n": 0.0}, 0.0
 
+    pulsed, _ = halftail.run(env, pair_bench)
     ring_oscillator = sro.run(bench, rate)
     delay = quantizer.run(bench)
     input_reset = pfd.run(bench)
@@ -79,6 +81,7 @@ def block_figures(env, noise=True):
         "cco_n_noise_hz_per_rthz": ring_noise["n"],
         "half_tail_up_ua": tail_up * 1e6,
         "half_tail_dn_ua": tail_dn * 1e6,
+        **pulsed,
         "dac_unit_ua": [value * 1e6 for value in sums.dac_units],
         "dac_noise_hz_per_rthz": dac_noise,
         "trim_bit_na": [value * 1e9 for value in sums.trim_bits],

@@ -66,8 +66,34 @@ def report(folder):
     return "\n".join(lines)
 
 
+# a convert run that stops before simulating ends within seconds
+SIMULATES = 60.0
+
+
+def convert_ratio(spans, bench="convert"):
+    """(convert runs, their mean seconds, every run's seconds, the ratio of the two sums).
+
+    CI's cost is counted in convert runs, because machines of one kind differ by two
+    times in speed and the ratio holds across them.
+    """
+    converts = [seconds for group, seconds in spans if group == bench and seconds >= SIMULATES]
+    if not converts:
+        raise TableError(f"no {bench} run that simulates")
+    mean = sum(converts) / len(converts)
+    total = sum(seconds for _, seconds in spans)
+    return len(converts), mean, total, total / mean
+
+
+def ratio_line(folders):
+    spans = [span for folder in folders for span in run_spans(folder)]
+    count, mean, total, ratio = convert_ratio(spans)
+    return (f"ci core-minutes: {total / 60:.1f} in all, {count} convert runs of "
+            f"{mean / 60:.1f} on average, ratio {ratio:.1f} convert runs")
+
+
 if __name__ == "__main__":
     try:
         print("\n\n".join(report(folder) for folder in sys.argv[1:]))
+        print(ratio_line(sys.argv[1:]))
     except TableError as error:
         sys.exit(f"cputable: {error}")

@@ -58,3 +58,32 @@ def test_empty_or_absent_folder_fails(tmp_path):
         cputable.run_spans(tmp_path)
     with pytest.raises(cputable.TableError):
         cputable.run_spans(tmp_path / "absent")
+
+
+def test_ratio_counts_convert_runs_that_simulate():
+    spans = [("convert", 600.0), ("convert", 1200.0), ("convert", 5.0), ("trim", 1800.0)]
+    count, mean, total, ratio = cputable.convert_ratio(spans)
+    assert count == 2
+    assert mean == pytest.approx(900)
+    assert total == pytest.approx(3605)
+    assert ratio == pytest.approx(3605 / 900)
+
+
+def test_ratio_same_in_both_orders():
+    spans = [("trim", 300.0), ("convert", 600.0), ("convert", 300.0)]
+    assert cputable.convert_ratio(spans) == cputable.convert_ratio(spans[::-1])
+    assert cputable.convert_ratio(spans)[3] == pytest.approx(1200 / 450)
+
+
+def test_ratio_without_a_convert_run_fails():
+    with pytest.raises(cputable.TableError):
+        cputable.convert_ratio([("trim", 300.0), ("convert", 2.0)])
+    with pytest.raises(cputable.TableError):
+        cputable.convert_ratio([])
+
+
+def test_ratio_line_over_two_folders(tmp_path):
+    make_run(tmp_path / "a", "spec/convert/tt_tin_0", 0, 600, "command")
+    make_run(tmp_path / "b", "spec/trim/tt_s1", 0, 1200, "command")
+    line = cputable.ratio_line([tmp_path / "a", tmp_path / "b"])
+    assert line == "ci core-minutes: 30.0 in all, 1 convert runs of 10.0 on average, ratio 3.0 convert runs"
