@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/tdc.toml
 TIN ?= 3.6n
 
-.PHONY: all build layout convert converge iref offset-corners pytest signoff test lock pending crossed clean
+.PHONY: all build layout convert model converge iref offset-corners pytest signoff test lock pending crossed clean
 
 all: build
 
@@ -21,9 +21,15 @@ build/layout/cco_pair.gds: layout/cco_pair.tcl
 benches/common/edges_stimulus.spice benches/common/inputs_stimulus.spice benches/common/overload_stimulus.spice &: benches/edges_stimulus.py tdc/edges.py tdc/stimulus.py
 	$(PYTHON) benches/edges_stimulus.py
 
-# whole converter at typical on one DC input
+# whole converter and the loop model at typical on one DC input, figures printed and
+# no row judged
 convert: build
-	$(SIGNOFF) sim $(CONFIG) convert --corner tt --at tin=$(TIN)
+	$(SIGNOFF) sim dev/convert.toml convert --corner tt --at tin=$(TIN) --out build/convert
+	@echo "convert: tt, tin = $(TIN), figures only; no row was judged (make test judges them)"
+
+# the model bench at typical, nominal, with its rows
+model: build
+	$(SIGNOFF) sim $(CONFIG) model --corner tt --samples 2 -j 3 --out build/model
 
 # block benches at the crossed corners, outside CI; results in build/crossed/
 CROSSED_BENCHES := bias_units cco_tune sro_tune pfd_edges quant_pattern quant_sro control_slip input_range
@@ -38,10 +44,10 @@ iref: build
 	$(SIGNOFF) sim dev/iref.toml convert --corner $(IREF_CORNERS) --at tin=-7.2n,7.2n --out build/iref
 
 # the offset agreement at ss_cold, tin = 0, at the CI's settings and the first
-# reference, outside CI until the model's agreement row runs that point
+# reference, outside CI
 offset-corners: build
-	CONVERT_EVERY_POINT=1 $(SIGNOFF) sim dev/converge.toml convert --corner ss_cold --at tin=0 --out build/offset_corners/ci
-	CONVERT_EVERY_POINT=1 $(SIGNOFF) sim dev/converge.toml convert_ref1 --corner ss_cold --at tin=0 --out build/offset_corners/ref1
+	$(SIGNOFF) sim dev/converge.toml convert --corner ss_cold --at tin=0 --out build/offset_corners/ci
+	$(SIGNOFF) sim dev/converge.toml convert_ref1 --corner ss_cold --at tin=0 --out build/offset_corners/ref1
 
 # convert at the CI's settings and at tighter references, outside CI; table in
 # build/converge/table.md

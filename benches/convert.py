@@ -1,16 +1,19 @@
 #!/usr/bin/env python3
 """Convert bench: the whole converter on transistors at one DC input."""
 import argparse
-import importlib.util
 import os
 import resource
 import sys
 from pathlib import Path
 
+# numpy's BLAS would take every core for the block fits; the bench gets one
+for variable in ("OMP_NUM_THREADS", "OPENBLAS_NUM_THREADS", "MKL_NUM_THREADS", "NUMBA_NUM_THREADS"):
+    os.environ[variable] = "1"
+
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from tdc import ccobench, measure, sim, stimulus, waves  # noqa: E402
+from tdc import blockfigures, ccobench, loopmodel, measure, sim, stimulus, waves  # noqa: E402
 
 # Samples discarded after RUN: the bias lines settle within 0.7 mV by 85 ns after EN at
 # ss_cold (bias_settle) and the loop starts in 60 ns at worst (startup row), so eight
@@ -22,24 +25,11 @@ EN_RISE = 37e-9
 SAMPLES = 3 + 1 + DISCARD + COUNT + 2
 
 
-# the rows function and overflow read +-7.2 ns at every corner, function_tt and
-# offset_agreement every input at tt; the other points serve only the model's
-# agreement row
-ROW_EDGE = 7.2e-9
 TRIM_CODE = 16
 
 # CI settings, which the convergence references in dev/converge.toml tighten
 STEP = "200p"
 RELTOL = 1e-3
-
-
-def transistors_needed(corner, tin, model_built, every_point=False):
-    """Whether a row other than the model's agreement reads this run.
-
-    every_point runs it all the same, for runs outside CI such as the offset agreement at
-    ss_cold (make offset-corners).
-    """
-    return every_point or model_built or corner == "tt" or abs(tin) >= ROW_EDGE * (1 - 1e-6)
 
 
 def parse_time(text):
@@ -99,6 +89,15 @@ def options(argv=None):
     return args
 
 
+def model_point(env, work, tin, pair):
+    """The model's mean code at tin over the bench's window, on block figures of this run."""
+    figures, _ = blockfigures.block_figures(env, noise=False, pair_bench=pair)
+    path = work / "figures.json"
+    blockfigures.write(path, figures)
+    return loopmodel.convert(loopmodel.load(path), tin, start=stimulus.START_DELAY,
+                             discard=DISCARD, count=COUNT, trim_code=TRIM_CODE)
+
+
 def cpu_seconds():
     spent = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
     return sum(usage.ru_utime + usage.ru_stime for usage in spent)
@@ -108,12 +107,6 @@ def main():
     args = options()
     env = sim.signoff_env()
     tin = parse_time(os.environ.get("SIGNOFF_TIN", ""))
-    model_built = importlib.util.find_spec("tdc.model") is not None
-    every_point = os.environ.get("CONVERT_EVERY_POINT", "") == "1"
-    if not transistors_needed(env["SIGNOFF_CORNER"], tin, model_built, every_point):
-        # A 40 CPU-minute run that no row could read; fail it plainly instead.
-        sys.exit(f"convert: not run at {env['SIGNOFF_CORNER']}, tin = {tin:.4g} s: "
-                 "only the model's agreement row reads this point, and the model is not built yet")
     work = Path(env["SIGNOFF_DIR"])
     path = work / "convert.sp"
     path.write_text(deck(env, tin, args.step, args.reltol))
@@ -135,17 +128,30 @@ def main():
         if name in figures:
             print(f"{name} = {figures[name]:.6g}")
 
+    # The product's search trims the whole loop, while the trim bench reads the CCO pair
+    # alone, so at zero input the two must agree at the same code. The pair's pulsed
+    # runs also give the model its half-tails.
+    pair = ccobench.Bench(env, slopes=True)
+    offset = pair.evaluate([TRIM_CODE])[TRIM_CODE]
     if tin == 0:
-        # The product's search trims the whole loop, while the trim bench reads the
-        # CCO pair alone; the two must agree at the same code.
-        pair = ccobench.Bench(env)
-        offset = pair.evaluate([TRIM_CODE])[TRIM_CODE]
         reading = measure.corrected_reading(figures["mean_code"], figures["theta1_change"],
                                             pair.gain, COUNT, stimulus.TS)
         print(f"loop_reading_ps = {reading * 1e12:.6g}")
         print(f"pair_offset_ps = {offset * 1e12:.6g}")
         print(f"pair_gain_mhz_per_ns = {pair.gain / 1e15:.6g}")
         print(f"offset_agreement_ps = {abs(reading - offset) * 1e12:.6g}")
+
+    # the loop model at the same corner, sample and input
+    try:
+        point = model_point(env, work, tin, pair)
+    except (measure.MeasureError, loopmodel.FigureError) as error:
+        sys.exit(f"convert: no model point, {error}")
+    print(f"model_mean_code = {point['mean_code']:.6g}")
+    print(f"model_pfd_slips = {point['pfd_slips']}")
+    print(f"model_sro_slips = {point['sro_slips']}")
+    print("model_error_basis = model on transistor block figures against the transistors")
+    print(f"model_error_pct_fs = "
+          f"{measure.code_distance_pct_fs(point['mean_code'], figures['mean_code']):.6g}")
 
     print(f"cpu_s = {cpu_seconds():.1f}")
 

@@ -22,6 +22,8 @@ from tdc.blocks.common import Bench, lag  # noqa: E402
 from tdc.measure import MeasureError  # noqa: E402
 
 MODEL_FIGURES = "inl,sndr,noise,pole,spur"
+# draws of the ring curves within their read error, for the spread of INL and SNDR
+SPREAD_DRAWS = 20
 
 
 def children_cpu():
@@ -98,7 +100,8 @@ def main():
     # the model on those figures, its noise seeded by the sample
     seed = env.get("SIGNOFF_SEED", "").strip()
     command = [sys.executable, str(ROOT / "benches" / "model_core.py"), str(path),
-               "--only", MODEL_FIGURES, "--seed", seed if seed.isdigit() else "0"]
+               "--only", MODEL_FIGURES, "--seed", seed if seed.isdigit() else "0",
+               "--spread", str(SPREAD_DRAWS)]
     result = subprocess.run(command, stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
     sys.stdout.write(result.stdout)
     if result.returncode != 0:

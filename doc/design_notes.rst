@@ -619,3 +619,44 @@ at ss_cold agree within 2 counts between the same settings, but a count of
 the 128-sample sum is worth about 40 ps of input, so that agreement says
 little about the zero-input reading. Not mended yet.
 
+
+Ring curve points pulled by the other ring
+------------------------------------------
+Read at finer settings, the model bench's ring-curve points near the
+zero-input current moved by 7 to 10 kHz, more than the 0.01% that the
+model's SNDR needs. At ±1 µA from the zero-input current the two rings beat
+at only 2.2 to 2.6 MHz, and each pulls the other by up to 10 kHz with the
+phase between them, so a 70 ns window caught part of a beat. Each plateau
+is now fitted with the first two harmonics of the beat, and the two
+plateaus next to the operating point get a 450 ns window, at least 0.75 of
+a beat period (the bench stops if it is shorter). Every point then reads
+within 5.5 kHz of a 20 ps reference at tt, ss_cold and ff_hot.
+
+Trim ends read before the trim sources settled
+----------------------------------------------
+The curve deck stepped the trim code to 31 and 0 inside one transient, and
+at tt CCO_P still read 0.55 MHz low 35 ns after the step to code 31,
+because a trim source that switches off settles slowly. The two trim ends
+now run in decks of their own from EN.
+
+One supply-step run instead of two
+----------------------------------
+A single transient with the 100 mV step inside it would save a third of
+the supply-step bench, but none of five window arrangements agreed with the
+two-run reading within 2 ps at tt. At ss_cold the rings sit near 8 cycles
+per 3 DAC patterns, so fP − fN drifts by 5 to 7 ps over hundreds of
+nanoseconds, and no affordable window spans a whole beat. The bench keeps
+its two runs. Its late window moved next to the main one (245 to 325 ns),
+which shortens each run from 430 to 350 ns and leaves offset_shift_ps
+unchanged (1.83 ps at tt, 4.38 ps at ss_cold, nominal).
+
+Pulsed intercepts at a looser reltol
+------------------------------------
+With the CCO-pair bench's pulsed runs at reltol 1e-4 (the zero-input runs
+keep 3e-5) every trim-row figure stays within 5 ps of the 20 ps reference
+and every gain and slope within 0.1%, but the DN intercept at ss_cold reads
+5.2 ps from it (161.6 against 166.9 kHz). Part of it is the measured pulse
+widths, which move by up to 5 ps at 1e-4. The all-3e-5 settings missed both
+ss_cold intercepts too (5.2 and 7.7 ps). The intercepts set only the model's
+offset, so the model's mean code carries about 8 kHz (10 ps) of reading
+uncertainty from them, small against the 320 ps of model_agreement.

@@ -36,7 +36,10 @@ def _time(name, values, minimum=2, strict=False):
 
 
 def _scalar(name, value):
-    value = float(value)
+    try:
+        value = float(value)
+    except (TypeError, ValueError) as error:
+        raise MeasureError(f"{name} is {value!r}, not a number") from error
     if not np.isfinite(value):
         raise MeasureError(f"{name} is {value}")
     return value
@@ -115,6 +118,13 @@ def code_error_pct_fs(mean_code, tin):
     mean_code = _scalar("mean code", mean_code)
     tin = _scalar("tin", tin)
     return abs(time_from_code(mean_code) - tin) / FULL_SCALE * 100
+
+
+def code_distance_pct_fs(first, second):
+    """Distance between two mean codes, input-referred, in percent of full scale."""
+    first = _scalar("mean code", first)
+    second = _scalar("mean code", second)
+    return abs(time_from_code(first) - time_from_code(second)) / FULL_SCALE * 100
 
 
 # Overflow

@@ -701,3 +701,17 @@ def test_corrected_figures_bad_input():
         measure.corrected_figures(window_figures(0.05, 5.3), np.nan)
     with pytest.raises(KeyError):
         measure.corrected_figures({"codes": [5] * 10}, 0.0)
+
+
+def test_code_distance_both_orders():
+    # 0.064 code is 320 ps, 2% of the 16 ns span
+    assert measure.code_distance_pct_fs(4.564, 4.5) == pytest.approx(2.0)
+    assert measure.code_distance_pct_fs(4.5, 4.564) == pytest.approx(2.0)
+    assert measure.code_distance_pct_fs(3.06, 3.028) == pytest.approx(1.0)
+
+
+def test_code_distance_refuses_a_missing_code():
+    with pytest.raises(measure.MeasureError):
+        measure.code_distance_pct_fs(np.nan, 4.5)
+    with pytest.raises(measure.MeasureError):
+        measure.code_distance_pct_fs(4.5, None)

@@ -66,12 +66,13 @@ BEAT_HARMONICS = 2
 BEAT_PERIODS = 0.75
 CCO_LAG_STEPS = (1, 2, 3, 4, 5)
 CCO_EN = stimulus.CLK0
-# The CI timing reads every point within 4.6 kHz of the reference at tt and 5.5 kHz at
-# ss_cold, and the lag within 0.3% and 0.1%, on about 130 s of CPU (nominal extracted
-# pair). The curve configuration in dev runs the comparison.
+# The CI timing reads every point within 4.6 kHz of the reference at tt, 5.5 kHz at
+# ss_cold and 3.3 kHz at ff_hot, and the lag within 0.3% and 0.1%, on about 130 s of CPU
+# (nominal extracted pair), so 6 kHz bounds every point. The curve configuration in dev
+# runs the comparison.
 CCO_TIMING = Timing(50e-12, 1e-4, 130e-9, 50e-9, 70e-9, 450e-9)
 REFERENCE_TIMING = Timing(20e-12, 1e-5, 200e-9, 100e-9, 100e-9, 900e-9)
-CCO_FREQUENCY_ERROR = 10e3
+CCO_FREQUENCY_ERROR = 6e3
 
 
 def cco_decks(timing=CCO_TIMING, settings=CCO_SETTINGS, ends=CCO_ENDS, slow=CCO_SLOW_BEATS):
