@@ -60,11 +60,7 @@ def convert_points(run):
         log = folder / "command.log"
         if not log.is_file():
             raise PlotError(f"{log} is missing")
-        text = log.read_text(errors="replace")
-        if "mean_code = " not in text:
-            # points that only the model's agreement row reads stop before simulating
-            continue
-        mean = figure_lines(text, ["mean_code"])["mean_code"]
+        mean = figure_lines(log.read_text(errors="replace"), ["mean_code"])["mean_code"]
         points.append((corner, parse_time(tin), transfer_error_pct(mean, parse_time(tin))))
     if not points:
         raise PlotError(f"no convert run under {run}")
@@ -85,6 +81,36 @@ def trim_samples(run):
     if not samples:
         raise PlotError(f"no trim sample under {run}")
     return samples
+
+
+def worst_model_run(run):
+    """(run name, figures path, SNDR dB, INL % FS) of the model run with the lowest SNDR."""
+    found = []
+    for folder in sorted((run / "spec" / "model").glob("*")):
+        log = folder / "command.log"
+        if not log.is_file():
+            raise PlotError(f"{log} is missing")
+        values = figure_lines(log.read_text(errors="replace"), ["sndr_db", "inl_pct_fs"])
+        figures = folder / "figures.json"
+        if not figures.is_file():
+            raise PlotError(f"{figures} is missing")
+        found.append((folder.name, figures, values["sndr_db"], values["inl_pct_fs"]))
+    if not found:
+        raise PlotError(f"no model run under {run}")
+    return min(found, key=lambda item: (item[2], item[0]))
+
+
+def inl_curve(output, inputs):
+    """(inputs, deviation in % FS) of the band-filtered ramp output from its fitted line."""
+    taps = loopmodel.lowpass()
+    output = np.asarray(output, dtype=float)
+    inputs = np.asarray(inputs, dtype=float)
+    if output.shape != inputs.shape or len(output) < 2 * len(taps):
+        raise PlotError("the ramp needs one input a sample and twice the filter's length")
+    filtered = np.convolve(output, taps, mode="valid")
+    centre = inputs[(len(taps) - 1) // 2:][:len(filtered)]
+    line = np.polyval(np.polyfit(centre, filtered, 1), centre)
+    return centre, (filtered - line) / FULL_SCALE * 100
 
 
 def plot_transfer(points, path, plt):
@@ -149,11 +175,30 @@ def plot_spectrum(figures, path, plt, samples=2 ** 16):
     plt.close(figure)
 
 
+def plot_inl(figures, path, plt, samples=2 ** 17):
+    inputs = np.linspace(-8e-9, 8e-9, samples + 1)
+    output, _ = loopmodel._output(figures, inputs, loopmodel.RESET_TRIM, 0)
+    # the code at each CLK edge is the sample before it
+    centre, deviation = inl_curve(output, inputs[:len(output)])
+    figure, axes = plt.subplots(figsize=(5, 3.2))
+    axes.plot(centre * 1e9, deviation, linewidth=0.8)
+    for sign in (1, -1):
+        axes.axhline(sign * 0.5, color="grey", linestyle="--", linewidth=0.8)
+    axes.set_xlabel("input tin (ns)")
+    axes.set_ylabel("INL (% FS)")
+    axes.set_xlim(-8, 8)
+    axes.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(path, dpi=100)
+    plt.close(figure)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--run", default="build/signoff/tdc", help="signoff's folder of the run")
-    parser.add_argument("--figures", default="tests/cases/loop_ideal.json",
-                        help="block figures of the model's spectrum")
+    parser.add_argument("--figures",
+                        help="block figures of the model's spectrum and INL, the run's model "
+                             "sample with the lowest SNDR if none")
     parser.add_argument("--out", default="doc/plots")
     args = parser.parse_args(argv)
 
@@ -166,7 +211,14 @@ def main(argv=None):
     out.mkdir(parents=True, exist_ok=True)
     plot_transfer(convert_points(run), out / "transfer_error.png", plt)
     plot_trim(trim_samples(run), out / "trim.png", plt)
-    plot_spectrum(loopmodel.load(args.figures), out / "model_spectrum.png", plt)
+    if args.figures:
+        figures = Path(args.figures)
+    else:
+        name, figures, sndr, inl = worst_model_run(run)
+        print(f"model plots on {name}: SNDR {sndr:.1f} dB, INL {inl:.3f}% FS")
+    figures = loopmodel.load(figures)
+    plot_spectrum(figures, out / "model_spectrum.png", plt)
+    plot_inl(figures, out / "model_inl.png", plt)
     return 0
 
 
