@@ -287,3 +287,41 @@ measurement code, and the waves of a clean-clone CI.
        after the measured bias settling. .ci/run prints each bench's
        core-minutes; the README gives the estimate.
      - The CPU table that .ci/run prints; pending item ci_cost.
+   * - 28. The model's half-tails were held DC currents, matched to
+       0.00003%, while the pulsed slopes on transistors differ by 0.57% at
+       ss_cold with no mismatch and by up to 1.25% under mismatch.
+     - sndr and inl unsupported
+     - The model bench reads each half-tail's pulsed line on the CCO-pair
+       bench at the corner and sample (UP_IN or DN_IN pulsed at 8 and 4 ns,
+       and a run with no pulse): its slope and its intercept. The model moves
+       the current that gives the measured slope while a pulse is high and
+       adds the intercept's charge at each pulse. A model test with unequal
+       slopes bends the transfer at zero in both orders.
+     - Rows sndr and inl at the lock's five samples a corner (CI run K);
+       the model's tests.
+   * - 29. Each ring's curve was six plateaus joined by straight lines, read
+       within 0.06%, and moving the points within that error took SNDR at
+       ss_cold anywhere from 49.9 to 57.1 dB. The CCO lag read shorter at
+       ss_cold.
+     - sndr and inl only as good as an unconverged curve
+     - Eight points a ring at a 50 ps ceiling, the two plateaus next to the
+       operating point fitted with the rings' beat over 450 ns, within
+       5.5 kHz of a 20 ps reference at three corners (stated as 6 kHz). The
+       model fits each curve with the lowest-degree polynomial inside that
+       error, and the bench prints INL and SNDR over 20 draws of the points
+       within it. The lag's corner trend holds at the reference (4.56,
+       2.47 and 5.02 ns); its cause at ss_cold is not found.
+     - The model bench's spread figures (CI run K); the curve configuration
+       in dev/curve.toml at tt, ss_cold and ff_hot.
+   * - 30. The .noise estimate held EN low, so it left out the rings' own
+       devices.
+     - The noise figure understated
+     - The figure is labelled with what it covers (centre sources and DAC
+       cells). The rings' own noise is not added yet.
+     - Stretch row noise with its label; pending item ring_noise.
+   * - 31. The model compared each code with the next sample's SRO advance,
+       so the first counted sample was never checked.
+     - Minor
+     - The advance and the code of one clock edge are compared.
+     - A model test with a known overflow in the first and in the last
+       counted sample, and none counted just outside the window.

@@ -43,26 +43,25 @@ CEILING_ERROR = 3e-12
 SHIFTS = (-10e-9, -5e-9, 0.0)
 
 
+def _setting(variable, value, low, high, unit=""):
+    """value, or the environment's variable where it is set, within low to high."""
+    text = os.environ.get(variable, "").strip()
+    if not text:
+        return value
+    value = float(text)
+    if not low <= value <= high:
+        raise ValueError(f"{variable} {text} is outside {low:g}{unit} to {high:g}{unit}")
+    return value
+
+
 def step_ceiling(pulsed=False):
     """The step ceiling (s) of a zero-input or a pulsed case; CCO_TSTEP sets both."""
-    text = os.environ.get("CCO_TSTEP", "").strip()
-    if not text:
-        return GAIN_TSTEP if pulsed else TSTEP
-    value = float(text)
-    if not 1e-12 <= value <= 1e-9:
-        raise ValueError(f"CCO_TSTEP {text} is outside 1 ps to 1 ns")
-    return value
+    return _setting("CCO_TSTEP", GAIN_TSTEP if pulsed else TSTEP, 1e-12, 1e-9, " s")
 
 
 def solver_reltol(pulsed=False):
     """The reltol of a zero-input or a pulsed case; CCO_RELTOL sets both."""
-    text = os.environ.get("CCO_RELTOL", "").strip()
-    if not text:
-        return GAIN_RELTOL if pulsed else RELTOL
-    value = float(text)
-    if not 1e-6 <= value <= 1e-2:
-        raise ValueError(f"CCO_RELTOL {text} is outside 1e-6 to 1e-2")
-    return value
+    return _setting("CCO_RELTOL", GAIN_RELTOL if pulsed else RELTOL, 1e-6, 1e-2)
 
 
 def reading_window():
