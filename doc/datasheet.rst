@@ -111,14 +111,18 @@ Operating conditions
 Results
 -------
 
-Every transistor figure below comes from CI run J, `.ci/run` on a clean
-clone of commit 0e1e022. The CCO pair runs from its drawn layout (Magic's
+Every figure below comes from CI run K, `.ci/run` on a clean clone of
+commit ede5eca. The CCO pair runs from its drawn layout (Magic's
 extraction, capacitance only), every other block from its schematic, and
-the kit cells from the kit's extracted layout. The trim, supply-step and
-half-tail rows run the extracted CCO pair with the schematic DAC and bias
-under mismatch (10 samples a corner). The logic rows come from the same
-run: Icarus runs of the RTL, and the flow's routed block timed one corner
-at a time. No row reads the loop model yet.
+the kit cells from the kit's extracted layout; "transistors" below means
+this netlist. The trim, supply-step and half-tail rows run the extracted
+CCO pair with the schematic DAC and bias under mismatch (10 samples a
+corner). The model's rows run the loop model on block figures that the
+model bench measures on the same netlist at the corner and mismatch sample
+(5 samples a corner for inl and sndr, nominal for the others), and the
+model's agreement compares the model with the convert bench at its own
+corner and input. The logic rows are Icarus runs of the RTL and the flow's
+routed block timed one corner at a time.
 
 .. list-table::
    :header-rows: 1
@@ -133,79 +137,115 @@ at a time. No row reads the loop model yet.
      - ≤ 2% FS
      - 1.05% FS
      - tt, +7.2 ns
-     - schematic, extracted pair
+     - transistors
      - met
    * - function
      - ≤ 2% FS
      - 1.54% FS
      - ff_hot, −7.2 ns
-     - schematic, extracted pair
+     - transistors
      - met
    * - function_budget
      - ≤ 1.0% FS
      - 1.54% FS
      - ff_hot, −7.2 ns
-     - schematic, extracted pair
+     - transistors
      - missed
    * - overflow_pfd, overflow_sro
      - 0
      - 0
      - every corner, ±7.2 ns
-     - schematic, extracted pair
+     - transistors
      - met
    * - power
      - ≤ 1 mW
      - 0.63 mW
      - tt
-     - schematic, extracted pair
+     - transistors
      - met
    * - startup
      - ≤ 100 ns
      - 60.4 ns
      - ss_cold
-     - schematic, extracted pair
+     - transistors
+     - met
+   * - model_agreement
+     - ≤ 2% FS
+     - 1.46% FS
+     - ss_cold, −7.2 ns
+     - model against transistors
+     - met
+   * - inl
+     - ≤ 0.5% FS
+     - 0.222% FS
+     - ss_cold, sample 3
+     - model
+     - met
+   * - sndr
+     - ≥ 48 dB
+     - 51.95 dB (51.66 to 52.32 dB under the curves' read error)
+     - ss_cold, sample 3
+     - model
+     - met
+   * - loop_stability
+     - ≤ 0.9
+     - 0.798
+     - ss_cold
+     - model
+     - met
+   * - noise (stretch)
+     - ≤ 20 ps rms
+     - 4.23 ps rms
+     - ff_hot
+     - model, .noise estimate of the centre sources and DAC cells
+     - met
+   * - ripple_spur (stretch)
+     - ≤ −50 dBFS
+     - −58.9 dBFS
+     - ss_cold
+     - model
      - met
    * - offset_untrimmed
      - ±1 ns
      - 0.54 ns
-     - ff_hot
+     - ff_hot, sample 5
      - extracted pair bench
      - met
    * - offset_trimmed
      - ±50 ps
      - −27.3 ps
-     - tt
+     - tt, sample 7
      - extracted pair bench
      - met
    * - trim_step
      - ≤ 80 ps
-     - 58.6 ps
-     - ff_hot
+     - 58.7 ps
+     - ff_hot, sample 8
      - extracted pair bench
      - met
    * - supply_step
      - ≤ 20 ps
      - 5.3 ps
-     - ss_cold
+     - ss_cold, sample 7
      - extracted pair bench
      - met
    * - half_tail_match
      - ≤ 1.0%
-     - 1.25%
-     - ss_cold, one sample of 30
+     - 1.08%
+     - ss_cold, sample 3 (2 of 30 above)
      - extracted pair bench
      - missed
    * - offset_agreement
      - ≤ 25 ps
      - 46.8 ps
      - tt
-     - schematic, extracted pair
+     - transistors
      - missed
    * - ring_frequency
      - ≥ 5 MHz from k·fs
      - 13.0 MHz
-     - ff_hot
-     - schematic, extracted pair
+     - ff_hot, +7.2 ns
+     - transistors
      - met
    * - input_range
      - ≤ 100 ps
@@ -217,7 +257,7 @@ at a time. No row reads the loop model yet.
      - ≤ 2 samples
      - 1 sample
      - tt
-     - schematic, extracted pair
+     - transistors
      - met
    * - logic_bench, logic_reset
      - 0
@@ -237,12 +277,6 @@ at a time. No row reads the loop model yet.
      - ss 100 °C 1.60 V, ff −40 °C 1.95 V, 5% derate
      - routed block, the flow's extraction
      - met
-   * - model_agreement, inl, sndr, loop_stability
-     - 2% FS, 0.5% FS, 48 dB, 0.9
-     - not measured
-     -
-     - model
-     - the model does not run on block figures yet
 
 The missed rows and what was tried are listed in signoff/pending and the
 design notes.
@@ -253,20 +287,28 @@ Curves
 .. figure:: plots/transfer_error.png
 
    Transfer error against the input, the mean code over 128 samples read
-   back as a time (CI run J, schematic with the extracted pair). The dashed
-   lines are the function row's ±2% FS, the dotted ones the budget's ±1%.
+   back as a time (CI run K, transistors). The dashed lines are the
+   function row's ±2% FS, the dotted ones the budget's ±1%.
 
 .. figure:: plots/trim.png
 
    Trim bit weights and the trimmed offset of each mismatch sample at the
-   code that the engine's search picks (CI run J, extracted pair bench).
+   code that the engine's search picks (CI run K, extracted pair bench).
    The dashed lines are the ±50 ps of offset_trimmed.
 
 .. figure:: plots/model_spectrum.png
 
-   The model's output spectrum for a 7.2 ns sinusoid at fs/2110, on the
-   ideal parameter set (model, not a corner). The dashed line is the edge
-   of the 500 kHz band.
+   The model's output spectrum for a 7.2 ns sinusoid at fs/2110 at the worst
+   corner and sample (model on the block figures of CI run K, ss_cold,
+   sample 3, noise seed 0). The dashed line is the edge of the 500 kHz
+   band.
+
+.. figure:: plots/model_inl.png
+
+   The model's INL on the same block figures: the 500 kHz filtered output
+   of a slow ramp over ±8 ns against its least-squares line. The kink at
+   zero is the 1.1% difference between this sample's two half-tail slopes.
+   The dashed lines are the inl row's ±0.5% FS.
 
 .. figure:: plots/cco_pair_layout.png
 

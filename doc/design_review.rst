@@ -48,12 +48,14 @@ review could show, with what was changed and the run that now covers it.
      - Degrades margin, blocks loop_stability at high gain
      - Loop gain at most 1.0 at every corner; the model computes the radius
        with the delay term.
-     - Row loop_stability (model, not built yet).
+     - Row loop_stability on the model bench at every corner (CI run K:
+       0.798 at ss_cold, with 2.5 to 5.0 ns of lag in the delay).
    * - A 0.5% FS parabolic bow alone gives 23 to 34 ps rms of harmonics for a
        7.2 ns sine, which leaves no SNDR margin.
      - Degrades sndr margin
      - INL budget 0.15% FS with a least-squares line, noise 12 ps.
-     - Rows inl and sndr (model, not built yet).
+     - Rows inl and sndr on the model bench, five samples a corner (CI run
+       K: 0.222% FS and 51.95 dB at ss_cold, sample 3).
    * - CI is above its 30 minute aim with every binding row on transistors.
      - Degrades the aim only
      - None that keeps the rows on transistors; long sweeps are make
@@ -156,7 +158,9 @@ the schematic.
        (sro_pulse, schematic), the sides are 1.6% (tt), 3.3% (ss_cold) and
        4.8% (ff_hot) apart small-signal, and 10.1%, 9.7% and 10.5% at 0.4
        cycle; the held sides (sro_tune) stay 14 to 45% apart.
-     - sro_pulse and sro_tune; pending item sro_gain_symmetry.
+     - Row sndr, which runs the model on the SRO's measured pulsed sides
+       (2.3%, 3.6% and 1.4% apart at tt, ss_cold and ff_hot, nominal, CI
+       run K) and holds at every corner and sample.
    * - 14. Nine samples after an EN restart at +3.6 ns one sample advanced
        the SRO 30 states.
      - Blocks recovery
