@@ -88,8 +88,13 @@ Three rows stay open, each with its attempts in `signoff/pending`:
 function_budget (the circuit's transfer gain, about 1.2% low at tt),
 half_tail_match and offset_agreement (the loop's zero-input reading
 converges least of all its figures). `signoff/pending` also lists the parts
-not built yet and the cost of CI, which is 23.0 convert runs' worth of
-core-minutes against the 22 allowed (doc/verification.rst, CI time).
+not built yet and the cost of CI. CI run K took 4,165 s of wall time
+(69 minutes) and 439 CPU-minutes on this 8-core machine; its runs summed
+466 core-minutes (convert 243 for 12 runs, model 102 for 21, trim 46,
+supply_step 26, the three pin-event benches 29, the rest 20), and its
+convert runs took 20.3 on average, so the CI cost 23.0 convert runs' worth
+against the 22 allowed. doc/verification.rst (CI time) gives the table,
+what was cut and why the rest stays.
 
 ## Loop model
 
