@@ -49,8 +49,9 @@ Ports
      - CCO trim, reset value 10000; a higher code lowers the output
    * - D[8:0]
      - output
-     - quantizer bits, valid 2 ns after the rising CLK edge until the next
-       one; the code is their count of ones
+     - quantizer bits; they change after each rising CLK edge and are
+       taken on the next one, as the trim engine's code register takes
+       them; the code is their count of ones
    * - OVL
      - output
      - overload: the inner PFD slipped and the loop restarts for one sample
@@ -321,11 +322,14 @@ need), and the layout plot by ``$PYTHON_EXE layout/plot_layout.py``.
 Tester procedure
 ----------------
 
-1. Power VDDA and VDDD, hold EN low, and feed IREF with 10 µA. Hold the
-   trim engine in reset (reset_n low), which sets TRIM to 10000.
+1. Power VDDA and VDDD, feed IREF with 10 µA and hold the trim engine in
+   reset (reset_n low), which sets TRIM to 10000. Keep EN low until the
+   bias has settled. This takes microseconds after the supplies come up,
+   because the CCO pair's centre-source gate line charges from a current
+   of a few microamperes.
 2. Run CLK at 50 MHz and raise EN. RUN follows EN by two CLK edges, and
-   the bias lines and the loop settle within the next 8 samples, so discard
-   the first 10 codes after EN rises.
+   from a settled bias the loop settles within the next 8 samples, so
+   discard the first 10 codes after EN rises.
 3. Tie START and STOP together (tin = 0), release reset_n and give start a
    rising edge. The engine tries each trim bit from the MSB down, waiting
    32 samples and summing 2·CODE − 9 over 256 samples, then compares the

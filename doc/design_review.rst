@@ -329,3 +329,8 @@ measurement code, and the waves of a clean-clone CI.
      - The advance and the code of one clock edge are compared.
      - A model test with a known overflow in the first and in the last
        counted sample, and none counted just outside the window.
+   * - 33. D settled 2.5 ns after CLK at ss_cold; bias settles microseconds
+       after power-up.
+     - Documents only
+     - D is taken on the next edge; EN waits for the bias.
+     - Datasheet, README.

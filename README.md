@@ -157,7 +157,7 @@ when c = 31.
 | clk | input | 50 MHz sample clock, rising edge |
 | reset_n | input | asynchronous reset, active low; sets trim to 10000 and clears done |
 | start | input | a rising edge, sampled on clk, starts a search while the engine is idle; ignored during a search |
-| d[8:0] | input | quantizer bits, valid from 2 ns after the rising clk edge until the next one |
+| d[8:0] | input | the macro's D[8:0], which change after each rising clk edge and are taken on the next one |
 | code[3:0] | output | ones count of d, registered on the rising clk edge |
 | trim[4:0] | output | trim code to the CCO pair: 10000 after reset, the trial code during a search, the result afterwards |
 | done | output | high from the end of a search until the next start |
@@ -255,7 +255,7 @@ sign-off run (it needs matplotlib, which CI does not install).
 | CLK | input | 50 MHz sample clock, rising edge samples |
 | START, STOP | input | START 10 to 11 ns after the rising CLK edge, STOP 2 to 19 ns after it; positive tin when STOP follows START |
 | TRIM[4:0] | input | CCO trim, reset value 10000; a higher code lowers the output |
-| D[8:0] | output | quantizer bits, valid 2 ns after the rising CLK edge; the code is their count of ones |
+| D[8:0] | output | quantizer bits, which change after each rising CLK edge and are taken on the next one; the code is their count of ones |
 | OVL | output | overload: the inner PFD slipped and the loop restarts for one sample |
 
 ## Repository
