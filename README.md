@@ -21,7 +21,7 @@ and 1.8 V devices.
                              SUMP │           │ SUMN    pfd (inner) + slip detector
                           dac (9 × 2 µA) ◄── D[8:0], DB[8:0]      │ UP2/DN2
                                    ▲                              ▼
- CLK ──────────────────────► quantizer (18 DFF, 9 XOR) ◄─PH[8:0]─ sro (9 stages)
+ CLK ───────────► quantizer (18 DFF, 9 XOR, 9 latches) ◄─PH[8:0]─ sro (9 stages)
  IREF ─► bias ─► VBP, VBPC, VBN, VBNC (CCO pair: own VBCS, VBCC)   control: EN retiming, clears, OVL
 ```
 
