@@ -13,7 +13,7 @@ for variable in ("OMP_NUM_THREADS", "OPENBLAS_NUM_THREADS", "MKL_NUM_THREADS", "
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from tdc import blockfigures, ccobench, loopmodel, measure, sim, stimulus, waves  # noqa: E402
+from tdc import blockfigures, ccobench, deckcache, loopmodel, measure, sim, stimulus, waves  # noqa: E402
 
 # Samples discarded after RUN: the bias lines settle within 0.7 mV by 85 ns after EN at
 # ss_cold (bias_settle) and the loop starts in 60 ns at worst (startup row), so eight
@@ -89,12 +89,43 @@ def options(argv=None):
     return args
 
 
-def model_point(env, work, tin, pair):
-    """The model's mean code at tin over the bench's window, on block figures of this run."""
-    figures, _ = blockfigures.block_figures(env, noise=False, pair_bench=pair)
-    path = work / "figures.json"
-    blockfigures.write(path, figures)
-    return loopmodel.convert(loopmodel.load(path), tin, start=stimulus.START_DELAY,
+class Blocks:
+    """The CCO pair's zero-input reading and the model's block figures at this corner.
+
+    Neither depends on the input, so the five inputs of a corner share their decks
+    (tdc.deckcache). The run that finds no other run of its corner at work reads them
+    before its converter run; the others read them after it, when they are kept.
+    """
+
+    def __init__(self, env, work):
+        self.env = env
+        self.work = work
+        self.pair = None
+        self.offset = None
+        self.path = None
+        self.error = None
+
+    def read(self):
+        if self.pair is not None or self.error is not None:
+            return
+        # The product's search trims the whole loop, while the trim bench reads the CCO
+        # pair alone, so at zero input the two must agree at the same code. The pair's
+        # pulsed runs also give the model its half-tails.
+        self.pair = ccobench.Bench(self.env, slopes=True)
+        self.offset = self.pair.evaluate([TRIM_CODE])[TRIM_CODE]
+        try:
+            figures, _ = blockfigures.block_figures(self.env, noise=False, pair_bench=self.pair)
+            self.path = self.work / "figures.json"
+            blockfigures.write(self.path, figures)
+        except (measure.MeasureError, loopmodel.FigureError) as error:
+            self.error = error
+
+
+def model_point(blocks, tin):
+    """The model's mean code at tin over the bench's window, on this corner's block figures."""
+    if blocks.error is not None:
+        raise blocks.error
+    return loopmodel.convert(loopmodel.load(blocks.path), tin, start=stimulus.START_DELAY,
                              discard=DISCARD, count=COUNT, trim_code=TRIM_CODE)
 
 
@@ -108,9 +139,15 @@ def main():
     env = sim.signoff_env()
     tin = parse_time(os.environ.get("SIGNOFF_TIN", ""))
     work = Path(env["SIGNOFF_DIR"])
+    blocks = Blocks(env, work)
+    first = deckcache.claim(f"convert-{deckcache.corner_label(env)}")
+    if first is not None:
+        with first:
+            blocks.read()
     path = work / "convert.sp"
     path.write_text(deck(env, tin, args.step, args.reltol))
     sim.run(path, work)
+    blocks.read()
 
     data = waves.load(work / "waves.txt")
     figures = measure.convert_figures(data, tin, float(env["SIGNOFF_VDD"]),
@@ -128,11 +165,7 @@ def main():
         if name in figures:
             print(f"{name} = {figures[name]:.6g}")
 
-    # The product's search trims the whole loop, while the trim bench reads the CCO pair
-    # alone, so at zero input the two must agree at the same code. The pair's pulsed
-    # runs also give the model its half-tails.
-    pair = ccobench.Bench(env, slopes=True)
-    offset = pair.evaluate([TRIM_CODE])[TRIM_CODE]
+    pair, offset = blocks.pair, blocks.offset
     if tin == 0:
         reading = measure.corrected_reading(figures["mean_code"], figures["theta1_change"],
                                             pair.gain, COUNT, stimulus.TS)
@@ -143,7 +176,7 @@ def main():
 
     # the loop model at the same corner, sample and input
     try:
-        point = model_point(env, work, tin, pair)
+        point = model_point(blocks, tin)
     except (measure.MeasureError, loopmodel.FigureError) as error:
         sys.exit(f"convert: no model point, {error}")
     print(f"model_mean_code = {point['mean_code']:.6g}")

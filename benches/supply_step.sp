@@ -10,9 +10,8 @@ vdda vdda 0 pwl(0 {vdd} 125n {vdd} 126n {vdd + stepa * vstep})
 vddd vddd 0 pwl(0 {vddd} 125n {vddd} 126n {vddd + stepd * vstep})
 vbench vbench 0 {vddd}
 
-* clock, enable, mid-code DAC pattern, trim code 10000, sources inverted as the fixture's
-* drivers invert them
-vclk clk_src 0 pulse({vddd} 0 5n 200p 200p 9.8n 20n)
+* enable, mid-code DAC pattern, trim code 10000, sources inverted as the fixture's drivers
+* invert them
 ven en_src 0 pwl(0 {vddd} 5n {vddd} 5.2n 0)
 vpa pa_src 0 pulse({vddd} 0 5n 200p 200p 19.8n 40n)
 vpb pb_src 0 pulse(0 {vddd} 5n 200p 200p 19.8n 40n)
@@ -22,8 +21,8 @@ vtrim2 tb2 0 {vddd}
 vtrim3 tb3 0 {vddd}
 vtrim4 tb4 0 0
 
-* START 10 ns after CLK, STOP with it (tin = 0) but 8 ns later in the two samples from
-* 65 and 85 ns, which give the input gain
+* START 10 ns into each 20 ns sample, STOP with it (tin = 0) but 8 ns later in the two
+* samples from 65 and 85 ns, which give the input gain
 vstart start_src 0 pulse({vddd} 0 15n 200p 200p 4n 20n)
 vstop stop_src 0 pwl(
 + 0 {vddd} 15.0n {vddd} 15.2n 0 19.2n 0 19.4n {vddd} 35.0n {vddd} 35.2n 0 39.2n 0
@@ -32,11 +31,9 @@ vstop stop_src 0 pwl(
 + 119.4n {vddd} 135.0n {vddd} 135.2n 0 139.2n 0 139.4n {vddd} 155.0n {vddd} 155.2n 0 159.2n 0
 + 159.4n {vddd} 175.0n {vddd} 175.2n 0 179.2n 0 179.4n {vddd} 195.0n {vddd} 195.2n 0 199.2n 0
 + 199.4n {vddd} 215.0n {vddd} 215.2n 0 219.2n 0 219.4n {vddd} 235.0n {vddd} 235.2n 0 239.2n 0
-+ 239.4n {vddd} 255.0n {vddd} 255.2n 0 259.2n 0 259.4n {vddd} 275.0n {vddd} 275.2n 0 279.2n 0
-+ 279.4n {vddd} 295.0n {vddd} 295.2n 0 299.2n 0 299.4n {vddd} 315.0n {vddd} 315.2n 0 319.2n 0
-+ 319.4n {vddd} 335.0n {vddd} 335.2n 0 339.2n 0 339.4n {vddd})
++ 239.4n {vddd} 255.0n {vddd} 255.2n 0 259.2n 0 259.4n {vddd})
 
-xf vdda vddd vbench clk_src en_src start_src stop_src pa_src pb_src tb0 tb1 tb2 tb3 tb4
+xf vdda vddd vbench en_src start_src stop_src pa_src pb_src tb0 tb1 tb2 tb3 tb4
 + step_fixture
 
 * The deck runs three times on the same mismatch sample: the step on VDDA, the step on
@@ -44,7 +41,9 @@ xf vdda vddd vbench clk_src en_src start_src stop_src pa_src pb_src tb0 tb1 tb2 
 * same window, because fP - fN wanders by up to 15 kHz (20 ps) between windows of one run
 * as the rings drift against the DAC pattern, and it wanders the same way in every run.
 .option klu
-.tran 50p 350n
+* The shift is read 40 to 120 ns after the step, and the run goes on for 25 ns more so
+* that a ring below 50 MHz still gives an edge after the window.
+.tran 50p 270n
 .save v(vdda) v(vddd) v(xf.up_in) v(xf.dn_in) v(xf.sump) v(xf.sumn)
 + v(xf.vbp) v(xf.vbpc) v(xf.vbn) v(xf.vbnc) v(xf.xcco.vbcs) v(xf.xcco.vbcc) v(xf.xcco.vtrim)
 + v(xf.xcco.xrp_n1) v(xf.xcco.xrp_n2) v(xf.xcco.xrp_n3) v(xf.xcco.xrp_n4) v(xf.xcco.xrp_n5) v(xf.xcco.xrp_n6) v(xf.xcco.xrp_n7) v(xf.xcco.xrp_n8) v(xf.xcco.xrp_n9)

@@ -21,12 +21,10 @@ def main():
 
     shifts = {}
     for rail, step in runs.items():
-        for label, window in (("", supplystep.AFTER), ("_late", supplystep.LATE)):
-            shift = supplystep.offset_shift(step, flat, gain, window)
-            if not label:
-                shifts[rail] = shift
-            print(f"offset_shift_{rail}{label}_ps = {abs(shift) * 1e12:.6g}")
-            print(f"offset_shift_{rail}{label}_signed_ps = {shift * 1e12:.6g}")
+        shift = supplystep.offset_shift(step, flat, gain, supplystep.AFTER)
+        shifts[rail] = shift
+        print(f"offset_shift_{rail}_ps = {abs(shift) * 1e12:.6g}")
+        print(f"offset_shift_{rail}_signed_ps = {shift * 1e12:.6g}")
 
         # common-mode path: ring frequencies and bias lines
         before = supplystep.ring_frequencies(flat, supplystep.AFTER)

@@ -14,9 +14,7 @@ their phase difference into UP/DN pulses into a 9-stage switched ring
 oscillator (SRO), whose phases two ranks of flip-flops sample and XOR gates
 difference. The nine XOR outputs drive a cascoded NMOS current-steering DAC
 back into the CCO pair, which gives data-weighted averaging of the DAC
-cells without any logic. Each cell's two switches are driven by a latch
-that a delayed copy of CLK opens, so they move together and never conduct
-at once. A 5-bit current DAC trims the CCO pair's offset,
+cells without any logic. A 5-bit current DAC trims the CCO pair's offset,
 and a digital trim engine finds its code with START and STOP tied. Every
 device is a 1.8 V device, and the PFDs, samplers and XORs are
 sky130_fd_sc_hd cells.

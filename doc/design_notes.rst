@@ -661,21 +661,24 @@ ss_cold intercepts too (5.2 and 7.7 ps). The intercepts set only the model's
 offset, so the model's mean code carries about 8 kHz (10 ps) of reading
 uncertainty from them, small against the 320 ps of model_agreement.
 
-Offset followed VDDD through the DAC drivers
---------------------------------------------
+Offset follows VDDD through the DAC drivers
+-------------------------------------------
 The supply-step deck once stepped VDDA alone and ran the DAC drivers, the
 input steering and the enable from a bench rail. Supplied as the top level
 supplies them (the DAC drivers, the input PFD and the enable on VDDD), a
-100 mV step on VDDD moved the pair's offset by 22.9 ps at tt, 40.7 ps at
-ss_cold and −13.8 ps at ff_hot (supply_step deck, extracted pair, nominal).
-Stepping the supplies one at a time at tt put 17.5 ps of it on the DAC
-drivers: 15.5 ps on the D inverters, 0.7 ps on the DB inverters and −7.9 ps
-on the inverter before them.
+100 mV step on VDDD moves the pair's offset by +23.2 ps at tt, +81.2 ps at
+ss_cold and −30.0 ps at ff_hot, where a VDDA step moves it by −4.3, +12.4
+and −6.2 ps (supply_step deck, extracted pair, nominal devices). A
+development copy of the fixture with a rail for each group of devices read
+22.9 ps at tt, and stepping its rails one at a time put 17.5 ps of it on
+the DAC drivers: 15.5 ps on the D inverters, 0.7 ps on the DB inverters and
+−7.9 ps on the inverter before them. The figures below come from that copy
+unless they say otherwise.
 
-Cause: each cell's two switches did not switch as mirror images. With DB
-one inverter ahead of D, a cell broke before it made when it moved onto
-SUMP but made before it broke when it moved back, and for that overlap the
-two switches joined SUMP and SUMN through the cell's common node. A cell
+Cause: each cell's two switches do not switch as mirror images. With DB
+one inverter ahead of D, a cell breaks before it makes when it moves onto
+SUMP but makes before it breaks when it moves back, and for that overlap
+the two switches join SUMP and SUMN through the cell's common node. A cell
 with its sums held at fixed voltages took the same charge from each to
 0.1 fC a cycle at 1.7, 1.8 and 1.9 V of drive, so the error is not the
 charge that the cell delivers but the way its edges pull the two running
@@ -684,8 +687,8 @@ complementary drive the drivers' share fell to −0.3 ps (tt), 1.3 ps
 (ss_cold) and 0.0 ps (ff_hot) when both edges broke before they made, and
 to 19.0, 3.1 and 2.1 ps when both made before they broke.
 
-Tried on the way, each with the supply-step deck at the named corners,
-drivers' share unless the whole step is given:
+Tried, each with the supply-step deck at the named corners, drivers' share
+unless the whole step is given:
 
 1. D and DB from an XOR and XNOR pair, one inverter each: 10.7 ps (tt),
    53.9 ps (ss_cold) and 27.4 ps (ff_hot) for the whole step. The two
@@ -698,30 +701,51 @@ drivers' share unless the whole step is given:
    0.7 ps (ss_cold) and 15.6 ps (ff_hot). It breaks before it makes, but
    the inverter delays one of the two edges, and that delay moves with
    VDDD (34 ps from X's supply alone at ff_hot).
+5. lvt trim switches, for the pair's own VDDD pin: −47 ps at ss_cold on
+   the schematic pair.
+6. A strobed NOR latch a cell. X and its inverse were gated by STB_B, a
+   delayed copy of the clock (dlygate4sd3, clkdlybuf4s25 and clkinv_4)
+   that opened every latch 1.4 ns (tt) to 1.9 ns (ss_cold) after CLK, so
+   both switches of a cell moved on the one strobe edge and broke before
+   they made. With nominal devices the whole VDDD step read 4.4 ps at tt,
+   75.4 ps at ss_cold and −6.0 ps at ff_hot, and the VDDA step −7.4, 21.7
+   and 1.1 ps (a 350 ns version of the deck). Under mismatch it missed at
+   every corner: the worse rail read 33.2 ps at tt (sample 2), 97.5 ps at
+   ss_cold (sample 6) and 34.3 ps at ff_hot (sample 4) in CI run L
+   (20a116e, a clean clone that stopped before its model bench). CLK to
+   D read 2.38 ns at ss_cold (model bench's quantizer deck, nominal), past
+   the architecture's 2 ns.
 
-Fix: the quantizer drives each cell through a strobed NOR latch. X and its
-inverse are gated by STB_B, a delayed copy of the clock that opens every
-latch 1.4 ns (tt) to 1.9 ns (ss_cold) after CLK, once X has settled, so
-both switches of every cell move on the one strobe edge and the latch
-breaks before it makes. With the strobe from a bench source the drivers'
-share is 1.1 ps (tt), −1.1 ps (ss_cold) and 0.2 ps (ff_hot), and with the
-quantizer's own drivers in the fixture the whole VDDD step reads 4.4 ps at
-tt and −6.0 ps at ff_hot (nominal). The
-DAC's switching no longer sets the pair's offset either: at tt the pair
-reads −40 ps at zero input where it read +56 ps. The strobe moves the DAC
-about 0.9 ns later at ss_cold (CLK to D 2.38 ns), and the pole radius
-there goes from 0.798 to 0.808 (model bench, nominal). In the loop at
-ss_cold the transfer error at −7.2 ns fell from 1.14% FS (CI run K) to
-0.17% FS, and 0.08% FS at +7.2 ns, and the model reads the transistors
-within 0.24% FS there, where it read 1.46% FS (convert, nominal).
+   It was withdrawn for its cost. The latches and the strobe added 152
+   transistors to the quantizer's 36 in its drivers. A 600 ns slice of the
+   convert deck ran 258 s against 215 s with inverter drivers, and the
+   same drivers in the CCO-pair fixture made two cases of the CCO-pair
+   bench run 99 s against 54 s (tt, nominal, runs side by side on this
+   8-core machine); one case with ideal sources in place of any driver ran
+   19 s against 28 s. Every block bench that runs the fixture (the convert
+   bench's block figures, the model and trim benches) grew by about as
+   much. A clean-clone CI of 20a116e on another machine of this kind took
+   47.0 core-minutes a convert run and stopped at its 120-minute limit
+   after 942 core-minutes, before the model bench.
 
-Not mended: at ss_cold the VDDD step still reads 75.4 ps in the bench's
-window (nominal). Most of it comes from the pair's own VDDD pin, where the
-trim inverters' step raises the trim switches' gates and kicks charge into
-the rings at the step (35 ps in the first window on the schematic pair).
-At ss_cold the drawn rings run at 66.7 MHz, four cycles in three samples,
-and the kick decays over about 100 ns as they re-lock to the PFD's and the
-DAC's edges (373 ps in the window at the step, 75 ps 40 ns after it,
-24 ps 110 ns after it). The same pulling makes the VDDA reading at ss_cold
-grow from 9 to 66 ps across the run. lvt trim switches moved the schematic
-pair's VDDD reading at ss_cold to −47 ps and were not taken.
+Not mended: the quantizer drives each cell with two inverters again, and
+the row supply_step stays open in signoff/pending. At ss_cold most of the
+step does not come through the DAC drivers (with the strobed latches the
+whole step still read 75.4 ps there) but through the pair's own VDDD pin,
+where the trim inverters' step raises the trim switches' gates and kicks
+charge into the rings (35 ps in the first window on the schematic pair).
+There the
+drawn rings run at 66.7 MHz, four cycles in three samples, and the kick
+decays over about 100 ns as they re-lock to the PFD's and the DAC's edges
+(373 ps in the window at the step, 75 ps 40 ns after it, 24 ps 110 ns
+after it, with the strobed latches). A mend needs drivers whose two edges
+stay together as VDDD moves at a cost in devices that the benches can
+carry, and a trim switch drive that does not follow VDDD.
+
+Supply-step late window dropped
+-------------------------------
+The supply-step deck printed a second, late window (245 to 325 ns) that no
+row judged. With three runs a sample (a step on VDDA, a step on VDDD and
+none) it now ends 25 ns after the judged window, at 270 instead of 350 ns,
+which takes about a fifth off the bench; the judged window and its reading
+do not change.

@@ -329,11 +329,11 @@ measurement code, and the waves of a clean-clone CI.
      - The advance and the code of one clock edge are compared.
      - A model test with a known overflow in the first and in the last
        counted sample, and none counted just outside the window.
-   * - 32. A 100 mV VDDD step moved the pair's offset by 23 ps (tt).
+   * - 32. A 100 mV VDDD step moves the pair's offset by 23 to 81 ps.
      - Blocks supply_step
-     - Strobed NOR latch: each DAC cell's switches move together, break
-       before make.
-     - Row supply_step, both rails.
+     - Not mended: strobed DAC latches held tt nominally, missed under
+       mismatch and overran CI's time.
+     - Row supply_step, both rails; pending.
    * - 33. D settled 2.5 ns after CLK at ss_cold; bias settles microseconds
        after power-up.
      - Documents only

@@ -487,10 +487,8 @@ rings had lost, back to the schematic figures below.
      - ring frequencies fitted to their own edges in the convert waves (CI run C)
    * - Excess delay, CLK to D
      - at most 2 ns at ss_cold
-     - 1.67 ns at tt, 2.38 ns at ss_cold, 1.22 ns at ff_hot, over the
-       budget at ss_cold since the DAC latches wait for the strobe; pole
-       radius 0.808 there (model bench, nominal)
-     - the model bench's quantizer deck
+     - 0.87 ns at tt, 1.47 ns at ss_cold
+     - quant_pattern
    * - Trim LSB
      - 60 ps
      - 49.6 to 52.9 ps from the MSB weight
@@ -521,8 +519,7 @@ the DAC at mid code (SUM 0.77 to 0.92 V), the bias units give 1.98 to
 2.03 µA, the SRO centre lies within 56.5 to 66.4 MHz, the input range is
 within 49 ps of 8 ns, and the PFD, quantizer and control benches work at
 every crossing (quantizer CLK to D at most 1.47 ns, the slip detector
-restarts the loop). These crossings were run before the DAC drivers became
-strobed latches and have not been repeated since. Two failures came before. On the second circuit the
+restarts the loop). Two failures came before. On the second circuit the
 SRO's level restorers stopped toggling with DN held at ss, 85 °C, 1.98 V,
 and longer restorer loads mended it. With the re-centred rings the CCO
 pair's own level restorer was too slow at the locked ss_cold (see the

@@ -81,7 +81,7 @@ PROBES = ["upin=v(xf.up_in)", "dnin=v(xf.dn_in)", "sump=v(xf.sump)", "sumn=v(xf.
 PROBES += [f"p{i}=v(xf.xcco.xrp_n{i})" for i in range(1, STAGES + 1)]
 PROBES += [f"n{i}=v(xf.xcco.xrn_n{i})" for i in range(1, STAGES + 1)]
 
-FIXTURE_CALL = ("xf vdda vddd vbench clk_src en_src up_src dn_src pa_src pb_src pc_src "
+FIXTURE_CALL = ("xf vdda vddd vbench en_src up_src dn_src pa_src pb_src pc_src "
                 "tb0 tb1 tb2 tb3 tb4 cco_fixture")
 
 
@@ -100,7 +100,6 @@ def _sources():
         f"vpc pc_src 0 pulse({{vddd}} 0 {t0:.6e} {edge:.1e} {edge:.1e} "
         f"{3 * ts - edge:.6e} {6 * ts:.6e})",
         f"ven en_src 0 pwl(0 {{vddd}} {EN_RISE:.6e} {{vddd}} {EN_RISE + edge:.6e} 0)",
-        stimulus.clock(),
     ] + [f"vtrim{b} tb{b} 0 {{tv{b}}}" for b in range(5)])
 
 
@@ -183,9 +182,8 @@ def current_deck(env, settings, sums):
     first = levels(*settings[0][:2])
     sources = [f"{name} {node} 0 {first[name]:.6g}" for name, node in
                (("vup", "up_src"), ("vdn", "dn_src"))]
-    # CLK held high keeps the DAC drivers' latches open
     sources += ["vpa pa_src 0 {vddd}", "vpb pb_src 0 0", "vpc pc_src 0 {vddd}",
-                "ven en_src 0 {vddd}", "vclk clk_src 0 0"]
+                "ven en_src 0 {vddd}"]
     sources += [f"vtrim{b} tb{b} 0 {first[f'vtrim{b}']:.6g}" for b in range(5)]
     # The fixture goes in exactly as in the transient deck, because a mismatch sample
     # draws its devices in netlist order and the currents must belong to the same die.
@@ -414,7 +412,7 @@ class Bench:
         folder = self._folder()
         path = folder / "cco.sp"
         path.write_text(deck(self.env, cases))
-        sim.run(path, folder)
+        sim.run(path, folder, kept=True)
         return [waves.load(folder / f"case{i}.txt") for i in range(len(cases))]
 
     def _gains(self, code):
@@ -508,7 +506,7 @@ class Bench:
         folder = self._folder()
         path = folder / "currents.sp"
         path.write_text(current_deck(self.env, settings, self.sums))
-        return hold_currents(sim.run(path, folder), len(settings))
+        return hold_currents(sim.run(path, folder, kept=True), len(settings))
 
     def current_offsets(self, codes, reference):
         """Offsets (s) at each code from the held trim currents, anchored on the

@@ -17,8 +17,19 @@ class SimulationError(RuntimeError):
     pass
 
 
-def run(deck, workdir):
-    """Run ngspice in batch mode; raise SimulationError on any failure."""
+def run(deck, workdir, kept=False):
+    """Run ngspice in batch mode; raise SimulationError on any failure.
+
+    With kept set, a deck that another run already simulated on the same circuit is not
+    simulated again: its files are placed in workdir (tdc.deckcache).
+    """
+    if kept:
+        from tdc import deckcache
+        return deckcache.run(deck, workdir, lambda: _simulate(deck, workdir), SPICEINIT)[0]
+    return _simulate(deck, workdir)
+
+
+def _simulate(deck, workdir):
     workdir = Path(workdir)
     (workdir / ".spiceinit").write_text(SPICEINIT)
     log = workdir / (Path(deck).stem + ".log")

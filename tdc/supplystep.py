@@ -10,7 +10,6 @@ from tdc import ccobench, measure, stimulus
 STEP_AT = 125e-9
 GAIN = (45e-9, 125e-9)
 AFTER = (165e-9, 245e-9)
-LATE = (245e-9, 325e-9)
 RAILS = ("vdda", "vddd")
 BIAS_LINES = ["vbp", "vbpc", "vbn", "vbnc", "vbcs", "vbcc", "vtrim"]
 PMOS_GATES = {"vbp", "vbpc", "vbcs", "vbcc"}

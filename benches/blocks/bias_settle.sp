@@ -5,8 +5,7 @@ vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
 vbench vbench 0 {vddd}
 
-* clock, enable at 5 ns, mid-code DAC pattern, trim code 10000, no input
-vclk clk_src 0 pulse({vddd} 0 5n 200p 200p 9.8n 20n)
+* enable at 5 ns, mid-code DAC pattern, trim code 10000, no input
 ven en_src 0 pwl(0 {vddd} 5n {vddd} 5.2n 0)
 vpa pa_src 0 pulse({vddd} 0 5n 200p 200p 19.8n 40n)
 vpb pb_src 0 pulse(0 {vddd} 5n 200p 200p 19.8n 40n)
@@ -19,7 +18,7 @@ vtrim4 tb4 0 0
 vdn dn_src 0 {vddd}
 vup up_src 0 {vddd}
 
-xf vdda vddd vbench clk_src en_src up_src dn_src pa_src pb_src pc_src tb0 tb1 tb2 tb3 tb4 cco_fixture
+xf vdda vddd vbench en_src up_src dn_src pa_src pb_src pc_src tb0 tb1 tb2 tb3 tb4 cco_fixture
 
 .option klu
 .tran 100p 1005n

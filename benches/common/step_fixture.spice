@@ -1,11 +1,10 @@
 * Supply-step fixture: bias, CCO pair and feedback DAC, supplied as the top level supplies them
 .include dac_drive.spice
 
-.subckt step_fixture VDDA VDDD VBENCH CLK_SRC EN_SRC START_SRC STOP_SRC PA_SRC PB_SRC
+.subckt step_fixture VDDA VDDD VBENCH EN_SRC START_SRC STOP_SRC PA_SRC PB_SRC
 + TRIMB0 TRIMB1 TRIMB2 TRIMB3 TRIMB4
 
 * bench drivers on a rail that stays still, sources arrive inverted
-xdclk CLK_SRC 0 0 VBENCH VBENCH clk sky130_fd_sc_hd__inv_1
 xdstart START_SRC 0 0 VBENCH VBENCH start sky130_fd_sc_hd__inv_1
 xdstop STOP_SRC 0 0 VBENCH VBENCH stop sky130_fd_sc_hd__inv_1
 xdt0 TRIMB0 0 0 VBENCH VBENCH trim0 sky130_fd_sc_hd__inv_1
@@ -34,7 +33,7 @@ xcco en up_in dn_in trim0 trim1 trim2 trim3 trim4 sump sumn ckp ckn
 * mid-code DAC pattern through the quantizer's drivers on VDDD
 * Cells 0-3 and 8 follow PA and cells 4-7 PB, so all nine switch every sample and the
 * pattern repeats every two samples.
-xdrive clk PA_SRC PB_SRC PA_SRC d0 d1 d2 d3 d4 d5 d6 d7 d8 db0 db1 db2 db3 db4 db5 db6 db7 db8
+xdrive PA_SRC PB_SRC PA_SRC d0 d1 d2 d3 d4 d5 d6 d7 d8 db0 db1 db2 db3 db4 db5 db6 db7 db8
 + VDDD 0 dac_drive
 xdac d0 d1 d2 d3 d4 d5 d6 d7 d8 db0 db1 db2 db3 db4 db5 db6 db7 db8 sump sumn vbn vbnc 0 dac
 

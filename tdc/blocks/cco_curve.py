@@ -116,9 +116,7 @@ def held_levels(name, node, levels, starts):
 
 
 def fixture_sources(plateaus, starts):
-    # CLK held high keeps the DAC drivers' latches open, so each group follows its source
-    lines = [f"vclk clk_src 0 {pin(True)}"]
-    lines += [held_levels(f"vtrim{b}", f"tb{b}", [pin(p.trim >> b & 1) for p in plateaus], starts)
+    lines = [held_levels(f"vtrim{b}", f"tb{b}", [pin(p.trim >> b & 1) for p in plateaus], starts)
              for b in range(loopmodel.TRIM_BITS)]
     lines.append(held_levels("vup", "up_src", [pin(p.up) for p in plateaus], starts))
     lines.append(held_levels("vdn", "dn_src", [pin(p.dn) for p in plateaus], starts))

@@ -268,7 +268,7 @@ class Bench:
         deck = folder / f"{name}.sp"
         deck.write_text(text)
         before = children_cpu()
-        log = sim.run(deck, folder)
+        log = sim.run(deck, folder, kept=True)
         self.cpu[name] = children_cpu() - before
         return waves.load(folder / wave) if wave else log
 

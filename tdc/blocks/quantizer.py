@@ -12,8 +12,6 @@ QUANT_RUN = 5e-9
 QUANT_TOGGLE = 19e-9
 QUANT_TOGGLED = (0, 1, 2, 3)
 QUANT_TSTEP = 50e-12
-# the DAC latches switch D up to 2.6 ns after CLK at ss_cold
-QUANT_TAIL = 4.5e-9
 # D after the second and third CLK edges: the preset word's five ones clear, then the
 # four toggled phases set their bits
 QUANT_WORDS = (0, 0b1111)
@@ -54,7 +52,7 @@ def quantizer_deck(env):
               "* the converter's output loads"]
     lines += [f"xld{i} d{i} 0 0 vddd vddd qd{i} sky130_fd_sc_hd__inv_1"
               for i in range(loopmodel.PHASES)]
-    stop = QUANT_FIRST + len(QUANT_WORDS) * QUANT_CYCLE + QUANT_TAIL
+    stop = QUANT_FIRST + len(QUANT_WORDS) * QUANT_CYCLE + 3.5e-9
     lines += [".option klu", f".save {saves}", ".control", "set wr_singlescale", "set wr_vecnames",
               f"tran {QUANT_TSTEP:.3g} {stop:.6e}", lets, f"wrdata quantizer.txt {names}",
               ".endc", ".end"]

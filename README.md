@@ -21,7 +21,7 @@ and 1.8 V devices.
                              SUMP │           │ SUMN    pfd (inner) + slip detector
                           dac (9 × 2 µA) ◄── D[8:0], DB[8:0]      │ UP2/DN2
                                    ▲                              ▼
- CLK ───────────► quantizer (18 DFF, 9 XOR, 9 latches) ◄─PH[8:0]─ sro (9 stages)
+ CLK ──────────────────────► quantizer (18 DFF, 9 XOR) ◄─PH[8:0]─ sro (9 stages)
  IREF ─► bias ─► VBP, VBPC, VBN, VBNC (CCO pair: own VBCS, VBCC)   control: EN retiming, clears, OVL
 ```
 
@@ -268,7 +268,7 @@ sign-off run (it needs matplotlib, which CI does not install).
 | benches/blocks/ | block benches used while sizing, run with the configurations in dev/ |
 | rtl/ | the CODE register and the trim engine in SystemVerilog, with their Icarus benches in rtl/bench/ |
 | flow/ | the stock-flow configuration, constraints and per-corner timing script of the logic |
-| tdc/ | measurement code of the benches (edges, slips, SRO advance, offset, trim search), the loop model, and in tdc/blocks/ the model bench's block benches, one module a block |
+| tdc/ | measurement code of the benches (edges, slips, SRO advance, offset, trim search), the loop model, the keeper of block-deck results that runs of one circuit share (deckcache.py), and in tdc/blocks/ the model bench's block benches, one module a block |
 | tests/ | pytest tests of the measurement code, with inputs in tests/cases/ |
 | signoff/ | the sign-off configurations (`tdc.toml`, and `cco_pair.toml` for the drawn pair), the locked limits and the pending list |
 | doc/ | datasheet, verification, design review, design notes, plots |
