@@ -112,12 +112,13 @@ Operating conditions
 Results
 -------
 
-Every figure below comes from CI run K, `.ci/run` on a clean clone of
-commit ede5eca. The CCO pair runs from its drawn layout (Magic's
+Every figure below comes from CI run M, `.ci/run` on a clean clone of
+commit 46255a7. The CCO pair runs from its drawn layout (Magic's
 extraction, capacitance only), every other block from its schematic, and
 the kit cells from the kit's extracted layout; "transistors" below means
 this netlist. The trim, supply-step and half-tail rows run the extracted
-CCO pair with the schematic DAC and bias under mismatch (10 samples a
+CCO pair with the schematic DAC and bias (the supply-step row also with
+the input PFD and the DAC's drivers on VDDD) under mismatch (10 samples a
 corner). The model's rows run the loop model on block figures that the
 model bench measures on the same netlist at the corner and mismatch sample
 (5 samples a corner for inl and sndr, nominal for the others), and the
@@ -224,12 +225,18 @@ routed block timed one corner at a time.
      - ff_hot, sample 8
      - extracted pair bench
      - met
-   * - supply_step
+   * - supply_step, 100 mV on VDDD
      - ≤ 20 ps
-     - 5.3 ps
-     - ss_cold, sample 7
+     - 133.7 ps
+     - ss_cold, sample 1 (tt 31.1 ps, ff_hot −41.6 ps)
      - extracted pair bench
-     - met
+     - missed
+   * - supply_step, 100 mV on VDDA
+     - ≤ 20 ps
+     - −51.7 ps
+     - ss_cold, sample 7 (tt −15.5 ps, ff_hot −16.1 ps)
+     - extracted pair bench
+     - missed
    * - half_tail_match
      - ≤ 1.0%
      - 1.08%

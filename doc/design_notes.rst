@@ -729,7 +729,9 @@ unless the whole step is given:
    after 942 core-minutes, before the model bench.
 
 Not mended: the quantizer drives each cell with two inverters again, and
-the row supply_step stays open in signoff/pending. At ss_cold most of the
+the row supply_step stays open in signoff/pending. Under mismatch the
+VDDD step reads at worst 31.1 ps at tt, 133.7 ps at ss_cold and −41.6 ps
+at ff_hot, and the VDDA step −51.7 ps at ss_cold (CI run M, 46255a7). At ss_cold most of the
 step does not come through the DAC drivers (with the strobed latches the
 whole step still read 75.4 ps there) but through the pair's own VDDD pin,
 where the trim inverters' step raises the trim switches' gates and kicks

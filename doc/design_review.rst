@@ -123,7 +123,7 @@ the schematic.
        3 mV. The deck now reads the shift against a run without the step on
        the same sample, which removed a 10 to 25 ps reading floor; 5.1 ps at
        worst on the drawn pair under mismatch (CI run F).
-     - Row supply_step (supply_step deck, both windows printed).
+     - Row supply_step (supply_step deck).
    * - 10. At ss_cold the loop read -0.23 ns at tin = 0 where the CCO-pair
        bench read +0.12 ns at the same code.
      - Blocks offset_trimmed on the product

@@ -610,80 +610,95 @@ script that it ran, each bench's core-minutes (the wall time of each
 single-thread run that signoff left, from ``tdc/cputable.py``) and the sum
 of those core-minutes over the mean core-minutes of a convert run, because
 machines of this kind differ by up to two times in speed and their benches
-do not scale alike. CI run K, on a clean clone of ede5eca with an empty
-HOME on this 8-core machine, took 4,165 s of wall time (69 minutes) and
-26,368 s of CPU (439 minutes). One single-thread convert run shared the
-machine for its first 20 minutes.
+do not scale alike. CI run M, on a clean clone of 46255a7 with an empty
+HOME on this 8-core machine, took 6,498 s of wall time (108 minutes) and
+46,245 s of CPU (771 minutes). This machine is of the slow kind: a convert
+run's transistors took 22 to 28 core-minutes under CI's load, where run K's
+machine took about 12.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
      - Runs
+     - Core-minutes, run M
      - Core-minutes, run K
-     - Core-minutes, run H
-   * - convert (with the block benches and the model at each point)
+   * - convert (with the block benches and the model at each point; run M
+       simulates the block benches once a corner)
      - 12
+     - 337.6
      - 243.4
-     - 257.8 (9 runs, no model)
    * - model (18 runs, and 3 under the SRO fault)
      - 21
+     - 123.6
      - 102.4
-     -
    * - trim
      - 30 samples
+     - 141.1
      - 45.8
-     - 165.2
    * - supply_step
-     - 30 samples, two runs each
+     - 30 samples, three runs each in run M, two in run K
+     - 108.3
      - 26.3
-     - 84.9
    * - inputs, overload, edges
      - 1 each
+     - 15.5, 15.0, 12.0
      - 10.7, 10.1, 8.5
-     - 19.1, 18.2, 14.9
    * - startup, input_range
      - 3 each
+     - 5.7, 4.2
      - 3.5, 1.7
-     - 6.4, 4.6
    * - faults outside their benches, cells
      -
+     - 4.0
      - 8.9
-     - 1.0
    * - flow, logic
      - 1 each
+     - 6.3, 0.1
      - 3.3, 0.1
-     - 7.6 and 0.1 (run J)
    * - cco_pair.toml (DRC, LVS, cco_match, layout fault)
      -
+     - 1.8
      - 1.2
-     - 2.5
 
-Run K summed 465.9 core-minutes, and its convert runs took 20.3 on
-average, so the CI cost 23.0 convert runs' worth against the 22 allowed
-(pending item ci_cost). Three cuts went in before it: the CCO-pair bench's
-pulsed runs at reltol 1e-4 (about 15% of the trim bench, with every trim
-figure still within 5 ps of its 20 ps reference), the supply-step runs
-shortened from 430 to 350 ns with the late window next to the main one
-(19%, same offset shift), and the model's agreement points reading their
-block figures without the noise deck. A single supply-step run instead of
-two missed the two-run reading by 5 to 9 ps (see the design notes). What is
-left is the model bench, about 4.9 core-minutes a run in CI: two thirds of
-it is the ring-curve decks, whose two plateaus next to the operating point
-need 450 ns to span most of the rings' slow beat, and a fifth is the
-CCO-pair bench's pulsed runs for the half-tails. Both set the model's SNDR
-at the worst corner, so they stay.
+Run M summed 775.3 core-minutes, and its convert runs took 28.1 on
+average, so the CI cost 27.6 convert runs' worth against the 22 allowed
+(pending item ci_cost). The ratio overstates the growth since run K: nine
+of run M's twelve convert runs read their block figures from the run that
+simulated them, so its mean convert run is mostly the transistors, and
+the supply-step bench now has a third run a sample (the VDDD step).
 
-Machines of this kind differ by up to two times in speed, and run H's
-machine took 28.6 core-minutes for a convert run's transistors where run K's
-took about 12. On run H's per-bench costs (convert 28.6 a run and the
-others as run H had them less the cuts above, with the model bench and the
-model's points scaled by the convert run) the same CI would take about
-1,100 core-minutes, about 2.8 hours of wall time at run H's 6.7 busy cores,
-past CI's 120 minutes on that machine; on this machine it takes 69 minutes.
-The model's points add about 7 CPU-minutes to every convert run here, most
-of it the ring-curve decks at the model bench's settings, which a mean code
-does not need; reading those points at a coarser setting would take about
-a third of the model's cost out of the convert runs, but it lowers the
-ratio's denominator too, so the ratio itself moves only with the other
-benches.
+What keeps CI within its 120 minutes on this machine:
+
+- Block decks that several runs simulate on the same circuit run once
+  (``tdc/deckcache.py``). A deck's key is what ngspice reads: its lines,
+  the lines of the files that it includes and the subcircuits that it
+  reaches, without comments, folder names or the converter's input, with
+  the simulator's version and settings. The five inputs of a corner share
+  the convert bench's CCO-pair batch and block figures: the run that finds
+  no other run of its corner at work simulates them before its converter
+  run, and the others read them after theirs. The model bench shares each
+  mismatch sample's CCO-pair batch with the trim bench, its nominal ring
+  curves with the convert bench, and its runs under the SRO fault the
+  decks that the fault leaves alone. A kept result is the set of files
+  that its one simulation wrote, linked into each run's folder; two trim
+  runs at tt gave the same figures, the second in a second.
+- The supply-step deck ends 25 ns after its judged window, 270 instead of
+  350 ns a run; the late window that no row judged is gone.
+- The strobed DAC latches of 20a116e are withdrawn (design notes). With
+  them a convert run took 47.0 core-minutes on another machine of this
+  kind, and that CI stopped at its 120 minutes after 942 core-minutes,
+  before the model bench.
+- Earlier: the CCO-pair bench's pulsed runs at reltol 1e-4 (about 15% of
+  the trim bench, every trim figure within 5 ps of its 20 ps reference) and
+  the model's agreement points without the noise deck. A single
+  supply-step run instead of one against a run without the step missed
+  that reading by 5 to 9 ps (see the design notes).
+
+What is left: the twelve converter runs themselves (about 300
+core-minutes here), the trim bench's CCO-pair batches and final
+candidates at every sample, and the model bench's ring-curve decks (450 ns
+plateaus next to the operating point span most of the rings' slow beat),
+which set the model's SNDR at the worst corner. signoff runs the three
+pin-event benches and the faults last, so about 18 minutes of run M's
+wall time had three or fewer runs at work.

@@ -35,8 +35,8 @@ loop model runs on block figures measured on transistors at the same corner
 and mismatch sample. The CCO pair is simulated from its drawn layout
 (Magic's extraction, capacitance only), every other block from its
 schematic, and the kit cells from the kit's extracted layout (parasitics
-"c"). Every figure below comes from CI run K, `.ci/run` on a clean clone of
-commit ede5eca with an empty HOME, which ended in SIGNOFF OPEN with every
+"c"). Every figure below comes from CI run M, `.ci/run` on a clean clone of
+commit 46255a7 with an empty HOME, which ended in SIGNOFF OPEN with every
 failing row on the pending list and caught all four planted faults. The
 datasheet (doc/datasheet.rst) gives the results with their sources, the
 main curves and the tester procedure, and doc/verification.rst the
@@ -61,7 +61,8 @@ corners, the reference-current range and the cost of CI.
 | offset_untrimmed | ±1 ns | 0.539 ns | ff_hot, sample 5 | extracted pair bench | met |
 | offset_trimmed | ±50 ps | −27.3 ps | tt, sample 7 | extracted pair bench | met |
 | trim_step | ≤ 80 ps | 58.7 ps | ff_hot, sample 8 | extracted pair bench | met |
-| supply_step | ≤ 20 ps | 5.3 ps | ss_cold, sample 7 | extracted pair bench | met |
+| supply_step, 100 mV on VDDD | ≤ 20 ps | 133.7 ps | ss_cold, sample 1 (tt 31.1 ps, ff_hot −41.6 ps; 18 of 30 samples above on either rail) | extracted pair bench | pending |
+| supply_step, 100 mV on VDDA | ≤ 20 ps | −51.7 ps | ss_cold, sample 7 (tt −15.5 ps, ff_hot −16.1 ps) | extracted pair bench | pending |
 | half_tail_match (own) | ≤ 1.0 % | 1.08 % | ss_cold, sample 3 (2 of 30 above) | extracted pair bench | pending |
 | offset_agreement (own) | ≤ 25 ps | 46.8 ps | tt | transistors | pending |
 | ring_frequency (own) | ≥ 5 MHz from k·fs | 13.0 MHz | ff_hot, +7.2 ns | transistors | met |
@@ -84,17 +85,25 @@ nonzero input, a gain about 1.5% higher than the circuit's, although its
 half-tails are the pulsed ones; what it still leaves out is not found yet
 (the DAC cells' switched charge is the next suspect).
 
-Three rows stay open, each with its attempts in `signoff/pending`:
+Four rows stay open, each with its attempts in `signoff/pending`:
 function_budget (the circuit's transfer gain, about 1.2% low at tt),
-half_tail_match and offset_agreement (the loop's zero-input reading
-converges least of all its figures). `signoff/pending` also lists the parts
-not built yet and the cost of CI. CI run K took 4,165 s of wall time
-(69 minutes) and 439 CPU-minutes on this 8-core machine; its runs summed
-466 core-minutes (convert 243 for 12 runs, model 102 for 21, trim 46,
-supply_step 26, the three pin-event benches 29, the rest 20), and its
-convert runs took 20.3 on average, so the CI cost 23.0 convert runs' worth
-against the 22 allowed. doc/verification.rst (CI time) gives the table,
-what was cut and why the rest stays.
+half_tail_match, offset_agreement (the loop's zero-input reading
+converges least of all its figures) and supply_step. A 100 mV step on
+VDDD moves the offset by +23.2 ps at tt, +81.2 ps at ss_cold and −30.0 ps
+at ff_hot with nominal devices (−4.3, +12.4 and −6.2 ps on VDDA; the
+supply_step deck run alone at each corner, outside CI), because
+the DAC drivers switch each cell's two switches at instants that follow
+VDDD and, at ss_cold, the trim inverters on the pair's VDDD pin kick the
+rings; under mismatch both rails miss at ss_cold. `signoff/pending` also
+lists the parts not built yet and the cost of CI. CI run M took 6,498 s of
+wall time (108 minutes) and 771 CPU-minutes on this 8-core machine, a slow
+one of its kind; its runs summed 775 core-minutes (convert 338 for 12
+runs, trim 141, model 124 for 21, supply_step 108, the three pin-event
+benches 43, the rest 22), and its convert runs took 28.1 on average, so
+the CI cost 27.6 convert runs' worth against the 22 allowed. Block decks
+that several runs simulate on the same circuit run once (tdc/deckcache.py).
+doc/verification.rst (CI time) gives the table, what was cut and why the
+rest stays.
 
 ## Loop model
 
