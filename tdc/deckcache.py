@@ -20,12 +20,16 @@ import subprocess
 from functools import lru_cache
 from pathlib import Path
 
-from tdc.blocks.common import _logical_lines as _lines
+from tdc.blocks.common import _logical_lines as _lines, call_words
 
 ROOT = Path(__file__).resolve().parents[1]
 # the parameter that signoff sets for each input of the convert bench
 INPUT_PARAMETERS = ("tin",)
 INCLUDE = re.compile(r"^\s*\.include\s+(\S+)", re.IGNORECASE)
+
+
+def _assigns(parameter):
+    return re.compile(rf"^\.param\s+{parameter}\s*=", re.IGNORECASE)
 
 
 class CacheError(RuntimeError):
@@ -70,18 +74,15 @@ def _called(lines):
     for line in lines:
         words = line.split()
         if words[0].lower().startswith("x"):
-            positional = [w for w in words[1:] if "=" not in w and w.lower() != "params:"]
+            positional = call_words(words)
             if positional:
-                names.add(positional[-1].lower())
+                names.add(positional[-1])
     return names
 
 
-def _read(path, base):
-    path = Path(path)
-    if not path.is_absolute():
-        path = Path(base) / path
+def _read(path):
     try:
-        return path, path.read_text()
+        return path.read_text()
     except OSError as error:
         raise CacheError(f"included file {path} cannot be read: {error}") from error
 
@@ -110,7 +111,7 @@ def _gather(text, base, seen):
         if _kit_file(path):
             lines.append(line)
             continue
-        path, content = _read(path, base)
+        content = _read(path)
         resolved = path.resolve()
         if resolved in seen:
             continue
@@ -148,7 +149,7 @@ def key(deck, spiceinit="", simulator=None):
         todo |= _called(subckts[name][1:])
     kept = outside + [line for name in sorted(reached) for line in subckts[name]]
     for parameter in INPUT_PARAMETERS:
-        assigns = re.compile(rf"^\.param\s+{parameter}\s*=", re.IGNORECASE)
+        assigns = _assigns(parameter)
         reads = re.compile(rf"\b{parameter}\b", re.IGNORECASE)
         others = [line for line in kept if not assigns.match(line)]
         if not any(reads.search(line) for line in others):
@@ -236,7 +237,7 @@ def corner_label(env):
     text = Path(env["SIGNOFF_HEADER"]).read_text() + Path(env["SIGNOFF_NETLIST"]).read_text()
     lines = []
     for line in _lines(text):
-        if any(re.match(rf"^\.param\s+{p}\s*=", line, re.IGNORECASE) for p in INPUT_PARAMETERS):
+        if any(_assigns(p).match(line) for p in INPUT_PARAMETERS):
             continue
         lines.append(line)
     return hashlib.sha256("\n".join(lines).encode()).hexdigest()[:24]

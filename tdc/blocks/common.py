@@ -34,6 +34,12 @@ def _logical_lines(text):
     return lines
 
 
+def call_words(words):
+    """The positional words of an X line after its name, in lower case; the last names
+    the subcircuit."""
+    return [w.lower() for w in words[1:] if "=" not in w and w.lower() != "params:"]
+
+
 def subckt_calls(text, subckt):
     """Subcircuit calls (X lines) of the first definition of subckt, names in lower case."""
     calls = []
@@ -48,7 +54,7 @@ def subckt_calls(text, subckt):
             if inside:
                 break
         elif inside and head.startswith("x"):
-            positional = [w.lower() for w in words[1:] if "=" not in w and w.lower() != "params:"]
+            positional = call_words(words)
             if len(positional) < 2:
                 raise MeasureError(f"call {words[0]} in {subckt} names no subcircuit")
             calls.append(Call(head, tuple(positional[:-1]), positional[-1]))
